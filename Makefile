@@ -1,0 +1,41 @@
+# festoon-path build
+
+PDK ?= sky130A
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; point it at the folder that holds $(PDK))
+endif
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/mim_unit.gds
+LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
+
+.PHONY: all test tests checks signoff clean
+
+all: $(LEAF_GDS)
+
+# leaves
+$(LEAF_GDS) &: $(LEAF_SOURCES)
+	@mkdir -p build/log
+	$(MAGIC) layout/tile/leaves.tcl </dev/null >build/log/leaves.txt 2>&1 || { grep 'leaves:' build/log/leaves.txt; exit 1; }
+	@grep 'leaves:' build/log/leaves.txt
+	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# project tests
+tests: all
+	tests/run
+
+# stand-in for signoff's lvs on the tap strip, which holds no device
+checks: all
+	LVS_CELL=tap_strip LVS_LAYOUT=build/gds/tap_strip.gds LVS_SCHEMATIC=netlist/tap_strip.spice \
+	LVS_RUN=build/checks/tap_strip $(MAGIC) checks/deviceless_lvs.tcl </dev/null >build/log/tap_strip_lvs.txt 2>&1 \
+	&& grep -q 'deviceless_lvs: tap_strip: PASS' build/log/tap_strip_lvs.txt \
+	&& grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt \
+	|| { grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt; exit 1; }
+
+signoff: all
+	signoff run signoff/festoon.toml
+
+test: tests checks signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* Tap strip
+
+.subckt tap_strip vss
+.ends tap_strip

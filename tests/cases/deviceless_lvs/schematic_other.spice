@@ -1,0 +1,4 @@
+* Schematic of another cell
+
+.subckt strip vss
+.ends strip
