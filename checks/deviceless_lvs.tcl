@@ -3,7 +3,7 @@
 # Stands in for signoff's lvs on cells that hold no device, which signoff
 # refuses. Run it in Magic with these variables in the environment:
 #   LVS_CELL       cell name
-#   LVS_LAYOUT     its .gds or .mag
+#   LVS_LAYOUT     its .mag, or else its GDS
 #   LVS_SCHEMATIC  its SPICE schematic
 #   LVS_RUN        an empty folder for the extraction
 # It passes when both views hold no device, the port names agree, and every
@@ -54,7 +54,7 @@ proc layout_view {cell path run} {
     if {![file readable $path]} {
         lvs_fail $cell "layout $path cannot be read"
     }
-    if {[string match *.gds $path]} {
+    if {![string match *.mag $path]} {
         if {[catch {gds read $path} message]} {
             lvs_fail $cell "GDS $path cannot be read: $message"
         }
