@@ -1,0 +1,108 @@
+# Filter area from the rule pitch
+
+namespace eval area {}
+
+proc area::slurp {path} {
+    if {![file readable $path]} {
+        error "area: $path cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# MiM spacing rules from the kit's KLayout deck: the metal4 plates of two
+# capacitors apart (cap2m.2b) and the plate's enclosure of cap2m (cap2m.3)
+proc area::rules {deck} {
+    set text [area::slurp $deck]
+    if {![regexp {m4\.interacting\(cap2m\)\.isolated\(([0-9.]+)[^\n]*"cap2m\.2b"} $text -> plates]} {
+        error "area: $deck has no rule cap2m.2b"
+    }
+    if {![regexp {m4\.enclosing\(cap2m, ([0-9.]+)[^\n]*"cap2m\.3} $text -> enclosure]} {
+        error "area: $deck has no rule cap2m.3"
+    }
+    if {![regexp {cap2m\.width\(([0-9.]+)[^\n]*"cap2m\.1"} $text -> least]} {
+        error "area: $deck has no rule cap2m.1"
+    }
+    return [dict create plates $plates enclosure $enclosure least_width $least]
+}
+
+# Height of the standard-cell site from the kit's technology LEF
+proc area::site_height {lef} {
+    set text [area::slurp $lef]
+    set start [string first "SITE unithd\n" $text]
+    if {$start < 0 || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [string range $text $start end] -> width height]} {
+        error "area: $lef has no site unithd"
+    }
+    return $height
+}
+
+# Bounding box of a drawn .mag in microns, from its rectangles
+proc area::mag_box {path} {
+    set text [area::slurp $path]
+    set scale 0.01
+    if {[regexp {magscale\s+(\d+)\s+(\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set boxes [regexp -all -inline {\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text]
+    if {[llength $boxes] == 0} {
+        error "area: $path has no rectangle"
+    }
+    set x0 Inf; set y0 Inf; set x1 -Inf; set y1 -Inf
+    foreach {all a b c d} $boxes {
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+}
+
+# Side of the MiM unit's capacitors, from its schematic
+proc area::unit_side {schematic} {
+    set text [area::slurp $schematic]
+    if {![regexp -nocase {cap_mim_m3_1\s+W=([0-9.]+)\s+L=([0-9.]+)} $text -> width length]} {
+        error "area: $schematic has no cap_mim_m3_1 with W and L"
+    }
+    if {$width != $length} {
+        error "area: the MiM unit in $schematic is not square"
+    }
+    return $width
+}
+
+# Tile area of one design point
+# geometry: side plates enclosure least_width site switch_width switch_height tap_width
+# floorplan: trunk_um dummy_um clearance_um
+proc area::tile {point geometry floorplan} {
+    set total [expr {8 * [dict get $point units]}]
+    set plate [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure]}]
+    set gap [dict get $geometry plates]
+    set dummy [dict get $floorplan dummy_um]
+    if {$dummy < [dict get $geometry least_width]} {
+        error "area: dummy strips of $dummy um are narrower than cap2m allows"
+    }
+    set dummy_plate [expr {$dummy + 2 * [dict get $geometry enclosure]}]
+    set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
+    set row [expr {[dict get $geometry switch_height] + [dict get $geometry site] \
+        + [dict get $floorplan trunk_um] + 3 * $gap}]
+    set switches [expr {8 * [dict get $point width_um] / [dict get $geometry switch_width_um] \
+        * [dict get $geometry switch_width]}]
+
+    # try each even row count that divides the array, split by the switch row
+    set best ""
+    foreach rows {2 4 6 8 10 12 14 16} {
+        if {$total % $rows} continue
+        set columns [expr {$total / $rows}]
+        set array_w [expr {$columns * $plate + ($columns - 1) * $gap}]
+        set array_h [expr {$rows * $plate + ($rows - 2) * $gap + $row}]
+        set width [expr {max($array_w, $switches) + 2 * ($gap + $dummy_plate + $ring)}]
+        set height [expr {$array_h + 2 * ($gap + $dummy_plate + $ring)}]
+        set area [expr {$width * $height}]
+        if {$best eq "" || $area < [dict get $best area_um2]} {
+            set best [dict create area_um2 $area width_um $width height_um $height rows $rows columns $columns]
+        }
+    }
+    if {$best eq ""} {
+        error "area: [dict get $point units] units a path fit no even row count"
+    }
+    return $best
+}

@@ -1,0 +1,5 @@
+# limits without corners
+
+[[spec]]
+name = "il"
+max = 3.0
