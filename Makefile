@@ -6,10 +6,10 @@ $(error PDK_ROOT is not set; point it at the folder that holds $(PDK))
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/mim_unit.gds
+LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/mim_unit.gds
 LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
 
-.PHONY: all test tests checks signoff clean
+.PHONY: all test tests checks ring-check signoff sizing clean
 
 all: $(LEAF_GDS)
 
@@ -19,6 +19,10 @@ $(LEAF_GDS) &: $(LEAF_SOURCES)
 	$(MAGIC) layout/tile/leaves.tcl </dev/null >build/log/leaves.txt 2>&1 || { grep 'leaves:' build/log/leaves.txt; exit 1; }
 	@grep 'leaves:' build/log/leaves.txt
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# sizing study, which writes params/ and docs/sizing.md
+sizing: all
+	tclsh sizing/sizing.tcl study
 
 # project tests
 tests: all
@@ -32,10 +36,14 @@ checks: all
 	&& grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt \
 	|| { grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt; exit 1; }
 
+# guard ring around every cell but the tap strip
+ring-check: all
+	bash checks/ring_check.sh
+
 signoff: all
 	signoff run signoff/festoon.toml
 
-test: tests checks signoff
+test: tests checks ring-check signoff
 
 clean:
 	rm -rf build

@@ -1,62 +1,37 @@
 magic
 tech sky130A
-timestamp 1797875611
-<< metal1 >>
-rect -400 230 -150 250
-rect -400 10 -380 230
-rect -170 10 -150 230
-rect -400 -14 -150 10
-<< via1 >>
-rect -380 10 -170 230
-<< metal2 >>
-rect -400 230 -150 250
-rect -400 10 -380 230
-rect -170 10 -150 230
-rect -400 -14 -150 10
-<< via2 >>
-rect -380 10 -170 230
+timestamp 1797881002
+<< checkpaint >>
+rect -630 -630 3778 3778
 << metal3 >>
-rect -400 2950 3014 3014
-rect -400 10 -380 2950
-rect -170 10 3014 2950
-rect -400 -14 3014 10
-<< via3 >>
-rect -380 230 -170 2950
-rect -380 50 -170 230
+rect 0 0 3148 3148
 << mimcap >>
-rect 0 2950 3000 3000
-rect 0 50 50 2950
-rect 2950 50 3000 2950
-rect 0 0 3000 50
+rect 74 3024 3074 3074
+rect 74 124 124 3024
+rect 3024 124 3074 3024
+rect 74 74 3074 124
 << mimcapcontact >>
-rect 50 50 2950 2950
+rect 124 124 3024 3024
 << metal4 >>
-rect -400 2950 -150 3014
-rect -400 50 -380 2950
-rect -170 50 -150 2950
-rect -400 -14 -150 50
-rect -14 2950 3014 3014
-rect -14 50 50 2950
-rect 2950 50 3014 2950
-rect -14 -14 3014 50
-<< via4 >>
-rect -380 50 -170 2950
+rect 60 3024 3088 3088
+rect 60 124 124 3024
+rect 3024 124 3088 3024
+rect 60 60 3088 124
 << mimcap2 >>
-rect 0 2950 3000 3000
-rect 0 50 50 2950
-rect 2950 50 3000 2950
-rect 0 0 3000 50
+rect 74 3034 3074 3074
+rect 74 114 114 3034
+rect 3034 114 3074 3034
+rect 74 74 3074 114
 << mimcap2contact >>
-rect 50 50 2950 2950
+rect 114 114 3034 3034
 << metal5 >>
-rect -400 2950 3014 3014
-rect -400 50 -380 2950
-rect -170 50 50 2950
-rect 2950 50 3014 2950
-rect -400 -14 3014 50
+rect 0 3034 3148 3148
+rect 0 114 114 3034
+rect 3034 114 3148 3034
+rect 0 0 3148 114
 << labels >>
 rlabel metal4 1000 1000 2000 2000 0 top
 port 1 nsew
-rlabel metal1 -400 -14 -150 250 0 vss
+rlabel metal3 0 0 3148 50 0 vss
 port 2 nsew
 << end >>

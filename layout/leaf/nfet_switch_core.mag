@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797875600
+timestamp 1797881246
 << nmos >>
 rect 72 0 102 1000
 rect 174 0 204 1000
@@ -80,8 +80,10 @@ rect 19 1080 155 1096
 rect 19 1046 70 1080
 rect 104 1046 155 1080
 rect 19 1030 155 1046
-rect 19 960 53 1030
-rect 19 24 53 40
+rect 19 976 53 1030
+rect 0 960 53 976
+rect 0 40 19 960
+rect 0 24 53 40
 rect 121 960 155 1030
 rect 529 1080 665 1096
 rect 529 1046 580 1080
@@ -96,8 +98,10 @@ rect 427 960 461 976
 rect 427 24 461 40
 rect 529 960 563 1030
 rect 529 24 563 40
-rect 631 960 665 1030
-rect 631 24 665 40
+rect 631 976 665 1030
+rect 631 960 684 976
+rect 665 40 684 960
+rect 631 24 684 40
 rect 154 -74 530 -58
 rect 154 -108 170 -74
 rect 514 -108 530 -74
@@ -113,10 +117,11 @@ rect 631 40 665 960
 rect 170 -108 514 -74
 << metal1 >>
 rect 0 1110 684 1190
-rect 10 960 62 976
-rect 10 174 19 960
+rect 0 960 62 976
+rect 0 174 19 960
 rect 53 174 62 960
-rect 10 24 62 30
+rect 0 30 10 174
+rect 0 24 62 30
 rect 112 960 164 976
 rect 112 174 121 960
 rect 155 174 164 960
@@ -137,10 +142,11 @@ rect 520 960 572 976
 rect 520 174 529 960
 rect 563 174 572 960
 rect 520 24 572 30
-rect 622 960 674 976
+rect 622 960 684 976
 rect 622 174 631 960
-rect 665 174 674 960
-rect 622 24 674 30
+rect 665 174 684 960
+rect 674 30 684 174
+rect 622 24 684 30
 rect 0 -74 684 -58
 rect 0 -108 170 -74
 rect 514 -108 684 -74

@@ -2,7 +2,7 @@
 
 namespace eval festoon {}
 
-# Bounding box of a cell in microns
+# Bounding box of a cell in microns, leaving the edit cell as it was
 # Look the cell up first, because Magic's load makes an empty cell of any
 # name that it cannot find.
 proc festoon::bbox {cell} {
@@ -15,9 +15,17 @@ proc festoon::bbox {cell} {
             error "cell $cell cannot be loaded: no $cell.mag on the search path"
         }
     }
+    # Clear the selection around each load, because Magic ignores a load
+    # while a cell is selected.
+    set previous [cellname list window]
+    select clear
     load $cell
     select top cell
     set bbox [box values]
+    select clear
+    if {$previous ne "" && $previous ne $cell && $previous ne "(UNNAMED)"} {
+        load $previous
+    }
     lassign $bbox x0 y0 x1 y1
     if {$x1 - $x0 < 0.01 || $y1 - $y0 < 0.01} {
         error "cell $cell is empty"

@@ -1,0 +1,3 @@
+[library]
+cells = ["tap_strip"]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,60 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect -300 -300 -12 -204
+rect -12 -300 276 -204
+rect 276 -300 564 -204
+rect -300 372 -12 468
+rect -12 372 276 468
+rect 276 372 564 468
+rect -300 -204 -204 84
+rect -300 84 -204 372
+rect 468 -204 564 84
+rect 468 84 564 372
+rect 700 -300 988 -204
+rect 988 -300 1276 -204
+rect 1276 -300 1564 -204
+rect 700 372 988 468
+rect 988 372 1276 468
+rect 1276 372 1564 468
+rect 700 -204 796 84
+rect 700 84 796 372
+rect 1468 -204 1564 84
+rect 1468 84 1564 372
+<< psubdiffcont >>
+rect -173 -269 -139 -235
+rect 115 -269 149 -235
+rect 403 -269 437 -235
+rect -173 403 -139 437
+rect 115 403 149 437
+rect 403 403 437 437
+rect -269 -77 -235 -43
+rect -269 211 -235 245
+rect 499 -77 533 -43
+rect 499 211 533 245
+rect 827 -269 861 -235
+rect 1115 -269 1149 -235
+rect 1403 -269 1437 -235
+rect 827 403 861 437
+rect 1115 403 1149 437
+rect 1403 403 1437 437
+rect 731 -77 765 -43
+rect 731 211 765 245
+rect 1499 -77 1533 -43
+rect 1499 211 1533 245
+<< nmos >>
+rect 40 0 70 100
+rect 1040 0 1070 100
+<< ndiff >>
+rect 0 0 40 100
+rect 70 0 110 100
+rect 1000 0 1040 100
+rect 1070 0 1110 100
+<< poly >>
+rect 40 100 70 140
+rect 40 -40 70 0
+rect 1040 100 1070 140
+rect 1040 -40 1070 0
+<< end >>

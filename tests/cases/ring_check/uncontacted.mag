@@ -1,0 +1,24 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect -300 -300 -12 -204
+rect -12 -300 276 -204
+rect 276 -300 564 -204
+rect -300 372 -12 468
+rect -12 372 276 468
+rect 276 372 564 468
+rect -300 -204 -204 84
+rect -300 84 -204 372
+rect 468 -204 564 84
+rect 468 84 564 372
+<< nmos >>
+rect 40 0 70 100
+<< ndiff >>
+rect 0 0 40 100
+rect 70 0 110 100
+<< poly >>
+rect 40 100 70 140
+rect 40 -40 70 0
+<< end >>

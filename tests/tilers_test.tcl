@@ -1,0 +1,84 @@
+# Tiler tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set run [file join $root build tests tilers]
+file mkdir $run
+addpath [file join $root layout leaf]
+source [file join $root layout tile ring.tcl]
+source [file join $root layout tile tilers.tcl]
+units microns
+snap internal
+units microns
+set passed 0
+set failed 0
+
+proc record {name ok} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "  pass  $name"
+    } else {
+        incr failed
+        puts "  FAIL  $name"
+    }
+}
+
+proc fails {name phrase script} {
+    set ok [expr {[catch {uplevel #0 $script} message] && [string match "*$phrase*" $message]}]
+    if {!$ok} { puts "        got: $message" }
+    record $name $ok
+}
+
+proc near {a b} { expr {abs($a - $b) < 0.003} }
+
+# Count Magic's full-rule errors in the edit cell
+proc drc_count {} {
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+puts "tilers"
+
+# mirror and pair
+load tiler_pair
+festoon::pair nfet_switch_core 0 0
+lassign [festoon::bbox nfet_switch_core] x0 y0 x1 y1
+lassign [festoon::bbox tiler_pair] p0 q0 p1 q1
+record "pair spans two cells" [expr {[near [expr {$p1 - $p0}] [expr {2 * ($x1 - $x0)}]] && [near [expr {$q1 - $q0}] [expr {$y1 - $y0}]]}]
+festoon::ring tiler_pair tiler_pair_ringed
+load tiler_pair_ringed
+record "pair inside a ring is clean in Magic's full rules" [expr {[drc_count] == 0}]
+fails "mirror about a wrong axis" "axis is x or y" {festoon::mirror nfet_switch_core 0 0 z}
+
+# filter order with the split and the dummy ring
+set rows [festoon::read_order [file join $root layout tile npath_order.txt]]
+load tiler_array
+set box [festoon::array mim_unit_core $rows 0 0 4 12.0]
+lassign $box a0 b0 a1 b1
+record "array box holds 12 by 8 units and the split" \
+    [expr {[near [expr {$a1 - $a0}] [expr {12 * 31.48}]] && [near [expr {$b1 - $b0}] [expr {8 * 31.48 + 12.0}]]}]
+festoon::dummy_ring $box 2.0 1.48 0.74 0.14
+load tiler_array
+record "array with its dummy ring is clean in Magic's full rules" [expr {[drc_count] == 0}]
+set children [cellname list childinst tiler_array]
+record "array holds 96 units and 4 plate ties" \
+    [expr {[llength [lsearch -all $children u_p*]] == 96 && [llength [lsearch -all $children mim_tie*]] == 4}]
+set here [pwd]
+cd $run
+save tiler_array
+cd $here
+set status [catch {exec tclsh [file join $root checks centroid_check.tcl] [file join $run tiler_array.mag]} output]
+puts "        $output"
+record "centroid check passes on the built array" [expr {!$status && [string match "*PASS*" $output]}]
+
+# bad order tables
+fails "missing order table" "cannot be read" {festoon::read_order [file join $root tests cases centroid missing.txt]}
+fails "garbled order table" "no path number" {festoon::read_order [file join $root tests cases centroid table_garbled.txt]}
+fails "ragged order table" "differ in length" {festoon::read_order [file join $root tests cases tilers ragged.txt]}
+
+puts "$passed passed, $failed failed"
+if {$failed > 0} { exit 1 }
+quit -noprompt

@@ -10,11 +10,40 @@ The plan is the architecture document in the shared folder that stands beside th
 |---|---|---|---|
 | tap_strip | leaf | vss | drawn, building block of every guard ring |
 | nfet_switch | leaf | d, g, s, vss | drawn, four 5 um fingers of nfet_01v8 at L = 0.15 um inside a ring |
+| res_unit | leaf | a, b, vss | drawn, one res_high_po of 5.73 by 2 um inside a ring |
 | mim_unit | leaf | top, vss | drawn, a 30 um cap_mim_m3_1 under a 30 um cap_mim_m3_2 inside a ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
 
 The top plate of each MiM device comes first in its schematic line. In mim_unit the baseband node top is the metal4 plate, so the lower capacitor lists top first and the upper one lists vss first.
+
+## Layout
+
+The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip.
+
+| tiler | in layout/tile/tilers.tcl | does |
+|---|---|---|
+| festoon::mirror | cell x y axis | places a cell flipped about x or y |
+| festoon::pair | cell x y | places two cells side by side, the second mirrored |
+| festoon::array | cell rows x y split_row gap | places a core in rows and columns from an order table, with a gap for the switch row |
+| festoon::dummy_ring | box strip spacing inset enclosure | draws narrow MiM strips with both plates on vss around an array |
+| festoon::ring | core cell clearance | draws a closed ring of tap strips around a cell |
+
+layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 12 units in 8 rows of 12, split under row 4 for the switch row. layout/tile/centroid_order.tcl writes it. Every path has its centroid at the array's centre, the same number of sides on the array's edge and along the split, and as many units above the split as under it.
+
+## Checks
+
+| check | judges |
+|---|---|
+| checks/ring_check.tcl | a closed ring of substrate tap around every device of a cell; `make ring-check` runs it on every signed-off cell but the tap strip |
+| checks/centroid_check.tcl | an array layout or an order table: each path's centroid within 0.01 um of the centre, equal units and equal edge sides |
+| checks/deviceless_lvs.tcl | stands in for signoff's lvs on a cell without devices, the tap strip |
+
+## Sizing
+
+sizing/sizing.tcl sizes the filter against the five walls of the plan: attenuation at slow_lowrc, bandwidth and insertion loss at slow, clock-driver power at fast, and tile area. Its decks in sizing/decks measure the kit's devices and a sky130_fd_sc_hd driver chain at every corner of the specification, and a schematic filter checks the model at one point. `make sizing` runs the study and writes docs/sizing.md, and params/npath_filter.tcl and params/clock_generator.tcl when a point clears every wall. You can run one deck at one corner while you work:
+
+    tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 -- ron_w
 
 ## Tools
 
@@ -36,6 +65,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 |---|---|
 | `make` | builds every layout and netlist from source into build/ |
 | `make test` | runs the project's tests and then `signoff run signoff/festoon.toml` whole |
+| `make sizing` | runs the sizing study, which takes about five minutes on six cores |
 
 Nothing under build/ is committed.
 
