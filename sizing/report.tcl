@@ -54,7 +54,7 @@ proc report::write_params {root point dead drivers area wire_ff} {
         "set predriver {inv_2 inv_8 [expr {([dict get $point last_count] + 1) / 2}] clkinv_16}" \
         "set last_stage {[dict get $point last_count] clkinv_16}" \
         ""] "\n"]
-    report::write_file [file join $root params clock_generator.tcl] $clock
+    report::write_file [file join $root params clock_budget.tcl] $clock
 }
 
 # Markdown table from a header and rows
@@ -217,7 +217,7 @@ proc report::write_doc {root spec point dead values margins table devices driver
 "" \
 "## Clock generator budget" \
 "" \
-"params/clock_generator.tcl holds the budget. The clock generator must keep the gap at half supply between [format %.0f $study::tap_error_ps] and [format %.1f $dead] ps at every corner, give edges at the switch gates no slower than [format %.1f [dict get $slow rise_ps]] ps rising and [format %.1f [dict get $slow fall_ps]] ps falling at slow, and draw at most [format %.3f [dict get $fast power_mw]] mW from vdd_drv at fast. The lower bound is an allocation for the tap-spacing error of the delay line, which is not built yet." \
+"params/clock_budget.tcl holds the budget. The clock generator must keep the gap at half supply between [format %.0f $study::tap_error_ps] and [format %.1f $dead] ps at every corner, give edges at the switch gates no slower than [format %.1f [dict get $slow rise_ps]] ps rising and [format %.1f [dict get $slow fall_ps]] ps falling at slow, and draw at most [format %.3f [dict get $fast power_mw]] mW from vdd_drv at fast. The lower bound is an allocation for the tap-spacing error of the delay line, which is not built yet." \
 "" \
 "## Second simulation" \
 "" \

@@ -99,7 +99,7 @@ proc command_study {} {
     if {[llength $misses]} {
         error "model and simulation disagree: [join $misses {; }]"
     }
-    study::log "wrote params/npath_filter.tcl, params/clock_generator.tcl and docs/sizing.md"
+    study::log "wrote params/npath_filter.tcl, params/clock_budget.tcl and docs/sizing.md"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -62,6 +62,16 @@ proc build_leaves {} {
     festoon::ring res_unit_core res_unit
     write_leaf res_unit
 
+    # delay cell inside its ring
+    # Strap the vss rail at the core's lower edge down to the ring, because
+    # the ring is the cell's only substrate tap.
+    lassign [festoon::ring delay_cell_core delay_cell] ix0 iy0 ix1 iy1 width
+    set vss [lsearch -inline -index 0 [festoon::copy_ports delay_cell_core] vss]
+    lassign [lindex $vss 2] vx0 vy0 vx1 vy1
+    load delay_cell
+    festoon::paint_box metal1 $vx0 $iy0 $vx1 $vy0
+    write_leaf delay_cell
+
     # MiM unit inside its ring
     festoon::mim_body mim_unit_core mim_unit_body
     lassign [festoon::ring mim_unit_body mim_unit] ix0 iy0 ix1 iy1 width

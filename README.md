@@ -11,11 +11,27 @@ The plan is the architecture document in the shared folder that stands beside th
 | tap_strip | leaf | vss | drawn, building block of every guard ring |
 | nfet_switch | leaf | d, g, s, vss | drawn, four 5 um fingers of nfet_01v8 at L = 0.15 um inside a ring |
 | res_unit | leaf | a, b, vss | drawn, one res_high_po of 5.73 by 2 um inside a ring |
+| delay_cell | leaf | in, out, vctrl, vdd, vss | drawn, two inverters starved on the pull-down by vctrl, each loaded by a 2.2 um MiM, inside a ring |
 | mim_unit | leaf | top, vss | drawn, a 30 um cap_mim_m3_1 under a 30 um cap_mim_m3_2 inside a ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
 
 The top plate of each MiM device comes first in its schematic line. In mim_unit the baseband node top is the metal4 plate, so the lower capacitor lists top first and the upper one lists vss first.
+
+## Delay cell
+
+The delay line is eight delay cells, and the DLL locks its total delay to one period of clk_in, so each cell must reach 625 ps at 200 MHz and 1250 ps at 100 MHz at every corner. Each inverter of the cell has its pull-down starved by an nfet of L = 1.1 um on vctrl, so each edge of out passes one starved fall and one full-strength rise and the cell keeps the duty cycle. params/clock_generator.tcl holds the sizes, which netlist/delay_cell.spice and the drawn core use. sizing/decks/delay.sp measures one cell in a chain at vctrl = vdd and at vctrl = 0.8 V, the bottom of the range:
+
+    tclsh sizing/sizing.tcl deck slow sizing/decks/delay.sp vctrl_low=0.8 -- delay_min_ps delay_max_ps duty_ps
+
+| corner | delay at vctrl = vdd (ps) | delay at 0.8 V (ps) | duty distortion (ps) |
+|---|---|---|---|
+| tt | 215 | 1865 | 0.0 |
+| slow | 373 | 2036 | 0.0 |
+| slow_lowrc | 304 | 1642 | 0.0 |
+| fast | 134 | 1667 | -0.1 |
+
+These are the schematic's figures from that command. A load of 3 fF on a cell's output adds about 50 ps of duty distortion a cell at slow, so the clock generator must buffer its taps.
 
 ## Layout
 
@@ -41,7 +57,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 ## Sizing
 
-sizing/sizing.tcl sizes the filter against the five walls of the plan: attenuation at slow_lowrc, bandwidth and insertion loss at slow, clock-driver power at fast, and tile area. Its decks in sizing/decks measure the kit's devices and a sky130_fd_sc_hd driver chain at every corner of the specification, and a schematic filter checks the model at one point. `make sizing` runs the study and writes docs/sizing.md, and params/npath_filter.tcl and params/clock_generator.tcl when a point clears every wall. You can run one deck at one corner while you work:
+sizing/sizing.tcl sizes the filter against the five walls of the plan: attenuation at slow_lowrc, bandwidth and insertion loss at slow, clock-driver power at fast, and tile area. Its decks in sizing/decks measure the kit's devices and a sky130_fd_sc_hd driver chain at every corner of the specification, and a schematic filter checks the model at one point. `make sizing` runs the study and writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall. You can run one deck at one corner while you work:
 
     tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 -- ron_w
 
