@@ -28,13 +28,15 @@ sizing: all
 tests: all
 	tests/run
 
-# stand-in for signoff's lvs on the tap strip, which holds no device
+# stand-ins for what signoff's lvs does not judge: the tap strip, which
+# holds no device, and the resistor unit's body, which lvs does not compare
 checks: all
 	LVS_CELL=tap_strip LVS_LAYOUT=build/gds/tap_strip.gds LVS_SCHEMATIC=netlist/tap_strip.spice \
 	LVS_RUN=build/checks/tap_strip $(MAGIC) checks/deviceless_lvs.tcl </dev/null >build/log/tap_strip_lvs.txt 2>&1 \
 	&& grep -q 'deviceless_lvs: tap_strip: PASS' build/log/tap_strip_lvs.txt \
 	&& grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt \
 	|| { grep 'deviceless_lvs:' build/log/tap_strip_lvs.txt; exit 1; }
+	checks/resistor_size.sh build/gds/res_unit.gds res_unit netlist/res_unit.spice build/checks/res_unit
 
 # guard ring around every cell but the tap strip
 ring-check: all

@@ -167,25 +167,7 @@ proc report::write_doc {root spec point dead values margins table devices driver
     set agreement [expr {[llength $misses] ? "The model and the simulation disagree beyond the limits: [join $misses {; }]." \
         : "Every figure agrees within these limits."}]
     set text [join [list \
-"# Sizing of the filter" \
-"" \
-"This file is written by sizing/sizing.tcl. Run \`make sizing\` to repeat the study that made every number in it." \
-"" \
-"## Design" \
-"" \
-"The filter's switch width W, the MiM units of each path and the resistor units of r_in must clear five walls at once. They are the attenuation at slow_lowrc, the bandwidth at slow, the insertion loss at slow, the clock-driver power at fast and the tile area. The study measures the kit's devices at every corner of the specification, simulates the pulse gate and driver chain on one switch, scans the design space with the N-path relations, and checks the chosen point with a transistor-level schematic filter." \
-"" \
-"## Devices" \
-"" \
-"The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance." \
-"" \
-[report::device_table $devices] \
-"" \
-"## Driver chain" \
-"" \
-"One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch. A phase wire of [format %.0f $wire_um] um, the width of the tile, carries the pre-driver's output at the extracted [format %.1f $wire_ff] fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero." \
-"" \
-[report::driver_table $drivers] \
+[report::design_section "the chosen point"] \
 "" \
 "## Window" \
 "" \
@@ -225,9 +207,7 @@ proc report::write_doc {root spec point dead values margins table devices driver
 "" \
 [report::check_table $checks] \
 "" \
-"## Recombiner weights" \
-"" \
-"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
+[report::measured_sections $devices $drivers $wire_ff $wire_um] \
 ""] "\n"]
     report::write_file [file join $root docs sizing.md] $text
 }
@@ -247,13 +227,7 @@ proc report::write_empty {root spec devices drivers rows wire_ff wire_um opening
         set lightest [expr {min($lightest, [dict get $corners fast power_mw])}]
     }
     set text [join [list \
-"# Sizing of the filter" \
-"" \
-"This file is written by sizing/sizing.tcl. Run \`make sizing\` to repeat the study that made every number in it." \
-"" \
-"## Design" \
-"" \
-"The filter's switch width W, the MiM units of each path and the resistor units of r_in must clear five walls at once. They are the attenuation at slow_lowrc, the bandwidth at slow, the insertion loss at slow, the clock-driver power at fast and the tile area. The study measures the kit's devices at every corner of the specification, simulates the pulse gate and driver chain on one switch, scans the design space with the N-path relations, and checks a point with a transistor-level schematic filter." \
+[report::design_section "a point"] \
 "" \
 "## Result" \
 "" \
@@ -287,6 +261,31 @@ proc report::write_empty {root spec devices drivers rows wire_ff wire_um opening
 "" \
 "The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes. The model and the simulation give about 1 dB there, so attenuation_lo100 stays open at every point." \
 "" \
+[report::measured_sections $devices $drivers $wire_ff $wire_um] \
+""] "\n"]
+    report::write_file [file join $root docs sizing.md] $text
+}
+
+proc report::weights_sentence {} {
+    lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error
+    return "The smallest integer pair within 0.15 % of that ratio is $low and $high, with an error of [format %.3f [expr {$error * 100}]] %."
+}
+
+# Title and design, which both reports open with
+proc report::design_section {checked} {
+    return [join [list \
+"# Sizing of the filter" \
+"" \
+"This file is written by sizing/sizing.tcl. Run \`make sizing\` to repeat the study that made every number in it." \
+"" \
+"## Design" \
+"" \
+"The filter's switch width W, the MiM units of each path and the resistor units of r_in must clear five walls at once. They are the attenuation at slow_lowrc, the bandwidth at slow, the insertion loss at slow, the clock-driver power at fast and the tile area. The study measures the kit's devices at every corner of the specification, simulates the pulse gate and driver chain on one switch, scans the design space with the N-path relations, and checks $checked with a transistor-level schematic filter."] "\n"]
+}
+
+# Devices, driver chain and recombiner weights, which both reports end with
+proc report::measured_sections {devices drivers wire_ff wire_um} {
+    return [join [list \
 "## Devices" \
 "" \
 "The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance." \
@@ -295,18 +294,11 @@ proc report::write_empty {root spec devices drivers rows wire_ff wire_um opening
 "" \
 "## Driver chain" \
 "" \
-"One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch, and a phase wire of [format %.0f $wire_um] um carries the pre-driver's output at the extracted [format %.1f $wire_ff] fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero." \
+"One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch. A phase wire of [format %.0f $wire_um] um, the width of the tile, carries the pre-driver's output at the extracted [format %.1f $wire_ff] fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero." \
 "" \
 [report::driver_table $drivers] \
 "" \
 "## Recombiner weights" \
 "" \
-"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
-""] "\n"]
-    report::write_file [file join $root docs sizing.md] $text
-}
-
-proc report::weights_sentence {} {
-    lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error
-    return "The smallest integer pair within 0.15 % of that ratio is $low and $high, with an error of [format %.3f [expr {$error * 100}]] %."
+"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]"] "\n"]
 }

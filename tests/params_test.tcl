@@ -1,19 +1,7 @@
 # Parameter file tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set passed 0
-set failed 0
-
-proc record {name ok} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  pass  $name"
-    } else {
-        incr failed
-        puts "  FAIL  $name"
-    }
-}
+source [file join $root tests lib.tcl]
 
 # Sizes of a device line in a schematic, by instance name
 proc sizes {text instance} {
@@ -39,5 +27,4 @@ foreach {instance width length} [list \
 }
 record "a missing device is an error" [catch {sizes $text XQ9}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+exit [expr {![finish]}]

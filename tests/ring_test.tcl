@@ -7,21 +7,8 @@ source [file join $root layout tile ring.tcl]
 units microns
 snap internal
 units microns
-set passed 0
-set failed 0
+source [file join $root tests lib.tcl]
 
-proc record {name ok} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  pass  $name"
-    } else {
-        incr failed
-        puts "  FAIL  $name"
-    }
-}
-
-proc near {a b} { expr {abs($a - $b) < 0.003} }
 
 # Check the inner box against the core and the strip pitch
 proc ring_case {core cell clearance} {
@@ -41,19 +28,13 @@ proc ring_case {core cell clearance} {
     record "ring around $core, clearance $clearance" $ok
 }
 
-# Expect an error whose text holds a phrase
-proc error_case {name phrase script} {
-    set ok [expr {[catch {uplevel #0 $script} message] && [string match "*$phrase*" $message]}]
-    record "$name" $ok
-}
 
 puts "ring generator"
 ring_case nfet_switch_core ring_switch 1.0
 ring_case mim_unit_core ring_mim 1.0
 ring_case nfet_switch_core ring_switch_wide 2.37
-error_case "missing core" "cannot be loaded" {festoon::ring no_such_core ring_missing 1.0}
-error_case "empty core" "is empty" {festoon::ring empty_core ring_empty 1.0}
-error_case "missing strip" "cannot be loaded" {festoon::ring nfet_switch_core ring_nostrip 1.0 no_such_strip}
-puts "$passed passed, $failed failed"
-if {$failed > 0} { exit 1 }
+fails "missing core" "cannot be loaded" {festoon::ring no_such_core ring_missing 1.0}
+fails "empty core" "is empty" {festoon::ring empty_core ring_empty 1.0}
+fails "missing strip" "cannot be loaded" {festoon::ring nfet_switch_core ring_nostrip 1.0 no_such_strip}
+if {![finish]} { exit 1 }
 quit -noprompt

@@ -6,28 +6,9 @@ foreach part {spec deck model area study} {
     source [file join $root sizing $part.tcl]
 }
 set spec [spec::read [file join $root signoff festoon.limits.toml]]
-set passed 0
-set failed 0
+source [file join $root tests lib.tcl]
 
-proc record {name ok} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  pass  $name"
-    } else {
-        incr failed
-        puts "  FAIL  $name"
-    }
-}
 
-# Expect an error whose text holds a phrase
-proc fails {name phrase script} {
-    set ok [expr {[catch {uplevel #0 $script} message] && [string match "*$phrase*" $message]}]
-    if {!$ok} { puts "        got: $message" }
-    record $name $ok
-}
-
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
 puts "specification"
 record "reads four corners" [expr {[dict size [dict get $spec corners]] == 4}]
@@ -128,5 +109,4 @@ record "their error is 0.10 %" [near [expr {$error * 100}] 0.1016 0.0005]
 lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0010] low high error
 record "a tolerance just under 12:29's error gives 29 and 70" [expr {$low == 29 && $high == 70}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+exit [expr {![finish]}]

@@ -9,27 +9,9 @@ source [file join $root layout tile tilers.tcl]
 units microns
 snap internal
 units microns
-set passed 0
-set failed 0
+source [file join $root tests lib.tcl]
 
-proc record {name ok} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  pass  $name"
-    } else {
-        incr failed
-        puts "  FAIL  $name"
-    }
-}
 
-proc fails {name phrase script} {
-    set ok [expr {[catch {uplevel #0 $script} message] && [string match "*$phrase*" $message]}]
-    if {!$ok} { puts "        got: $message" }
-    record $name $ok
-}
-
-proc near {a b} { expr {abs($a - $b) < 0.003} }
 
 # Count Magic's full-rule errors in the edit cell
 proc drc_count {} {
@@ -79,6 +61,5 @@ fails "missing order table" "cannot be read" {festoon::read_order [file join $ro
 fails "garbled order table" "no path number" {festoon::read_order [file join $root tests cases centroid table_garbled.txt]}
 fails "ragged order table" "differ in length" {festoon::read_order [file join $root tests cases tilers ragged.txt]}
 
-puts "$passed passed, $failed failed"
-if {$failed > 0} { exit 1 }
+if {![finish]} { exit 1 }
 quit -noprompt

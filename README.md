@@ -54,6 +54,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 | checks/ring_check.tcl | a closed ring of substrate tap around every device of a cell; `make ring-check` runs it on every signed-off cell but the tap strip |
 | checks/centroid_check.tcl | an array layout or an order table: each path's centroid within 0.01 um of the centre, equal units and equal edge sides |
 | checks/deviceless_lvs.tcl | stands in for signoff's lvs on a cell without devices, the tap strip |
+| checks/resistor_size.sh | the resistance of the drawn res_unit against its schematic at tt, within 1 %, because signoff's lvs does not compare resistor bodies |
 
 ## Sizing
 

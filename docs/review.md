@@ -18,7 +18,7 @@ This table follows the faults found in the plan's reviews. Each row names the te
 
 ## Second review
 
-These cases came from reading the plan and the specification. Both hold for the plan as written, and both concern parts that are not built yet. Their rules stand in the reasons of the pending rows named below.
+These cases came from reading the plan and the specification. Both hold for the plan as written, and both concern parts that are not built yet. Their rules stand in the reasons of the pending rows named below. The sizing study already follows both. Its driver deck puts the last stage beside the switch and loads the pre-driver with the extracted phase wire, 46.1 fF for 261 um of metal2 between neighbours, which draws 0.28 mW at fast and 200 MHz (docs/sizing.md).
 
 | case | fault | rule | pending rows |
 |---|---|---|---|

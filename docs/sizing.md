@@ -73,7 +73,7 @@ The decks in sizing/decks measure each figure at each corner. The MiM unit is th
 
 ## Driver chain
 
-One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch, and a phase wire of 261 um carries the pre-driver's output at the extracted 46.1 fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero.
+One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch. A phase wire of 261 um, the width of the tile, carries the pre-driver's output at the extracted 46.1 fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero.
 
 | switch W (um) | last-stage cells | rise, slow (ps) | fall, slow (ps) | gate gap, slow (ps) | edge loss, slow (ps) | power, fast (mW) |
 |---|---|---|---|---|---|---|
