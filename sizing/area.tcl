@@ -69,33 +69,47 @@ proc area::unit_side {schematic} {
     return $width
 }
 
+# Width that the tiler's dummy ring adds outside the array's tiles, by the
+# same steps as festoon::dummy_ring: the strip's capacitor margin, the strip,
+# its plate enclosure, the via4 tie's reach of 1.6 um and 0.3 um beyond it,
+# and a corner plate tie with 1.0 um to spare
+proc area::dummy_ring_width {geometry floorplan} {
+    set enclosure [dict get $geometry enclosure]
+    set margin [expr {$enclosure + [dict get $geometry plates] / 2.0}]
+    return [expr {$margin + [dict get $floorplan dummy_um] + $enclosure + 1.6 + 0.3 \
+        + [dict get $geometry tie_size] + 1.0}]
+}
+
+# Height of the switch row that splits the array
+proc area::row_height {geometry floorplan} {
+    return [expr {[dict get $geometry switch_height] + [dict get $geometry site] \
+        + [dict get $floorplan trunk_um] + 3 * [dict get $geometry plates]}]
+}
+
 # Tile area of one design point
-# geometry: side plates enclosure least_width site switch_width switch_height tap_width
+# geometry: side plates enclosure least_width site switch_width switch_width_um
+#   switch_height tap_width tie_size
 # floorplan: trunk_um dummy_um clearance_um
-proc area::tile {point geometry floorplan} {
+# The least area over the even row counts, or the area at a given row count.
+proc area::tile {point geometry floorplan {only_rows ""}} {
     set total [expr {8 * [dict get $point units]}]
-    set plate [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure]}]
-    set gap [dict get $geometry plates]
-    set dummy [dict get $floorplan dummy_um]
-    if {$dummy < [dict get $geometry least_width]} {
-        error "area: dummy strips of $dummy um are narrower than cap2m allows"
+    set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
+    if {[dict get $floorplan dummy_um] < [dict get $geometry least_width]} {
+        error "area: dummy strips of [dict get $floorplan dummy_um] um are narrower than cap2m allows"
     }
-    set dummy_plate [expr {$dummy + 2 * [dict get $geometry enclosure]}]
+    set dummy [area::dummy_ring_width $geometry $floorplan]
     set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
-    set row [expr {[dict get $geometry switch_height] + [dict get $geometry site] \
-        + [dict get $floorplan trunk_um] + 3 * $gap}]
+    set row [area::row_height $geometry $floorplan]
     set switches [expr {8 * [dict get $point width_um] / [dict get $geometry switch_width_um] \
         * [dict get $geometry switch_width]}]
 
     # try each even row count that divides the array, split by the switch row
     set best ""
-    foreach rows {2 4 6 8 10 12 14 16} {
+    foreach rows [expr {$only_rows eq "" ? {2 4 6 8 10 12 14 16} : $only_rows}] {
         if {$total % $rows} continue
         set columns [expr {$total / $rows}]
-        set array_w [expr {$columns * $plate + ($columns - 1) * $gap}]
-        set array_h [expr {$rows * $plate + ($rows - 2) * $gap + $row}]
-        set width [expr {max($array_w, $switches) + 2 * ($gap + $dummy_plate + $ring)}]
-        set height [expr {$array_h + 2 * ($gap + $dummy_plate + $ring)}]
+        set width [expr {max($columns * $pitch, $switches) + 2 * ($dummy + $ring)}]
+        set height [expr {$rows * $pitch + $row + 2 * ($dummy + $ring)}]
         set area [expr {$width * $height}]
         if {$best eq "" || $area < [dict get $best area_um2]} {
             set best [dict create area_um2 $area width_um $width height_um $height rows $rows columns $columns]

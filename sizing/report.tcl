@@ -213,7 +213,7 @@ proc report::write_doc {root spec point dead values margins table devices driver
 }
 
 # docs/sizing.md when no point clears every wall
-proc report::write_empty {root spec devices drivers rows wire_ff wire_um openings near checks misses} {
+proc report::write_empty {root spec devices drivers rows wire_ff wire_um openings near checks misses table} {
     dict with openings {}
     set remaining [expr {$limit - $gate_mw - $wire_mw}]
     set fast_energy [dict get $devices fast gate_energy_fj]
@@ -258,6 +258,10 @@ proc report::write_empty {root spec devices drivers rows wire_ff wire_um opening
 "The nearest point misses the fewest walls at the least power: W = [dict get $point width_um] um, [dict get $point units] units a path, [dict get $point res_units] resistor units and [dict get $point last_count] clkinv_16 in the last stage, drawing [format %.2f [dict get $values power]] mW at fast. sizing/decks/filter.sp simulates the schematic filter there, with bench pulses of the chain's slow edges and a dead time of [format %.1f $dead] ps. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth, which each catch a factor of 2. $agreement" \
 "" \
 [report::check_table $checks] \
+"" \
+"The model's margins at the nearest point, against each row at each corner, follow. A positive margin meets the row." \
+"" \
+[report::margin_table $spec $table] \
 "" \
 "The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes. The model and the simulation give about 1 dB there, so attenuation_lo100 stays open at every point." \
 "" \

@@ -80,7 +80,8 @@ proc command_study {} {
         study::log "window empty; checking the nearest point [study::format_dict $point] at $dead ps"
         set checks [study::check_point $spec $root $point $devices $drivers $dead $route]
         set misses [study::all_misses $checks]
-        report::write_empty $root $spec $devices $drivers $rows $wire_ff $wire_um $openings $near $checks $misses
+        set table [study::corner_table $spec $point $devices $drivers $dead $route]
+        report::write_empty $root $spec $devices $drivers $rows $wire_ff $wire_um $openings $near $checks $misses $table
         error "the window is empty; docs/sizing.md gives the walls of every point and the changes that would open it"
     }
     lassign $best point dead values margins

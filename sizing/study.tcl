@@ -36,11 +36,12 @@ proc study::geometry {root} {
     set site [area::site_height [file join $kit libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__max.tlef]]
     lassign [area::mag_box [file join $root layout leaf nfet_switch_core.mag]] x0 y0 x1 y1
     lassign [area::mag_box [file join $root layout leaf tap_strip.mag]] t0 u0 t1 u1
+    lassign [area::mag_box [file join $root layout leaf mim_tie.mag]] v0 w0 v1 w1
     variable switch_unit_um
     return [dict merge $rules [dict create \
         side [area::unit_side [file join $root netlist mim_unit.spice]] \
         site $site switch_width [expr {$x1 - $x0}] switch_width_um $switch_unit_um \
-        switch_height [expr {$y1 - $y0}] tap_width [expr {$u1 - $u0}]]]
+        switch_height [expr {$y1 - $y0}] tap_width [expr {$u1 - $u0}] tie_size [expr {$v1 - $v0}]]]
 }
 
 # Device figures at every corner

@@ -6,6 +6,9 @@ file mkdir $run
 addpath [file join $root layout leaf]
 source [file join $root layout tile ring.tcl]
 source [file join $root layout tile tilers.tcl]
+foreach part {area study} {
+    source [file join $root sizing $part.tcl]
+}
 units microns
 snap internal
 units microns
@@ -37,12 +40,26 @@ fails "mirror about a wrong axis" "axis is x or y" {festoon::mirror nfet_switch_
 
 # filter order with the split and the dummy ring
 set rows [festoon::read_order [file join $root layout tile npath_order.txt]]
+set geometry [study::geometry $root]
+set floorplan $study::floorplan
+set split [area::row_height $geometry $floorplan]
 load tiler_array
-set box [festoon::array mim_unit_core $rows 0 0 4 12.0]
+set box [festoon::array mim_unit_core $rows 0 0 4 $split]
 lassign $box a0 b0 a1 b1
 record "array box holds 12 by 8 units and the split" \
-    [expr {[near [expr {$a1 - $a0}] [expr {12 * 31.48}]] && [near [expr {$b1 - $b0}] [expr {8 * 31.48 + 12.0}]]}]
-festoon::dummy_ring $box 2.0 1.48 0.74 0.14
+    [expr {[near [expr {$a1 - $a0}] [expr {12 * 31.48}]] && [near [expr {$b1 - $b0}] [expr {8 * 31.48 + $split}]]}]
+set enclosure [dict get $geometry enclosure]
+set spacing [expr {2 * $enclosure + [dict get $geometry plates]}]
+festoon::dummy_ring $box [dict get $floorplan dummy_um] $spacing [expr {$spacing / 2.0}] $enclosure
+
+# compare the built array with the sizing study's area model
+set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
+set model [area::tile {width_um 160 units 12} $geometry $floorplan 8]
+lassign [festoon::bbox tiler_array] c0 d0 c1 d1
+puts "        built [format %.2f [expr {$c1 - $c0}]] by [format %.2f [expr {$d1 - $d0}]] um, model [format %.2f [expr {[dict get $model width_um] - 2 * $ring}]] by [format %.2f [expr {[dict get $model height_um] - 2 * $ring}]] um"
+record "area model gives the built array with its dummy ring" \
+    [expr {[near [expr {$c1 - $c0}] [expr {[dict get $model width_um] - 2 * $ring}] 0.01]
+        && [near [expr {$d1 - $d0}] [expr {[dict get $model height_um] - 2 * $ring}] 0.01]}]
 load tiler_array
 record "array with its dummy ring is clean in Magic's full rules" [expr {[drc_count] == 0}]
 set children [cellname list childinst tiler_array]
