@@ -8,10 +8,6 @@ proc report::write_file {path text} {
     close $handle
 }
 
-proc report::number {value {digits 3}} {
-    return [format "%.${digits}g" $value]
-}
-
 # Parameter files of the filter and of the clock generator's budget
 proc report::write_params {root point dead drivers area wire_ff} {
     set width [dict get $point width_um]

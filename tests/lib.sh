@@ -4,7 +4,6 @@
 PDK=${PDK:-sky130A}
 passed=0
 failed=0
-missed=0
 
 # Run a Magic script in batch mode
 magic_batch() {

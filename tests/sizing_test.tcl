@@ -102,6 +102,35 @@ fails "deck without the MiM rules" "has no rule" {area::rules [file join $cases 
 fails "missing deck file" "cannot be read" {area::rules [file join $cases missing.drc]}
 fails "schematic without a MiM" "has no cap_mim_m3_1" {area::unit_side [file join $cases ngspice_error.sp]}
 
+puts "reports"
+source [file join $root sizing report.tcl]
+set out [file join $root build tests sizing report]
+file delete -force $out
+file mkdir [file join $out docs] [file join $out params]
+set device {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 385.0 unit_ohm 216.9 density_ff_um2 4.53 unit_pf 4.23}
+set devices [dict create tt $device slow $device slow_lowrc $device fast $device]
+set chain {rise_ps 80.0 fall_ps 70.0 width_ps 600.0 gap_ps 25.0 on_time_ps 598.0 power_mw 1.9}
+set drivers [dict create "160 2" [dict create slow_lowrc $chain fast $chain]]
+set point {width_um 160 units 12 res_units 7 last_count 2 switch_units 8}
+set table [study::corner_table $spec $point $devices $drivers 20.0 0.0]
+set simulated {il_db 2.5 s11_db -13.0 bw_mhz 22.0 atten_db 12.5}
+set checks [list [list slow 200e6 [dict get $table slow 200e6] $simulated]]
+set area {area_um2 120000.0 width_um 400.0 height_um 300.0 rows 8 columns 12}
+set row [list $point 20.0 {atten 12.5 bw 22.0 il 2.5 s11 -13.0 power 1.9 area 120000.0} \
+    [study::walls $spec {atten 12.5 bw 22.0 il 2.5 s11 -13.0 power 1.9 area 120000.0}] 1]
+report::write_params $out $point 20.0 $drivers $area 46.1
+report::write_doc $out $spec $point 20.0 [lindex $row 2] [lindex $row 3] $table $devices $drivers $checks {} \
+    [list $row] $area 46.1 261.0 {ron 10.0 cap_pf 48.0}
+source [file join $out params npath_filter.tcl]
+record "filter parameters written from the chosen point" [expr {$switch_width_um == 160 && $mim_units == 12 && $rin_units == 7}]
+source [file join $out params clock_budget.tcl]
+record "clock budget written with its dead-time window" [expr {$dead_time_min_ps == 10.0 && $dead_time_max_ps == 20.0 && $power_fast_mw == 1.9}]
+set handle [open [file join $out docs sizing.md]]
+set doc [read $handle]
+close $handle
+record "report gives the chosen point and the margins" \
+    [expr {[string match "*## Chosen point*" $doc] && [string match "*| il | slow | 200 |*" $doc] && [string match "*Every figure agrees*" $doc]}]
+
 puts "recombiner weights"
 lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error
 record "1 and 1 + sqrt 2 give 12 and 29" [expr {$low == 12 && $high == 29}]
