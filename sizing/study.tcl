@@ -13,7 +13,6 @@ namespace eval study {
     variable tap_error_ps 10.0
     variable power_reserve 0.1
     variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0}
-    variable wall_corners {attenuation slow_lowrc bandwidth slow il slow s11 slow clock_power fast}
 }
 
 proc study::log {text} {
@@ -119,13 +118,16 @@ proc study::effective {dead_ps edge_loss_ps} {
     return [expr {max(0.0, $dead_ps + $edge_loss_ps)}]
 }
 
-# Figures of one point at one corner and LO for a dead time at half supply.
-# route is the bb wiring a unit adds, in pF.
-proc study::point_figures {point device flo dead_ps edge_loss_ps route} {
+# Model circuit of one point at one corner and LO for a dead time at half
+# supply. route is the bb wiring a unit adds, in pF.
+proc study::circuit {point device flo dead_ps edge_loss_ps route} {
     set corner [dict create ron_w [dict get $device ron_w] unit_pf [dict get $device unit_pf] \
         unit_ohm [dict get $device unit_ohm] route_pf [expr {[dict get $point units] * $route}]]
-    set circuit [model::circuit $point $corner [dict create dead_ps [study::effective $dead_ps $edge_loss_ps] flo $flo]]
-    return [model::figures $circuit]
+    return [model::circuit $point $corner [dict create dead_ps [study::effective $dead_ps $edge_loss_ps] flo $flo]]
+}
+
+proc study::point_figures {point device flo dead_ps edge_loss_ps route} {
+    return [model::figures [study::circuit $point $device $flo $dead_ps $edge_loss_ps $route]]
 }
 
 # Margins of the walls for one point, positive where met
@@ -153,10 +155,7 @@ proc study::feasible {margins} {
 }
 
 proc study::point_attenuation {point device dead_ps edge_loss_ps route} {
-    set corner [dict create ron_w [dict get $device ron_w] unit_pf [dict get $device unit_pf] \
-        unit_ohm [dict get $device unit_ohm] route_pf [expr {[dict get $point units] * $route}]]
-    return [model::attenuation [model::circuit $point $corner \
-        [dict create dead_ps [study::effective $dead_ps $edge_loss_ps] flo 200e6]]]
+    return [model::attenuation [study::circuit $point $device 200e6 $dead_ps $edge_loss_ps $route]]
 }
 
 # Largest dead time at half supply for which the attenuation wall holds at

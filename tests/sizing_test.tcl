@@ -102,6 +102,15 @@ fails "deck without the MiM rules" "has no rule" {area::rules [file join $cases 
 fails "missing deck file" "cannot be read" {area::rules [file join $cases missing.drc]}
 fails "schematic without a MiM" "has no cap_mim_m3_1" {area::unit_side [file join $cases ngspice_error.sp]}
 
+puts "dead-time limit"
+set lowrc {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 288.0 unit_ohm 164.3 density_ff_um2 3.57 unit_pf 3.37}
+set limit_point {width_um 200 units 12 res_units 6 last_count 2 switch_units 10}
+set limit [study::dead_limit $spec $limit_point $lowrc 5.0 0.0]
+record "the dead-time limit leaves the attenuation on its wall" \
+    [near [study::point_attenuation $limit_point $lowrc $limit 5.0 0.0] 12.0 0.01]
+record "a point that misses the wall at no dead time has no limit" \
+    [expr {[study::dead_limit $spec [dict replace $limit_point width_um 80] $lowrc 5.0 0.0] == -1}]
+
 puts "reports"
 source [file join $root sizing report.tcl]
 set out [file join $root build tests sizing report]

@@ -3,8 +3,9 @@
 # Writes an order table for an array of rows x columns units shared by paths:
 # every path gets the same number of units, its centroid at the array's centre,
 # the same number of sides on the array's edge and the same number of sides
-# along the split under row split_row. Each path also keeps as many units
-# above the split as under it, so that the split's gap moves no centroid. The search starts from point-symmetric pairs and
+# along the split above row split_row, counting rows from 0 at the top. Each
+# path also keeps as many units above the split as under it, so that the
+# split's gap moves no centroid. The search starts from point-symmetric pairs and
 # swaps units with a fixed seed until every condition holds.
 #   tclsh layout/tile/centroid_order.tcl ROWS COLUMNS PATHS SPLIT_ROW SEED
 namespace eval order {}
@@ -114,7 +115,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "centroid_order: $assignment"
         exit 1
     }
-    puts "# Common-centroid order of $paths paths in $rows rows of $columns units, split under row $split"
+    puts "# Common-centroid order of $paths paths in $rows rows of $columns units, split above row $split"
     puts "# Written by layout/tile/centroid_order.tcl $rows $columns $paths $split $seed; run it again rather than edit."
     for {set r 0} {$r < $rows} {incr r} {
         puts [lrange $assignment [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]

@@ -10,6 +10,8 @@ proc festoon::mirror {cell x y axis} {
         y { set orientation h }
         default { error "mirror: the axis is x or y, not $axis" }
     }
+
+    # check the cell exists
     festoon::bbox $cell
     festoon::place $cell $x $y $orientation
 }
@@ -56,7 +58,7 @@ proc festoon::read_order {path} {
 # Place a leaf core in rows and columns from an order table, abutting at its
 # own size, into the edit cell from x y (lower left). Instances are named
 # u_p<path>_r<row>_c<column>, row 0 at the top. A gap of split_gap um opens
-# under row split_row, for the switch row. Returns the array's box.
+# above row split_row, for the switch row. Returns the array's box.
 proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0}} {
     lassign [festoon::bbox $cell] x0 y0 x1 y1
     set pitch_x [expr {$x1 - $x0}]

@@ -45,7 +45,7 @@ The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and met
 | festoon::dummy_ring | box strip spacing inset enclosure | draws narrow MiM strips with both plates on vss around an array |
 | festoon::ring | core cell clearance | draws a closed ring of tap strips around a cell |
 
-layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 12 units in 8 rows of 12, split under row 4 for the switch row. layout/tile/centroid_order.tcl writes it. Every path has its centroid at the array's centre, the same number of sides on the array's edge and along the split, and as many units above the split as under it.
+layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 12 units in 8 rows of 12, split above row 4, counting from 0 at the top, for the switch row. layout/tile/centroid_order.tcl writes it. Every path has its centroid at the array's centre, the same number of sides on the array's edge and along the split, and as many units above the split as under it.
 
 ## Checks
 
