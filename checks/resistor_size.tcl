@@ -4,6 +4,8 @@
 # resistor cell with ports a and b into $RES_RUN/extracted.spice as the
 # subcircuit extracted a b vss, for checks/resistor_size.sh to simulate.
 # Environment: RES_CELL, RES_LAYOUT (a .mag, or else a GDS), RES_RUN.
+source [file join [file dirname [file normalize [info script]]] .. layout tile netlist.tcl]
+
 proc size_fail {message} {
     puts "resistor_size: FAIL: $message"
     exit 1
@@ -36,17 +38,7 @@ proc extract_resistor {} {
     load $cell
     flatten ${cell}_flat
     load ${cell}_flat
-    select top cell
-
-    # extract flat
-    extract path $run
-    extract all
-    ext2spice cthresh 0
-    set flat [file join $run flat.spice]
-    ext2spice -p $run -o $flat
-    set handle [open $flat]
-    set body [read $handle]
-    close $handle
+    set body [festoon::flat_netlist $run flat]
     if {![regexp {res_high_po} $body]} {
         error "the extracted $cell holds no res_high_po"
     }

@@ -6,6 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set gds [file join $root build gds mim_unit.gds]
 set run [file join $root build sizing extract]
+source [file join $root layout tile netlist.tcl]
 units microns
 snap internal
 units microns
@@ -18,17 +19,9 @@ proc extract_unit {gds run} {
     load mim_unit
     flatten mim_unit_flat
     load mim_unit_flat
-    select top cell
-    extract path $run
-    extract all
-    ext2spice cthresh 0
-    set flat [file join $run mim_unit_flat.spice]
-    ext2spice -p $run -o $flat
+    set body [festoon::flat_netlist $run mim_unit_flat]
 
     # wrap the flat netlist as the unit's subcircuit
-    set handle [open $flat]
-    set body [read $handle]
-    close $handle
     if {![regexp {cap_mim_m3_1} $body] || ![regexp {cap_mim_m3_2} $body]} {
         error "the extracted unit lacks a MiM device"
     }
@@ -47,15 +40,7 @@ proc extract_wire {run} {
         box values 0um ${y}um 0.3um [expr {$y + 0.3}]um
         label $name c metal2
     }
-    select top cell
-    extract path $run
-    extract all
-    ext2spice cthresh 0
-    set netlist [file join $run phase_wire.spice]
-    ext2spice -p $run -o $netlist
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
+    set text [festoon::flat_netlist $run phase_wire]
 
     # add every capacitor on the middle wire
     set total 0.0

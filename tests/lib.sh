@@ -10,6 +10,17 @@ magic_batch() {
     magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$@" </dev/null
 }
 
+# Run a Magic test script that prints its own cases, and pass only when
+# Magic exits cleanly and the closing line counts no failure
+magic_test() {
+    local script=$1 log=$2 status
+    mkdir -p "$(dirname "$log")"
+    magic_batch "$script" >"$log" 2>&1
+    status=$?
+    grep -E '^  (pass|FAIL)|^        |passed, .* failed' "$log"
+    tail -n 1 "$log" | grep -q '^[0-9]* passed, 0 failed$' && [ $status -eq 0 ]
+}
+
 # Record one case
 record() {
     local name=$1 ok=$2
