@@ -88,7 +88,7 @@ proc area::row_height {geometry floorplan} {
 
 # Tile area of one design point
 # geometry: side plates enclosure least_width site switch_width switch_width_um
-#   switch_height tap_width tie_size
+#   switch_height tap_width tie_size driver_width
 # floorplan: trunk_um dummy_um clearance_um
 # The least area over the even row counts, or the area at a given row count.
 proc area::tile {point geometry floorplan {only_rows ""}} {
@@ -100,8 +100,8 @@ proc area::tile {point geometry floorplan {only_rows ""}} {
     set dummy [area::dummy_ring_width $geometry $floorplan]
     set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
     set row [area::row_height $geometry $floorplan]
-    set switches [expr {8 * [dict get $point width_um] / [dict get $geometry switch_width_um] \
-        * [dict get $geometry switch_width]}]
+    set switches [expr {8 * ([dict get $point width_um] / [dict get $geometry switch_width_um] \
+        * [dict get $geometry switch_width] + [dict get $geometry driver_width])}]
 
     # try each even row count that divides the array, split by the switch row
     set best ""

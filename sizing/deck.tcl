@@ -5,7 +5,7 @@ namespace eval deck {
 }
 
 # Model includes for one corner, composed as the kit's own library sections are
-proc deck::header {corner} {
+proc deck::header {corner {seed ""}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "deck: PDK_ROOT is not set"
@@ -28,8 +28,12 @@ proc deck::header {corner} {
     }
     set rescap [string map {nom typical} "res_${res}__cap_${cap}"]
     set lines [list "* [dict get $corner name]: $process, [dict get $corner vdd] V, [dict get $corner temp] C, res $res, cap $cap"]
-    foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+    set mismatch [expr {$seed eq "" ? 0 : 1}]
+    foreach param [list MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1] {
         lappend lines ".param $param"
+    }
+    if {$mismatch} {
+        lappend lines ".options seed=$seed"
     }
     foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
             continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
@@ -44,6 +48,43 @@ proc deck::header {corner} {
     }
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $lines "\n"]
+}
+
+# Split a run's parameters into numbers, kit cells named as text and the
+# mismatch seed. A seed of a whole number from 1 turns the kit's mismatch on.
+proc deck::split_params {params} {
+    set numbers [dict create]
+    set cells [dict create]
+    set seed ""
+    dict for {name value} $params {
+        if {$name eq "seed"} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "deck: the seed must be a whole number of at least 1, not $value"
+            }
+            set seed $value
+        } elseif {[string is double -strict $value]} {
+            dict set numbers $name $value
+        } elseif {[regexp {^sky130_fd_sc_hd__[a-z0-9_]+$} $value]} {
+            dict set cells $name $value
+        } else {
+            error "deck: parameter $name = $value is neither a number nor a sky130_fd_sc_hd cell"
+        }
+    }
+    return [list $numbers $cells $seed]
+}
+
+# Put each kit cell named by a parameter in place of @NAME@
+proc deck::cells {text cells path} {
+    dict for {name cell} $cells {
+        if {[string first "@$name@" $text] < 0} {
+            error "deck: $path has no @$name@ for the cell $cell"
+        }
+        set text [string map [list "@$name@" $cell] $text]
+    }
+    if {[regexp {@([a-z_]+)@} $text -> left]} {
+        error "deck: $path needs a cell for @$left@"
+    }
+    return $text
 }
 
 # Substitute the paths a deck may name
@@ -133,20 +174,67 @@ proc deck::prepare {corner path params folder} {
     set title [lindex [split $body "\n"] 0]
     set body [join [lrange [split $body "\n"] 1 end] "\n"]
 
-    set lines [list $title [deck::header $corner]]
-    dict for {name value} $params {
+    lassign [deck::split_params $params] numbers cells seed
+    set lines [list $title [deck::header $corner $seed]]
+    dict for {name value} $numbers {
         lappend lines ".param $name=$value"
     }
-    lappend lines [deck::repeats [deck::paths $body] $params]
+    lappend lines [deck::cells [deck::repeats [deck::paths $body] $numbers] $cells $path]
+
+    # keep a finished run of the same deck, settings and project includes
+    set text [join $lines "\n"]
+    set init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    set key [deck::key $text $init]
+    if {[deck::finished $folder $key]} {
+        return 1
+    }
 
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
-    puts $handle [join $lines "\n"]
+    puts $handle $text
     close $handle
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    puts $handle $init
     close $handle
+    set handle [open [file join $folder key] w]
+    puts -nonewline $handle $key
+    close $handle
+    return 0
+}
+
+# Digest of a run: its deck, its settings and every file it includes from
+# the project. The kit's model files are left out, so a new kit needs a
+# clean build.
+proc deck::key {text init} {
+    variable root
+    package require sha1
+    set parts [list $text $init]
+    foreach {all path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        if {[string first $root [file normalize $path]] == 0} {
+            if {![file readable $path]} {
+                error "deck: the included file $path cannot be read"
+            }
+            set handle [open $path]
+            lappend parts [read $handle]
+            close $handle
+        }
+    }
+    return [sha1::sha1 -hex [join $parts "\n"]]
+}
+
+# True where a folder holds a run of this key that ended cleanly
+proc deck::finished {folder key} {
+    foreach name {key status run.txt} {
+        if {![file readable [file join $folder $name]]} { return 0 }
+    }
+    set handle [open [file join $folder key]]
+    set old [read $handle]
+    close $handle
+    set handle [open [file join $folder status]]
+    set status [string trim [read $handle]]
+    close $handle
+    return [expr {$old eq $key && $status eq "0"}]
 }
 
 # Read a finished run folder
@@ -180,19 +268,24 @@ proc deck::command {folder} {
 
 # Run one deck at one corner with parameters, in its own folder, and read its figures
 proc deck::run {corner path params expected folder} {
-    deck::prepare $corner $path $params $folder
-    exec {*}[deck::command $folder]
+    if {![deck::prepare $corner $path $params $folder]} {
+        exec {*}[deck::command $folder]
+    }
     return [deck::collect $corner $path $expected $folder]
 }
 
 # Run many decks, at most workers at a time, each in its own folder.
-# jobs: list of {corner path params expected folder}; returns their figures in order.
-proc deck::run_many {jobs workers} {
+# jobs: list of {corner path params expected folder}; returns their figures in
+# order. A run whose failure matches the pattern allowed gives {failed
+# message} in place of its figures; any other failure stops them all.
+proc deck::run_many {jobs workers {allowed ""}} {
+    set waiting {}
     foreach job $jobs {
         lassign $job corner path params expected folder
-        deck::prepare $corner $path $params $folder
+        if {![deck::prepare $corner $path $params $folder]} {
+            lappend waiting $folder
+        }
     }
-    set waiting [lmap job $jobs {lindex $job 4}]
     set running {}
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $workers && [llength $waiting]} {
@@ -209,7 +302,13 @@ proc deck::run_many {jobs workers} {
     set results {}
     foreach job $jobs {
         lassign $job corner path params expected folder
-        lappend results [deck::collect $corner $path $expected $folder]
+        if {[catch {deck::collect $corner $path $expected $folder} figures]} {
+            if {$allowed eq "" || ![string match $allowed $figures]} {
+                error $figures
+            }
+            set figures [dict create failed $figures]
+        }
+        lappend results $figures
     }
     return $results
 }

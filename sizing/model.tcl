@@ -25,14 +25,16 @@ proc model::cdiv {a b} {
 }
 
 # Circuit values of one design point at one corner
-# point: width_um units res_units; corner: ron_w unit_pf unit_ohm route_pf;
-# timing: dead_ps (effective dead time a phase) flo
+# point: width_um units res_series res_parallel; corner: ron_w unit_pf
+# unit_ohm route_pf wire_ohm; timing: dead_ps (effective dead time a phase) flo
+# r_in is res_series rows of res_parallel units, and the switch path carries
+# wire_ohm of wiring beside the switch.
 proc model::circuit {point corner timing} {
     variable paths
     variable source_ohm
     variable load_ohm
-    set ron [expr {[dict get $corner ron_w] / [dict get $point width_um]}]
-    set rin [expr {[dict get $corner unit_ohm] / [dict get $point res_units]}]
+    set ron [expr {[dict get $corner ron_w] / [dict get $point width_um] + [dict get $corner wire_ohm]}]
+    set rin [expr {[dict get $corner unit_ohm] * [dict get $point res_series] / [dict get $point res_parallel]}]
     set thevenin [expr {($source_ohm + $rin) * $load_ohm / ($source_ohm + $rin + $load_ohm)}]
     set cap [expr {([dict get $point units] * [dict get $corner unit_pf] + [dict get $corner route_pf]) * 1e-12}]
     set period [expr {1.0 / [dict get $timing flo]}]

@@ -8,49 +8,71 @@ proc report::write_file {path text} {
     close $handle
 }
 
+proc report::cell {name} {
+    return [string map {sky130_fd_sc_hd__ {}} $name]
+}
+
 # Parameter files of the filter and of the clock generator's budget
-proc report::write_params {root point dead drivers area wire_ff} {
-    set width [dict get $point width_um]
-    set slow [study::driver $drivers $point slow_lowrc]
-    set fast [study::driver $drivers $point fast]
-    set filter [join [list \
+proc report::write_params {root point entry range floors context} {
+    set corners [dict get $entry corners]
+    set filter [list \
         "# Filter parameters" \
         "" \
         "# Written by sizing/sizing.tcl (make sizing) from its study; run it again rather than edit." \
         "set paths 8" \
-        "set switch_width_um $width" \
+        "set switch_width_um [dict get $point width_um]" \
         "set switch_units [dict get $point switch_units]" \
         "set switch_unit_um $study::switch_unit_um" \
         "set switch_length_um 0.15" \
         "set mim_units [dict get $point units]" \
-        "set mim_rows [dict get $area rows]" \
-        "set mim_columns [dict get $area columns]" \
-        "set rin_units [dict get $point res_units]" \
+        "set rin_series [dict get $point res_series]" \
+        "set rin_parallel [dict get $point res_parallel]" \
         "set res_width_um $study::res_width" \
         "set res_length_um $study::res_length" \
+        "set wire_budget_ohm $study::wire_ohm" \
         "set trunk_um [dict get $study::floorplan trunk_um]" \
         "set dummy_um [dict get $study::floorplan dummy_um]" \
-        ""] "\n"]
-    report::write_file [file join $root params npath_filter.tcl] $filter
+        "set pulse_inverter [dict get $point inverter]" \
+        "set pulse_nor [dict get $point nor]" \
+        "set driver_first_fingers [dict get $point first_fingers]" \
+        "set driver_last_fingers [dict get $point last_fingers]" \
+        "set driver_nfet_finger_um $driver::nfet_finger_um" \
+        "set driver_pfet_finger_um [dict get $point pfet_finger_um]" \
+        ""]
+    report::write_file [file join $root params npath_filter.tcl] [join $filter "\n"]
 
-    set clock [join [list \
+    set clock [list \
         "# Clock generator budget" \
         "" \
         "# Written by sizing/sizing.tcl (make sizing) from its study; run it again rather than edit." \
-        "# Dead time is the gap at half supply between phase k falling and phase k+1 rising." \
+        "# Edges are 10 to 90 % at the filter's tap pins, under the load of one tap wire and" \
+        "# two phase drivers. The dead time is the gap at half supply from phase k falling" \
+        "# to phase k+1 rising, at the switch gates." \
         "set phases 8" \
-        "set dead_time_min_ps $study::tap_error_ps" \
-        "set dead_time_max_ps [format %.1f $dead]" \
-        "set rise_slow_ps [format %.1f [dict get $slow rise_ps]]" \
-        "set fall_slow_ps [format %.1f [dict get $slow fall_ps]]" \
-        "set gate_gap_slow_ps [format %.1f [dict get $slow gap_ps]]" \
-        "set power_fast_mw [format %.3f [dict get $fast power_mw]]" \
-        "set phase_wire_ff $wire_ff" \
-        "set pulse_gate {clkinv_2 on tap k, clkbuf_8 on tap k+1, nor2_4}" \
-        "set predriver {inv_2 inv_8 [expr {([dict get $point last_count] + 1) / 2}] clkinv_16}" \
-        "set last_stage {[dict get $point last_count] clkinv_16}" \
-        ""] "\n"]
-    report::write_file [file join $root params clock_budget.tcl] $clock
+        "set tap_buffer [dict get $point tap_buffer]" \
+        "set tap_wire_um [format %.1f [expr {[driver::tap_wire_ff $context [dict get $point width_um]] / [dict get $context wire_ff_per_um]}]]" \
+        "set tap_wire_ff [format %.1f [driver::tap_wire_ff $context [dict get $point width_um]]]" \
+        "set gate_wire_ff [format %.1f [driver::gate_wire_ff $context [dict get $point width_um]]]"]
+    dict for {name figures} $corners {
+        set rise [dict get $figures tap_rise_ps]
+        set fall [dict get $figures tap_fall_ps]
+        lappend clock "set tap_edge_fastest_ps($name) [format %.1f [expr {min($rise, $fall)}]]" \
+            "set tap_edge_slowest_ps($name) [format %.1f [expr {max($rise, $fall)}]]"
+    }
+    dict for {flo items} $floors {
+        set mhz [expr {int($flo / 1e6)}]
+        lappend clock "set spacing_loop_ps($mhz) [format %.2f [dict get $items loop]]" \
+            "set spacing_cell_ps($mhz) [format %.2f [dict get $items cell]]" \
+            "set spacing_buffer_ps($mhz) [format %.2f [dict get $items buffer]]" \
+            "set spacing_excess_ps($mhz) [format %.2f [dict get $items total]]"
+    }
+    lappend clock \
+        "set dead_time_min_ps [format %.1f [dict get $range least]]" \
+        "set dead_time_max_ps [format %.1f [dict get $range largest]]" \
+        "set power_fast_mw [format %.3f [dict get $corners fast power_mw]]" \
+        "set tap_power_fast_mw [format %.3f [dict get $corners fast tap_power_mw]]" \
+        ""
+    report::write_file [file join $root params clock_budget.tcl] [join $clock "\n"]
 }
 
 # Markdown table from a header and rows
@@ -73,232 +95,432 @@ proc report::device_table {devices} {
         "resistor unit (ohm)" "MiM stack (fF/um2)" "MiM unit, extracted (pF)"} $rows]
 }
 
-proc report::driver_table {drivers} {
+proc report::gate_table {gates gate} {
     set rows {}
-    dict for {key corners} $drivers {
-        set slow [dict get $corners slow_lowrc]
-        lappend rows [list {*}$key [format %.1f [dict get $slow rise_ps]] [format %.1f [dict get $slow fall_ps]] \
-            [format %.1f [dict get $slow gap_ps]] [format %.1f [study::edge_loss $slow]] \
-            [format %.3f [dict get $corners fast power_mw]]]
+    foreach row $gates {
+        set chosen [expr {[dict get $row tap_buffer] eq [dict get $gate tap_buffer]
+            && [dict get $row inverter] eq [dict get $gate inverter] ? "chosen" : ""}]
+        lappend rows [list [report::cell [dict get $row tap_buffer]] [report::cell [dict get $row inverter]] \
+            [format %.1f [dict get $row gap_fast]] [format %.1f [dict get $row gap_least]] [format %.1f [dict get $row floor]] \
+            [format %.1f [dict get $row gap_slow]] [format %.3f [dict get $row power]] [format %.3f [dict get $row tap_power]] $chosen]
     }
-    return [report::table {"switch W (um)" "last-stage cells" "rise, slow (ps)" "fall, slow (ps)" "gate gap, slow (ps)" \
-        "edge loss, slow (ps)" "power, fast (mW)"} $rows]
+    return [report::table {"tap buffer" inverter "gap, fast (ps)" "least gap, fast, mismatch (ps)" "floor (ps)" \
+        "gap, slow_lowrc (ps)" "vdd_drv power, fast (mW)" "tap power, fast (mW)" ""} $rows]
 }
 
-# Map of the window: for each width and unit count, the best resistor count
-# and its dead-time limit, or else the walls that close the resistor count
-# that fails the fewest
-proc report::window_map {spec rows} {
-    set cells [dict create]
-    foreach row $rows {
-        lassign $row point dead values margins ok
-        set key "[dict get $point width_um] [dict get $point units]"
-        set failing {}
-        dict for {wall margin} $margins {
-            if {$margin < 0} { lappend failing $wall }
+proc report::candidate_table {candidates} {
+    set rows {}
+    foreach entry $candidates {
+        set candidate [dict get $entry candidate]
+        set corners [dict get $entry corners]
+        if {[dict get $entry failed] ne ""} {
+            lappend rows [concat [list [dict get $entry width] [dict get $candidate first_fingers] [dict get $candidate last_fingers] \
+                [dict get $candidate pfet_finger_um] [dict get $entry failed]] \
+                [lrepeat 7 ""]]
+            continue
         }
-        if {$dead < $study::tap_error_ps} { lappend failing dead_time }
-        if {$ok} {
-            set rank [expr {-1000.0 - $dead}]
-            set text "[format %.0f $dead] ps (r [dict get $point res_units], n [dict get $point last_count])"
+        set slow [dict get $corners slow_lowrc]
+        set fast [dict get $corners fast]
+        lappend rows [list [dict get $entry width] [dict get $candidate first_fingers] [dict get $candidate last_fingers] \
+            [dict get $candidate pfet_finger_um] \
+            [format %.0f [dict get $slow rise_ps]] [format %.0f [dict get $slow fall_ps]] \
+            [format %.0f [dict get $slow driver_rise_ps]]/[format %.0f [dict get $slow driver_fall_ps]] \
+            [format %.0f [dict get $fast driver_rise_ps]]/[format %.0f [dict get $fast driver_fall_ps]] \
+            [format %.1f [dict get $fast gap_ps]] [format %.1f [dict get $slow gap_ps]] \
+            [format %.1f [study::edge_loss $slow]] [format %.3f [dict get $fast power_mw]]]
+    }
+    return [report::table {"W (um)" "stage 1 fingers" "stage 2 fingers" "pfet finger (um)" "rise, slow_lowrc (ps)" \
+        "fall, slow_lowrc (ps)" "driver rise/fall delay, slow_lowrc (ps)" "driver rise/fall delay, fast (ps)" \
+        "gap, fast (ps)" "gap, slow_lowrc (ps)" "edge loss, slow_lowrc (ps)" "vdd_drv power, fast (mW)"} $rows]
+}
+
+# Map of the window: for each switch width and driver, the least clock power
+# of the points that clear every other wall, or else the walls that close
+# the point that misses the fewest
+proc report::window_map {rows} {
+    set cells [dict create]
+    set columns {}
+    foreach row $rows {
+        lassign $row point values margins entry
+        set column "[dict get $point first_fingers]/[dict get $point last_fingers]"
+        if {$column ni $columns} { lappend columns $column }
+        set key [list [dict get $point width_um] $column]
+        set failing [study::missed $margins]
+        set power [dict get $values power]
+        if {[llength $failing] == 0} {
+            set rank [list 0 $power]
+            set text "[format %.2f $power] mW"
+        } elseif {$failing eq "clock_power"} {
+            set rank [list 1 $power]
+            set text "[format %.2f $power] mW, over"
         } else {
-            set rank [llength $failing]
+            set rank [list [expr {1 + [llength $failing]}] $power]
             set text [join $failing ", "]
         }
-        if {![dict exists $cells $key] || $rank < [lindex [dict get $cells $key] 0]} {
+        if {![dict exists $cells $key] || [lindex $rank 0] < [lindex [dict get $cells $key] 0 0]
+                || ([lindex $rank 0] == [lindex [dict get $cells $key] 0 0] && [lindex $rank 1] < [lindex [dict get $cells $key] 0 1])} {
             dict set cells $key [list $rank $text]
         }
     }
     set widths [lsort -integer -unique [lmap key [dict keys $cells] {lindex $key 0}]]
-    set units [lsort -integer -unique [lmap key [dict keys $cells] {lindex $key 1}]]
     set table_rows {}
     foreach width $widths {
-        set row [list $width]
-        foreach count $units {
-            lappend row [lindex [dict get $cells "$width $count"] 1]
+        set line [list $width]
+        foreach column $columns {
+            set key [list $width $column]
+            lappend line [expr {[dict exists $cells $key] ? [lindex [dict get $cells $key] 1] : "gate does not settle"}]
         }
-        lappend table_rows $row
+        lappend table_rows $line
     }
-    return [report::table [concat [list "W (um) by units a path"] $units] $table_rows]
+    return [report::table [concat [list "W (um) by driver fingers"] $columns] $table_rows]
 }
 
-proc report::margin_table {spec table} {
+proc report::margin_table {spec table checks} {
+    set simulated [dict create]
+    foreach check $checks {
+        lassign $check name flo modelled figures
+        dict set simulated $name $flo $figures
+    }
     set rows {}
-    foreach {row figure side} {il il_db max s11 s11_db max bandwidth bw_mhz min bandwidth bw_mhz max attenuation atten_db min} {
+    foreach {row figure side} {il il_db max s11 s11_db max bandwidth bw_mhz min bandwidth bw_mhz max \
+            attenuation atten_db min attenuation_lo100 atten_db min} {
         set bound [spec::bound $spec $row $side]
         dict for {corner los} $table {
             foreach flo {100e6 200e6} {
                 if {$row in {bandwidth attenuation} && $flo == 100e6} continue
+                if {$row eq "attenuation_lo100" && $flo == 200e6} continue
                 set value [dict get $los $flo $figure]
-                lappend rows [list $row $corner [expr {int($flo / 1e6)}] [format %.2f $value] \
-                    "$side $bound" [format %.2f [model::margin $value $side $bound]]]
+                set line [list $row $corner [expr {int($flo / 1e6)}] "$side $bound" [format %.2f $value] \
+                    [format %.2f [model::margin $value $side $bound]]]
+                if {[dict exists $simulated $corner $flo]} {
+                    set measured [dict get $simulated $corner $flo $figure]
+                    lappend line [format %.2f $measured] [format %.2f [model::margin $measured $side $bound]]
+                } else {
+                    lappend line "not run" ""
+                }
+                lappend rows $line
             }
         }
     }
-    dict for {corner los} $table {
-        set value [dict get $los 100e6 atten_db]
-        lappend rows [list attenuation_lo100 $corner 100 [format %.2f $value] "min 12.0" \
-            [format %.2f [model::margin $value min 12.0]]]
-    }
-    return [report::table {row corner "LO (MHz)" model limit margin} $rows]
+    return [report::table {row corner "LO (MHz)" limit model "model margin" simulation "simulation margin"} $rows]
 }
 
-proc report::check_table {checks} {
+proc report::check_table {checks entry} {
     set rows {}
     foreach check $checks {
         lassign $check name flo modelled simulated
+        set driver [study::phase_figures $entry $name $flo]
+        set line [list $name [expr {int($flo / 1e6)}]]
         foreach figure {il_db s11_db bw_mhz atten_db} {
-            lappend rows [list $name [expr {int($flo / 1e6)}] $figure [format %.2f [dict get $modelled $figure]] \
-                [format %.2f [dict get $simulated $figure]]]
+            lappend line "[format %.2f [dict get $modelled $figure]] / [format %.2f [dict get $simulated $figure]]"
+        }
+        lappend line "[format %.1f [dict get $driver gap_ps]] / [format %.1f [dict get $simulated gap_ps]]" \
+            "[format %.2f [dict get $simulated duty_low_pct]] to [format %.2f [dict get $simulated duty_high_pct]]" \
+            [expr {$flo == 200e6 ? "[format %.3f [dict get $driver power_mw]] / [format %.3f [dict get $simulated power_mw]]" : "[format %.3f [dict get $simulated power_mw]]"}]
+        lappend rows $line
+    }
+    return [report::table {corner "LO (MHz)" "IL (dB)" "S11 (dB)" "BW (MHz)" "attenuation (dB)" "gap (ps)" "duty (%)" "vdd_drv power (mW)"} $rows]
+}
+
+proc report::corner_timing_table {entry} {
+    set rows {}
+    foreach {flo key} {200e6 corners 100e6 low} {
+        dict for {name figures} [dict get $entry $key] {
+            lappend rows [list $name [expr {int($flo / 1e6)}] [format %.0f [dict get $figures rise_ps]] \
+                [format %.0f [dict get $figures fall_ps]] \
+                [format %.0f [dict get $figures driver_rise_ps]] [format %.0f [dict get $figures driver_fall_ps]] \
+                [format %.1f [dict get $figures gap_ps]] [format %.1f [dict get $figures gap_threshold_ps]] \
+                [format %.1f [dict get $figures width_ps]] [format %.1f [study::edge_loss $figures]] \
+                [format %.0f [dict get $figures tap_rise_ps]] [format %.0f [dict get $figures tap_fall_ps]] \
+                [format %.3f [dict get $figures power_mw]] [format %.3f [dict get $figures tap_power_mw]]]
         }
     }
-    return [report::table {corner "LO (MHz)" figure model simulation} $rows]
+    return [report::table {corner "LO (MHz)" "gate rise (ps)" "gate fall (ps)" "driver rise delay (ps)" "driver fall delay (ps)" \
+        "gap at half supply (ps)" "gap at 0.4 V (ps)" "width at half supply (ps)" "edge loss (ps)" \
+        "tap rise (ps)" "tap fall (ps)" "vdd_drv power (mW)" "vdd tap power (mW)"} $rows]
 }
 
-# docs/sizing.md, written from the study
-proc report::write_doc {root spec point dead values margins table devices drivers checks misses rows area wire_ff wire_um targets} {
-    set width [dict get $point width_um]
-    set slow [study::driver $drivers $point slow_lowrc]
-    set fast [study::driver $drivers $point fast]
-    set agreement [expr {[llength $misses] ? "The model and the simulation disagree beyond the limits: [join $misses {; }]." \
-        : "Every figure agrees within these limits."}]
-    set text [join [list \
-[report::design_section "the chosen point"] \
-"" \
-"## Window" \
-"" \
-"The N-path relations bound the scan first. At slow, with r_in of seven units, BW = 1 / (pi N R C) at the table's least bandwidth allows at most [format %.1f [dict get $targets cap_pf]] pF a path, and a stopband floor Ron / (Ron + R) at the table's least attenuation allows at most [format %.2f [dict get $targets ron]] ohm of Ron. The floor ignores the tail of the baseband response and the dead time, which the model adds." \
-"" \
-"Each cell gives the largest dead time at half supply that keeps the attenuation at slow_lowrc, for the best resistor count, or the walls that close the point at every resistor count. The power wall keeps [expr {int($study::power_reserve * 100)}] % of the clock_power limit in reserve for the layout. A point also needs room for the tap-spacing error of $study::tap_error_ps ps." \
-"" \
-[report::window_map $spec $rows] \
-"" \
-"## Chosen point" \
-"" \
-"The study chooses the point with the widest dead-time window, and the lower power among equals." \
-"" \
-[report::table {parameter value} [list \
-    [list "switch width" "$width um, [dict get $point switch_units] units of 20 um"] \
-    [list "driver last stage" "[dict get $point last_count] clkinv_16"] \
-    [list "MiM units a path" "[dict get $point units], in [dict get $area rows] rows of [dict get $area columns]"] \
-    [list "r_in" "[dict get $point res_units] res_high_po units of $study::res_width by $study::res_length um in parallel"] \
-    [list "tile" "[format %.0f [dict get $area width_um]] by [format %.0f [dict get $area height_um]] um, [format %.0f [dict get $area area_um2]] um2"] \
-    [list "clock power at fast" "[format %.3f [dict get $fast power_mw]] mW"]]] \
-"" \
-"## Margins" \
-"" \
-"The model's figures at the largest dead time of the budget, [format %.1f $dead] ps, with the slow edges of the chain. A positive margin meets the row." \
-"" \
-[report::margin_table $spec $table] \
-"" \
-"The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes. The model gives about 1 dB there at every point, so attenuation_lo100 stays open." \
-"" \
-"## Clock generator budget" \
-"" \
-"params/clock_budget.tcl holds the budget. The clock generator must keep the gap at half supply between [format %.0f $study::tap_error_ps] and [format %.1f $dead] ps at every corner, give edges at the switch gates no slower than [format %.1f [dict get $slow rise_ps]] ps rising and [format %.1f [dict get $slow fall_ps]] ps falling at slow, and draw at most [format %.3f [dict get $fast power_mw]] mW from vdd_drv at fast. The lower bound is an allocation for the tap-spacing error of the delay line, which is not built yet." \
-"" \
-"## Second simulation" \
-"" \
-"sizing/decks/filter.sp simulates the schematic filter at the chosen point, eight switch units of nfet_01v8 and the kit's MiM devices, driven by bench pulses with the chain's slow edges and the largest dead time. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth, which each catch a factor of 2. $agreement" \
-"" \
-[report::check_table $checks] \
-"" \
-[report::measured_sections $devices $drivers $wire_ff $wire_um] \
-""] "\n"]
-    report::write_file [file join $root docs sizing.md] $text
-}
-
-# docs/sizing.md when no point clears every wall
-proc report::write_empty {root spec devices drivers rows wire_ff wire_um openings near checks misses table} {
-    dict with openings {}
-    set remaining [expr {$limit - $gate_mw - $wire_mw}]
-    set fast_energy [dict get $devices fast gate_energy_fj]
-    set steady_gate [expr {$steady_width * $fast_energy * 1e-15 * 8 * 200e6 * 1e3}]
-    set combined [expr {$limit - $steady_gate / 2.0}]
-    lassign $near point dead values margins
-    set agreement [expr {[llength $misses] ? "The model and the simulation disagree beyond the limits: [join $misses {; }]." \
-        : "Every figure agrees within these limits, so the model that closes the window is confirmed at this point."}]
-    set lightest Inf
-    dict for {key corners} $drivers {
-        set lightest [expr {min($lightest, [dict get $corners fast power_mw])}]
+proc report::floor_table {floors} {
+    set rows {}
+    dict for {flo items} $floors {
+        lappend rows [list [expr {int($flo / 1e6)}] [format %.2f [dict get $items loop]] [format %.2f [dict get $items cell]] \
+            [format %.2f [dict get $items buffer]] [format %.2f [dict get $items total]]]
     }
-    set text [join [list \
-[report::design_section "a point"] \
-"" \
-"## Result" \
-"" \
-"No point clears every wall, so the window is empty. The clock-driver power closes every point. The lightest chain measured draws [format %.2f $lightest] mW from vdd_drv at fast, above the [format %.1f $limit] mW of clock_power. The map gives, for each switch width and unit count, the walls missed at the resistor count and last stage that miss the fewest. dead_time means that the attenuation leaves less than the $study::tap_error_ps ps that the tap-spacing error needs." \
-"" \
-[report::window_map $spec $rows] \
-"" \
-"## What closes the window" \
-"" \
-"At slow_lowrc the attenuation needs W of at least [format %.0f $width] um, with $units units a path and $res resistor units, even with the sharpest edges measured (an edge loss of [format %.1f $least_loss] ps) and the least dead time of $study::tap_error_ps ps. Fewer units widen the bandwidth and let more of the tone at f_LO + 100 MHz through. More units miss the bandwidth at slow. At fast, the switch gates of that width draw [format %.2f $gate_mw] mW and the phase wires of [format %.0f $wire_um] um ([format %.1f $wire_ff] fF each) draw [format %.2f $wire_mw] mW. That leaves [format %.2f $remaining] mW for the pulse gates and the drivers. The lightest chain measured, one clkinv_16 in the last stage at W = $nearest um, spends [format %.2f $overhead] mW in its own cells." \
-"" \
-"## Changes that would open it" \
-"" \
-[report::table {change effect} [list \
-    [list "Form the pulses in the filter beside the switches and send the DLL's taps down the long wires, so that vdd charges the wires" \
-        "[format %.2f $wire_mw] mW less on vdd_drv. The wires' power moves to the stretch row clock_total_power"] \
-    [list "Make r_in of a resistor whose value holds at slow_lowrc, so that the low-resistance corner does not cut the attenuation" \
-        "The least width falls from [format %.0f $width] to [format %.0f $steady_width] um, [format %.2f [expr {$gate_mw - $steady_gate}]] mW less gate power"] \
-    [list "Share charge between the falling gate k and the rising gate k+1 before the drivers finish each edge" \
-        "Up to half the gate power, [format %.2f [expr {$steady_gate / 2.0}]] mW at [format %.0f $steady_width] um, for an ideal share"] \
-    [list "Draw a last stage of the project's own, with less self-load than clkinv_16 and no matched rise and fall" \
-        "Not quantified by this study. The chain's own cells now take [format %.2f $overhead] mW"]]] \
-"" \
-"With the first three together, the switch gates at [format %.0f $steady_width] um would leave [format %.2f $combined] mW for the pulse gates and drivers at fast, against the [format %.2f $overhead] mW that the lightest kit-cell chain spends. That opens the window only if the charge share comes near its ideal, so the design must be decided before the filter is laid out." \
-"" \
-"## Nearest point, checked by simulation" \
-"" \
-"The nearest point misses the fewest walls at the least power: W = [dict get $point width_um] um, [dict get $point units] units a path, [dict get $point res_units] resistor units and [dict get $point last_count] clkinv_16 in the last stage, drawing [format %.2f [dict get $values power]] mW at fast. sizing/decks/filter.sp simulates the schematic filter there, with bench pulses of the chain's slow edges and a dead time of [format %.1f $dead] ps. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth, which each catch a factor of 2. $agreement" \
-"" \
-[report::check_table $checks] \
-"" \
-"The model's margins at the nearest point, against each row at each corner, follow. A positive margin meets the row." \
-"" \
-[report::margin_table $spec $table] \
-"" \
-"The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes. The model and the simulation give about 1 dB there, so attenuation_lo100 stays open at every point." \
-"" \
-[report::measured_sections $devices $drivers $wire_ff $wire_um] \
-""] "\n"]
-    report::write_file [file join $root docs sizing.md] $text
+    return [report::table {"LO (MHz)" "loop static phase error (ps)" "delay cell error (ps)" "tap buffers (ps)" "largest excess (ps)"} $rows]
 }
 
-proc report::weights_sentence {} {
-    lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error
-    return "The smallest integer pair within 0.15 % of that ratio is $low and $high, with an error of [format %.3f [expr {$error * 100}]] %."
+proc report::rail_table {rails} {
+    set rows {}
+    foreach row $rails {
+        if {![dict get $row settled]} {
+            lappend rows [concat [list [dict get $row rail] [format %.0f [dict get $row ron_w]] \
+                "the gate does not settle with any pfet of the scan"] [lrepeat 7 ""]]
+            continue
+        }
+        lappend rows [list [dict get $row rail] [format %.0f [dict get $row ron_w]] [format %.2f [dict get $row last_pfet]] \
+            [format %.1f [expr {[dict get $row match] * 100}]] [format %.0f [dict get $row rise]] \
+            [format %.0f [dict get $row fall]] [format %.1f [dict get $row gap]] [format %.2f [dict get $row atten]] \
+            [format %.2f [dict get $row il]] [format %.3f [dict get $row power]]]
+    }
+    return [report::table {"last-stage rail (V)" "Ron W (ohm um)" "last-stage pfet finger (um)" "rise against fall delay (%)" \
+        "gate rise (ps)" "gate fall (ps)" "gap at half swing (ps)" "attenuation, model (dB)" "IL, model (dB)" \
+        "power from 1.95 V (mW)"} $rows]
 }
 
-# Title and design, which both reports open with
-proc report::design_section {checked} {
+# Title and design, which every report opens with
+proc report::design_section {} {
     return [join [list \
 "# Sizing of the filter" \
 "" \
-"This file is written by sizing/sizing.tcl. Run \`make sizing\` to repeat the study that made every number in it." \
+"This file is written by sizing/sizing.tcl. Run \`make sizing\` to repeat the study that made every number in it, unless a table names another command." \
 "" \
 "## Design" \
 "" \
-"The filter's switch width W, the MiM units of each path and the resistor units of r_in must clear five walls at once. They are the attenuation at slow_lowrc, the bandwidth at slow, the insertion loss at slow, the clock-driver power at fast and the tile area. The study measures the kit's devices at every corner of the specification, simulates the pulse gate and driver chain on one switch, scans the design space with the N-path relations, and checks $checked with a transistor-level schematic filter."] "\n"]
+"The filter's switch width W, the MiM units of each path, the input resistor r_in and the phase driver must clear the walls of the specification at once. They are the attenuation at slow_lowrc, the bandwidth and the insertion loss at every corner, the input match, the clock-driver power at fast, the tile area, and the dead time between the phases. The study measures the kit's devices at every corner, simulates the phase driver beside its switch for every candidate, scans the design space with the N-path relations, and checks the chosen point with a transistor-level schematic filter driven by its own phase drivers." \
+"" \
+"Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter, whose size the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap."] "\n"]
 }
 
-# Devices, driver chain and recombiner weights, which both reports end with
-proc report::measured_sections {devices drivers wire_ff wire_um} {
-    return [join [list \
+# docs/sizing.md, written from the study
+proc report::write_doc {root spec study} {
+    dict with study {}
+    set corners [dict get $entry corners]
+    set fast [dict get $corners fast]
+    set limit [spec::bound $spec clock_power max]
+    set power [dict get $fast power_mw]
+    set spare [expr {$limit - $power}]
+    if {$spare >= $study::power_reserve_mw} {
+        set verdict "The drawn driver meets clock_power with [format %.2f $spare] mW to spare at fast, at least the $study::power_reserve_mw mW that the extracted wiring and mismatch still need."
+    } elseif {$spare >= 0} {
+        set verdict "The drawn driver meets clock_power at fast with [format %.2f $spare] mW to spare, less than the $study::power_reserve_mw mW that the extracted wiring and mismatch still need, so no point clears the power wall."
+    } else {
+        set verdict "No point clears the power wall. The drawn driver misses clock_power at the chosen point by [format %.2f [expr {-$spare}]] mW at fast."
+    }
+    set agreement [expr {[llength $misses] ? "They disagree beyond the limits: [join $misses {; }]." : "Every figure agrees within these limits."}]
+    set width [dict get $point width_um]
+    lassign [report::attempts $point $chain $power $least_rail] attempt_table least_text
+    set text [join [list \
+[report::design_section] \
+"" \
+"## Result" \
+"" \
+"The chosen point is W = $width um, [dict get $point units] MiM units a path and r_in of two rows of [dict get $point res_parallel] resistor units, with a switch driver of [dict get $point first_fingers] and [dict get $point last_fingers] fingers. It clears every wall but the clock power at the least clock power, or every wall where such a point exists. $verdict" \
+"" \
+"[report::rounds_sentence $rounds $corrections]" \
+"" \
+"The map gives, for each switch width and driver, the least clock power at fast of the points that clear every other wall, or else the walls that close the point that misses the fewest. The power wall keeps $study::power_reserve_mw mW of the clock_power limit in reserve, so \"over\" marks a point that clears every other wall." \
+"" \
+[report::window_map $rows] \
+"" \
+"## Chosen point" \
+"" \
+[report::table {parameter value} [list \
+    [list "switch width" "$width um, [dict get $point switch_units] units of $study::switch_unit_um um"] \
+    [list "MiM units a path" [dict get $point units]] \
+    [list "r_in" "[dict get $point res_series] rows in series, each of [dict get $point res_parallel] res_high_po units of $study::res_width by $study::res_length um in parallel"] \
+    [list "pulse gate" "[report::cell [dict get $point inverter]] on tap k and [report::cell [dict get $point nor]]"] \
+    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, each an nfet of $driver::nfet_finger_um um and a pfet of [dict get $point pfet_finger_um] um, a core [format %.2f $core_width] um wide in a slot of [dict get $study::floorplan driver_slot_um] um"] \
+    [list "tap buffer" "[report::cell [dict get $point tap_buffer]] from vdd"] \
+    [list "wiring budget of the switch path" "$study::wire_ohm ohm, in the model and in the second simulation"] \
+    [list "tile" "[format %.0f [dict get $area width_um]] by [format %.0f [dict get $area height_um]] um, [format %.0f [dict get $area area_um2]] um2"] \
+    [list "vdd_drv power at fast" "[format %.3f $power] mW"] \
+    [list "tap power from vdd at fast" "[format %.3f [dict get $fast tap_power_mw]] mW, for clock_total_power"]]] \
+"" \
+"## Dead time" \
+"" \
+"The dead time is the gap at half supply from phase k falling to phase k+1 rising, at the switch gates. Its least value is [format %.1f [dict get $range least]] ps, over $driver::samples mismatch samples of the chosen phase driver at its width (seed [dict get $range seed]), at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz, where its nominal gap is least. Its largest is [format %.1f [dict get $range largest]] ps, at [dict get $range largest_corner], and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the same samples. The first two are allocations that the clock generator must meet. The cell error is [format %.1f [expr {$study::cell_error_share * 100}]] % of an eighth of the period. The present delay cell spreads by [format %.2f [expr {$cell_spread * 100}]] % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation." \
+"" \
+[report::floor_table $floors] \
+"" \
+"The phase driver at each corner and LO with the chosen point's wires. A gate that barely settles within its pulse at 200 MHz shows a larger gap there than at 100 MHz:" \
+"" \
+[report::corner_timing_table $entry] \
+"" \
+"## Margins" \
+"" \
+"The model and the second simulation against each row at each corner. Each corner takes the gap and edge loss that its phase driver gave there. A positive margin meets the row." \
+"" \
+[report::margin_table $spec $table $checks] \
+"" \
+"The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes, so attenuation_lo100 stays open at every point." \
+"" \
+"## Clock power" \
+"" \
+"clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The tap buffers and tap wires run from vdd and count in clock_total_power." \
+"" \
+$attempt_table \
+"" \
+"The third attempt is a study figure only. It lowers the last stage's rail at fast, where the switches are far stronger than the attenuation needs, and counts that stage's current at 1.95 V, as a linear regulator from vdd_drv would draw it. The gap is measured at half the lowered swing. $least_text" \
+"" \
+[report::rail_table $rails] \
+"" \
+"## Tap budget" \
+"" \
+"params/clock_budget.tcl holds the budget at the filter's pins. Every tap wire is [format %.0f [expr {[driver::tap_wire_ff $context $width] / [dict get $context wire_ff_per_um]}]] um long, half the switch row and the entry from the pins, at [format %.1f [driver::tap_wire_ff $context $width]] fF. The clock generator places [report::cell [dict get $point tap_buffer]] on every tap, so its edges at the pins are those of the corner table above, and it must hold the spacing excess of the table under Dead time." \
+"" \
+"## Second simulation" \
+"" \
+"sizing/decks/filter.sp simulates the schematic filter at the chosen point. Eight phase drivers of netlist/phase_driver.spice with the drawn driver's schematic, netlist/switch_driver.spice, drive switch units of nfet_01v8, the kit's MiM devices and r_in of res_high_po. The rounds of the scan ran it at the walls' corners with a driver written from the chosen sizes, and the figures below come from the drawn driver. Each tap pin is fed through the tap buffer cell from vdd, with tap 0 late by the largest spacing excess at slow and slow_lowrc. The switch path carries the $study::wire_ohm ohm wiring budget. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth against the model, and 10 ps on the gap and a ratio of 0.8 to 1.25 on the power against the phase deck, which each catch a factor of 2 or a swapped edge. $agreement Each cell gives the model's figure, then the simulation's." \
+"" \
+[report::check_table $checks $entry] \
+"" \
+"## Phase driver" \
+"" \
+"The pulse gate and the tap buffer were chosen first, on a driver of 2 and 10 fingers at W = $driver::reference_width um. A larger inverter shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the pair with the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
+"" \
+[report::gate_table $gates $gate] \
+"" \
+"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate. The walls allow a mismatch of [expr {int($driver::match_tolerance * 100)}] % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
+"" \
+[report::candidate_table $candidates] \
+"" \
 "## Devices" \
 "" \
 "The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance." \
 "" \
 [report::device_table $devices] \
 "" \
-"## Driver chain" \
+"## Recombiner weights" \
 "" \
-"One phase is a pulse gate of clkinv_2 on tap k, clkbuf_8 on tap k+1 and nor2_4, a pre-driver of inv_2, inv_8 and half as many clkinv_16 as the last stage, and a last stage of one to five clkinv_16 in parallel, all sky130_fd_sc_hd cells from the kit. The last stage sits beside its switch. A phase wire of [format %.0f $wire_um] um, the width of the tile, carries the pre-driver's output at the extracted [format %.1f $wire_ff] fF. The taps are bench sources with 100 ps edges. The edge loss is the half-supply width less the switch's effective on-time, in which each moment counts by how far the switch pulls rf_out from its open voltage towards its on-state floor against the Thevenin resistance. The model adds the edge loss to the dead time and takes no credit where the sum falls below zero." \
+"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
+""] "\n"]
+    report::write_file [file join $root docs sizing.md] $text
+}
+
+# Attempts on clock_power at a point, and the sentence on the least rail
+proc report::attempts {point chain power least_rail} {
+    set width [dict get $point width_um]
+    set rows [list \
+        [list 1 "sky130_fd_sc_hd chain, one clkinv_16 in the last stage, beside the switch" \
+            [format %.3f [dict get $chain fast power_mw]] "sizing/decks/driver.sp at W = $width um"] \
+        [list 2 "the drawn switch_driver with its kit-cell pulse gate" [format %.3f $power] "sizing/decks/phase.sp at W = $width um"] \
+        [list 3 "the same, its last stage on a rail lowered at fast, drawn from 1.95 V" \
+            [expr {$least_rail eq "" ? "no rail meets the walls" : [format %.3f [dict get $least_rail power]]}] \
+            "sizing/decks/phase.sp and ron.sp at fast"]]
+    set sentence [expr {$least_rail eq "" ? "No rail of the scan keeps the attenuation and the insertion loss at fast." \
+        : "The least rail that keeps the attenuation and the insertion loss at fast in the model is [dict get $least_rail rail] V, where the phase driver draws [format %.3f [dict get $least_rail power]] mW from the 1.95 V supply."}]
+    return [list [report::table {attempt design "power at fast (mW)" run} $rows] $sentence]
+}
+
+# Why the window is empty, from the pulse gates and the scan's rows
+proc report::empty_sentences {gates gate floors rows} {
+    foreach item $gates {
+        if {[dict get $item tap_buffer] eq [dict get $gate tap_buffer] && [dict get $item inverter] eq [dict get $gate inverter]} {
+            set chosen $item
+        }
+    }
+    set matched_gaps {}
+    set matched_atten -Inf
+    set skewed {}
+    foreach item $rows {
+        lassign $item point values margins entry
+        if {[dict get $margins driver_match] >= 0} {
+            lappend matched_gaps [dict get $values dead_largest]
+            set matched_atten [expr {max($matched_atten, [dict get $values atten])}]
+        } elseif {[dict get $margins attenuation] >= 0} {
+            lappend skewed [dict get $values match]
+        }
+    }
+    set text "The dead time closes it. The floor of [format %.1f [study::floor $floors]] ps, the largest tap-spacing excess, admits as pulse gate [report::cell [dict get $gate tap_buffer]] with [report::cell [dict get $gate inverter]], whose gap on the reference driver is [format %.1f [dict get $chosen gap_fast]] ps at fast and [format %.1f [dict get $chosen gap_slow]] ps at slow_lowrc."
+    if {[llength $matched_gaps]} {
+        append text " On the drivers whose rise and fall delays match within [expr {int($driver::match_tolerance * 100)}] %, the largest gap is [format %.0f [tcl::mathfunc::min {*}$matched_gaps]] to [format %.0f [tcl::mathfunc::max {*}$matched_gaps]] ps, at 200 MHz, where a large switch's gate barely settles within its pulse, and the attenuation at slow_lowrc reaches at most [format %.2f $matched_atten] dB in the model."
+    }
+    if {[llength $skewed]} {
+        append text " The points that keep the attenuation all have drivers whose delays differ by [format %.0f [expr {100 * [tcl::mathfunc::min {*}$skewed]}]] to [format %.0f [expr {100 * [tcl::mathfunc::max {*}$skewed]}]] %, which shortens the gap."
+    }
+    return $text
+}
+
+# docs/sizing.md when no point clears the walls but the clock power
+proc report::write_empty {root spec study} {
+    dict with study {}
+    set corners [dict get $entry corners]
+    set power [dict get $corners fast power_mw]
+    set width [dict get $point width_um]
+    lassign [report::attempts $point $chain $power $least_rail] attempt_table rail_sentence
+    set simulated_text [expr {[llength $simulated] ? "The second simulation at this point misses [join $simulated {; }]." \
+        : "The second simulation at this point meets the walls at their corners."}]
+    set text [join [list \
+[report::design_section] \
 "" \
-[report::driver_table $drivers] \
+"## Result" \
+"" \
+"No point clears every wall but the clock power, so the window is empty and no point is chosen. params/npath_filter.tcl and params/clock_budget.tcl are not written, and the filter must not be laid out until the design changes." \
+"" \
+[report::empty_sentences $gates $gate $floors $rows] \
+"" \
+"The map gives, for each switch width and driver, the walls that close the point that misses the fewest. \"gate does not settle\" marks a driver whose gate never crossed a measured level at some corner with any pfet of the grid." \
+"" \
+[report::window_map $rows] \
+"" \
+"## Nearest point" \
+"" \
+"The point nearest the window misses the fewest walls, then has the best attenuation margin. It misses [join [study::missed $margins] {, }]." \
+"" \
+[report::table {parameter value} [list \
+    [list "switch width" "$width um, [dict get $point switch_units] units of $study::switch_unit_um um"] \
+    [list "MiM units a path" [dict get $point units]] \
+    [list "r_in" "[dict get $point res_series] rows in series, each of [dict get $point res_parallel] res_high_po units"] \
+    [list "pulse gate" "[report::cell [dict get $point inverter]] on tap k and [report::cell [dict get $point nor]], taps through [report::cell [dict get $point tap_buffer]]"] \
+    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, each an nfet of $driver::nfet_finger_um um and a pfet of [dict get $point pfet_finger_um] um, rise and fall delays [format %.1f [expr {[dict get $values match] * 100}]] % apart"] \
+    [list "attenuation at slow_lowrc, model" "[format %.2f [dict get $table slow_lowrc 200e6 atten_db]] dB"] \
+    [list "vdd_drv power at fast" "[format %.3f $power] mW"] \
+    [list "dead time" "[format %.1f [dict get $range least]] ps at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz over $driver::samples mismatch samples (seed [dict get $range seed]), to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner]"]]] \
+"" \
+"sizing/decks/filter.sp simulates the schematic filter at this point with its eight phase drivers and a driver schematic written from its sizes, at the walls' corners. $simulated_text Each cell gives the model's figure, then the simulation's." \
+"" \
+[report::check_table $checks $entry] \
+"" \
+[report::margin_table $spec $table $checks] \
+"" \
+"## Dead time" \
+"" \
+"The floor is the largest tap-spacing excess. It adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the nearest point's mismatch samples. The first two are allocations that the clock generator must meet, and the cell error is [format %.1f [expr {$study::cell_error_share * 100}]] % of an eighth of the period. The present delay cell spreads by [format %.2f [expr {$cell_spread * 100}]] % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation." \
+"" \
+[report::floor_table $floors] \
+"" \
+"The nearest point's phase driver at each corner and LO. A gate that barely settles within its pulse at 200 MHz shows a larger gap there than at 100 MHz:" \
+"" \
+[report::corner_timing_table $entry] \
+"" \
+"## Clock power" \
+"" \
+"clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The three attempts at the nearest point follow. The third lowers the last stage's rail at fast and counts that stage's current at 1.95 V, as a linear regulator from vdd_drv would draw it. $rail_sentence" \
+"" \
+$attempt_table \
+"" \
+[report::rail_table $rails] \
+"" \
+"## Phase driver" \
+"" \
+"The pulse gate and the tap buffer were chosen on a matched driver of [lindex $driver::reference_sizes 0] and [lindex $driver::reference_sizes 1] fingers at W = $driver::reference_width um. The pair chosen has the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
+"" \
+[report::gate_table $gates $gate] \
+"" \
+"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast, at 100 MHz, where every gate settles. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
+"" \
+[report::candidate_table $candidates] \
+"" \
+"## Devices" \
+"" \
+[report::device_table $devices] \
 "" \
 "## Recombiner weights" \
 "" \
-"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]"] "\n"]
+"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
+""] "\n"]
+    report::write_file [file join $root docs sizing.md] $text
+}
+
+# How the scan took the second simulation's error at the walls' corners
+proc report::rounds_sentence {rounds corrections} {
+    if {$rounds == 1} {
+        return "The second simulation met the walls at the first point chosen, with the model alone."
+    }
+    return "The model put the attenuation at slow_lowrc higher and the insertion loss lower than the second simulation at the first points chosen. The scan of round $rounds took [format %.2f [dict get $corrections atten_db]] dB off the attenuation and added [format %.2f [dict get $corrections il_db]] dB to the insertion loss, the errors at the point before, and the simulation met the walls at its choice."
+}
+
+proc report::weights_sentence {} {
+    lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error
+    return "The smallest integer pair within 0.15 % of that ratio is $low and $high, with an error of [format %.3f [expr {$error * 100}]] %."
 }

@@ -5,6 +5,7 @@ source [file join $here spec.tcl]
 source [file join $here deck.tcl]
 source [file join $here model.tcl]
 source [file join $here area.tcl]
+source [file join $here driver.tcl]
 source [file join $here study.tcl]
 source [file join $here report.tcl]
 set root [file dirname $here]
@@ -38,8 +39,8 @@ proc command_study {} {
     global limits root env
     set spec [spec::read $limits]
 
-    # extract the drawn unit and a phase wire
-    study::log "extracting the MiM unit and a phase wire"
+    # extract the drawn unit and a wire between neighbours
+    study::log "extracting the MiM unit and a wire between neighbours"
     set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
     set rc [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
     if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $root sizing extract.tcl] </dev/null 2>@1} output]
@@ -51,52 +52,105 @@ proc command_study {} {
     # measure the devices
     set geometry [study::geometry $root]
     set devices [study::devices $spec $root]
-
-    # size the phase wire from the floorplan of a middle point
-    set middle [area::tile {width_um 160 units 12} $geometry $study::floorplan]
-    set wire_um [dict get $middle width_um]
-    set wire_ff [format %.1f [expr {$wire_um * $wire_per_um}]]
-    study::log "phase wire [format %.0f $wire_um] um at [format %.3f $wire_per_um] fF/um gives $wire_ff fF"
     set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
     set route [expr {$pitch * $wire_per_um * 1e-3}]
 
-    # bound the scan from the N-path relations at the table's limits
-    set slow [dict get $devices slow]
-    set rin [expr {[dict get $slow unit_ohm] / 7.0}]
-    set thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]
-    set targets [model::targets $spec [spec::bound $spec bandwidth min] [spec::bound $spec attenuation min] $thevenin]
-    study::log "at the table's limits: Ron at most [format %.2f [dict get $targets ron]] ohm, C at most [format %.1f [dict get $targets cap_pf]] pF a path"
-
-    # simulate the driver chain and scan the walls
+    # take the Thevenin resistance at a middle r_in for the conduction measure
     set lowrc [dict get $devices slow_lowrc]
-    set rin [expr {[dict get $lowrc unit_ohm] / 7.0}]
-    set drivers [study::drivers $spec $root $wire_ff [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
-    lassign [study::scan $spec $devices $drivers $geometry $route] rows best
-    if {$best eq ""} {
-        set openings [study::openings $spec $root $devices $drivers $route $wire_ff]
-        set near [study::nearest $rows]
-        lassign $near point dead
-        set dead [expr {max($dead, $study::tap_error_ps)}]
-        study::log "window empty; checking the nearest point [study::format_dict $point] at $dead ps"
-        set checks [study::check_point $spec $root $point $devices $drivers $dead $route]
-        set misses [study::all_misses $checks]
-        set table [study::corner_table $spec $point $devices $drivers $dead $route]
-        report::write_empty $root $spec $devices $drivers $rows $wire_ff $wire_um $openings $near $checks $misses $table
-        error "the window is empty; docs/sizing.md gives the walls of every point and the changes that would open it"
-    }
-    lassign $best point dead values margins
-    study::log "chosen point: [study::format_dict $point], dead time up to [format %.1f $dead] ps"
+    set rin [expr {[dict get $lowrc unit_ohm] * $study::res_series / 12.0}]
+    set context [dict create geometry $geometry wire_ff_per_um $wire_per_um tap_entry_um $study::tap_entry_um \
+        thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
 
-    # check the chosen point by simulation
-    set checks [study::check_point $spec $root $point $devices $drivers $dead $route]
-    set misses [study::all_misses $checks]
+    # choose the pulse gate, match the driver and simulate the candidates
+    set allocation [study::floor [study::floors 0.0]]
+    set size [concat $driver::reference_sizes [list $driver::reference_width]]
+    set matched [driver::matching $spec $root $context [dict merge $driver::reference_gate [dict create nor $driver::nor]] \
+        [list $size] reference]
+    set reference [dict create first_fingers [lindex $size 0] last_fingers [lindex $size 1] \
+        pfet_finger_um [dict get $matched $size pfet]]
+    lassign [driver::pulse_gates $spec $root $context $allocation $reference] gates gate floor
+    set sizes {}
+    foreach first $driver::first_counts {
+        foreach last $driver::last_counts {
+            foreach width $study::widths {
+                lappend sizes [list $first $last $width]
+            }
+        }
+    }
+    set matched [driver::matching $spec $root $context $gate $sizes matching]
+    set candidates [driver::candidates $spec $root $context $gate $matched]
+    set floors [study::floors [expr {$floor - $allocation}]]
+
+    # scan the walls and check the choice at the walls' corners, taking the
+    # model's error there into the next scan, until the simulation meets them
+    set corrections {atten_db 0.0 il_db 0.0}
+    for {set round 1} {1} {incr round} {
+        lassign [study::scan $spec $devices $candidates $geometry $route [study::floor $floors] $corrections] rows best nearest
+        set choice [expr {$best ne "" ? $best : $nearest}]
+        if {$choice eq ""} {
+            study::write_empty $spec $root $devices $rows $gates $gate $floors $candidates $context $route
+            error "no point clears every wall but the clock power; docs/sizing.md gives the walls of every point and the nearest one"
+        }
+        lassign $choice point values margins entry
+        set width [dict get $point width_um]
+        study::log "round $round chooses [driver::label $point], W $width um, [dict get $point units] units, r_in of 2 rows of [dict get $point res_parallel], [format %.3f [dict get $values power]] mW at fast"
+
+        # take the chosen driver over mismatch at its own width, where its gap is least
+        set range [driver::dead_range $entry]
+        lassign [dict get $range least_at] corner flo
+        set samples [driver::samples_of [driver::run $spec $root \
+            [driver::mismatch_runs $spec $point $width $context $corner $flo $driver::samples chosen] chosen] chosen]
+        lassign [driver::least $samples gap_ps] least seed
+        set chosen_floors [study::floors [expr {max(0.0, [driver::largest_spacing $samples])}]]
+        set range [dict merge $range [dict create least $least seed $seed]]
+        study::log "dead time from [format %.1f $least] ps at $corner, [expr {int($flo / 1e6)}] MHz under mismatch to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner], floor [format %.1f [study::floor $chosen_floors]] ps"
+
+        # simulate the filter at the walls' corners with a driver of the chosen sizes
+        study::driver_netlist $point [file join $root build sizing switch_driver.spice]
+        set walls [study::check_point $spec $root $point $devices $entry $context $chosen_floors $route \
+            {slow_lowrc 200e6 slow 200e6 slow 100e6}]
+        set missed [study::simulated_misses $spec $walls]
+        if {$least < [study::floor $chosen_floors]} {
+            lappend missed "least dead time [format %.1f $least] ps under the floor"
+        }
+        if {![llength $missed]} break
+        if {$round == $study::rounds} {
+            error "after $round rounds the second simulation still misses: [join $missed {; }]"
+        }
+        set corrections [study::corrections $walls]
+        study::log "the simulation misses [join $missed {; }]; the next scan takes [format %.2f [dict get $corrections atten_db]] dB off the attenuation and adds [format %.2f [dict get $corrections il_db]] dB to the insertion loss"
+    }
+    set floors $chosen_floors
+
+    # check the drawn schematics against the choice
+    report::write_params $root $point $entry $range $floors $context
+    set drawn [driver::netlist_sizes [file join $root netlist switch_driver.spice]]
+    set differences [concat [driver::drawn_differences $point $drawn] \
+        [driver::gate_differences $point [file join $root netlist phase_driver.spice]]]
+    if {[llength $differences]} {
+        error "the drawn driver differs from the chosen point ([join $differences {; }]); draw it at the chosen sizes and run the study again"
+    }
+    set core_width [study::check_driver_core $root $geometry]
+
+    # simulate the filter with the drawn driver at every corner and LO
+    file copy -force [file join $root netlist switch_driver.spice] [file join $root build sizing switch_driver.spice]
+    set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
+        {slow_lowrc 200e6 slow 200e6 slow 100e6 tt 100e6 tt 200e6 slow_lowrc 100e6 fast 100e6 fast 200e6}]
+    set misses [concat [study::all_misses $checks $entry] [study::simulated_misses $spec $checks]]
+
+    # record the first and third attempts on clock_power at this point
+    set chain [study::kit_chain $spec $root $point $context]
+    lassign [study::lowered_swing $spec $root $point $devices $entry $context $route] rails least_rail
 
     # write the results
-    set table [study::corner_table $spec $point $devices $drivers $dead $route]
+    set cell [study::cell_spread $spec $root 20]
+    set table [study::corner_table $spec $point $devices $entry $route]
     set area [area::tile $point $geometry $study::floorplan]
-    report::write_params $root $point $dead $drivers $area $wire_ff
-    report::write_doc $root $spec $point $dead $values $margins $table $devices $drivers $checks $misses \
-        $rows $area $wire_ff $wire_um $targets
+    report::write_doc $root $spec [dict create point $point values $values margins $margins entry $entry \
+        range $range floors $floors table $table devices $devices checks $checks misses $misses rows $rows \
+        area $area gates $gates gate $gate matched $matched candidates $candidates chain $chain rails $rails \
+        least_rail $least_rail context $context cell_spread $cell best $best samples $samples \
+        corrections $corrections rounds $round core_width $core_width]
     if {[llength $misses]} {
         error "model and simulation disagree: [join $misses {; }]"
     }

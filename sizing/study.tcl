@@ -1,18 +1,23 @@
 # Study of the sizing window
 
 namespace eval study {
-    variable widths {100 120 140 160 180 200 220}
-    variable last_counts {1 2 3 4 5}
+    variable widths {180 200 220 240 260 280 300 320}
+    variable unit_counts {10 11 12 13}
+    variable res_parallels {9 10 11 12 13 14 15 16}
+    variable res_series 2
     variable workers 6
-    variable unit_counts {8 10 12 14 16}
-    variable res_counts {5 6 7 8 9}
     variable switch_unit_um 20
     variable res_width 5.73
     variable res_length 2.0
-    variable tap_edge 100e-12
-    variable tap_error_ps 10.0
-    variable power_reserve 0.1
-    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0}
+    variable wire_ohm 0.7
+    variable power_reserve_mw 0.3
+    variable loop_error_ps 4.0
+    variable cell_error_share 0.005
+    variable tap_entry_um 20.0
+    variable rounds 3
+    variable rails {1.0 1.1 1.2 1.3 1.4 1.5}
+    variable pfet_scales {1.0 1.5 2.0 2.5 3.0 4.0}
+    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0 driver_slot_um 9.5}
 }
 
 proc study::log {text} {
@@ -37,10 +42,46 @@ proc study::geometry {root} {
     lassign [area::mag_box [file join $root layout leaf tap_strip.mag]] t0 u0 t1 u1
     lassign [area::mag_box [file join $root layout leaf mim_tie.mag]] v0 w0 v1 w1
     variable switch_unit_um
+    variable floorplan
     return [dict merge $rules [dict create \
         side [area::unit_side [file join $root netlist mim_unit.spice]] \
         site $site switch_width [expr {$x1 - $x0}] switch_width_um $switch_unit_um \
-        switch_height [expr {$y1 - $y0}] tap_width [expr {$u1 - $u0}] tie_size [expr {$v1 - $v0}]]]
+        switch_height [expr {$y1 - $y0}] tap_width [expr {$u1 - $u0}] tie_size [expr {$v1 - $v0}] \
+        driver_width [dict get $floorplan driver_slot_um]]]
+}
+
+# Check that the drawn driver core fits its slot in the switch row and is
+# no taller than the switch core it sits against
+proc study::check_driver_core {root geometry} {
+    lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
+    if {$x1 - $x0 > [dict get $geometry driver_width] + 1e-6} {
+        error "the drawn switch driver is [format %.2f [expr {$x1 - $x0}]] um wide, wider than its slot of [dict get $geometry driver_width] um"
+    }
+    if {$y1 - $y0 > [dict get $geometry switch_height] + 0.05} {
+        error "the drawn switch driver is [format %.2f [expr {$y1 - $y0}]] um tall, taller than the switch core"
+    }
+    return [expr {$x1 - $x0}]
+}
+
+# Schematic of a switch driver of the chosen sizes, for the second
+# simulation before the driver is drawn at them. Each finger carries half a
+# contacted column of 0.36 um on each side, as the drawn driver does.
+proc study::driver_netlist {point path} {
+    set lines [list "* Switch driver of the chosen sizes, written by sizing/sizing.tcl" ".subckt switch_driver in out vdd_drv vss"]
+    foreach {name drain gate source kind width count} [list \
+            XP1 mid in vdd_drv pfet [dict get $point pfet_finger_um] [dict get $point first_fingers] \
+            XN1 mid in vss nfet $driver::nfet_finger_um [dict get $point first_fingers] \
+            XP2 out mid vdd_drv pfet [dict get $point pfet_finger_um] [dict get $point last_fingers] \
+            XN2 out mid vss nfet $driver::nfet_finger_um [dict get $point last_fingers]] {
+        set area [expr {$width * $driver::diffusion_um}]
+        set perimeter [expr {$width + 2 * $driver::diffusion_um}]
+        lappend lines "$name $drain $gate $source $source sky130_fd_pr__${kind}_01v8 W=$width L=0.15 m=$count ad=$area pd=$perimeter as=$area ps=$perimeter"
+    }
+    lappend lines ".ends switch_driver" ""
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines "\n"]
+    close $handle
 }
 
 # Device figures at every corner
@@ -53,7 +94,8 @@ proc study::devices {spec root} {
         set corner [spec::corner $spec $name]
         set folder [file join $root build sizing devices $name]
         set figures [dict merge \
-            [deck::run $corner [file join $root sizing decks ron.sp] {width 10} ron_w [file join $folder ron]] \
+            [deck::run $corner [file join $root sizing decks ron.sp] [dict create width 10 gate_v [dict get $corner vdd]] \
+                ron_w [file join $folder ron]] \
             [deck::run $corner [file join $root sizing decks gate.sp] {width 10} gate_energy_fj [file join $folder gate]] \
             [deck::run $corner [file join $root sizing decks resistor.sp] \
                 [dict create width $res_width short 5 long 20 unit_width $res_width unit_length $res_length] \
@@ -74,201 +116,217 @@ proc study::format_dict {values} {
     return [join $parts ", "]
 }
 
-# Driver chain at each switch width and last-stage count: edges and
-# conduction at slow_lowrc, power at fast
-proc study::drivers {spec root wire_ff thevenin} {
-    variable widths
-    variable last_counts
-    variable tap_edge
-    variable workers
-    set jobs {}
-    set keys {}
-    foreach width $widths {
-        foreach last $last_counts {
-            foreach name {slow_lowrc fast} {
-                set params [dict create period 5e-9 tap_edge $tap_edge wire_ff $wire_ff width $width \
-                    thevenin [format %.2f $thevenin] last_count $last pre_count [expr {($last + 1) / 2}]]
-                lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks driver.sp] $params \
-                    {rise_ps fall_ps width_ps gap_ps on_time_ps power_mw} \
-                    [file join $root build sizing driver $name w${width}_n$last]]
-                lappend keys [list "$width $last" $name]
-            }
-        }
-    }
-    study::log "simulating [llength $jobs] driver runs, $workers at a time"
-    set drivers [dict create]
-    foreach key $keys figures [deck::run_many $jobs $workers] {
-        dict set drivers {*}$key $figures
-    }
-    dict for {key corners} $drivers {
-        set slow [dict get $corners slow_lowrc]
-        study::log "driver $key: edges [format %.0f [dict get $slow rise_ps]]/[format %.0f [dict get $slow fall_ps]] ps, edge loss [format %.1f [study::edge_loss $slow]] ps, power at fast [format %.3f [dict get $corners fast power_mw]] mW"
-    }
-    return $drivers
-}
-
-# Driver figures of a point at a corner
-proc study::driver {drivers point corner} {
-    return [dict get $drivers "[dict get $point width_um] [dict get $point last_count]" $corner]
-}
-
 # Effective dead time of the model. Take no credit where the edges overlap
 # the neighbouring phase, because the model has no term for two paths on.
 proc study::effective {dead_ps edge_loss_ps} {
     return [expr {max(0.0, $dead_ps + $edge_loss_ps)}]
 }
 
-# Model circuit of one point at one corner and LO for a dead time at half
-# supply. route is the bb wiring a unit adds, in pF.
-proc study::circuit {point device flo dead_ps edge_loss_ps route} {
+# Time that the edges cost against a square pulse of the same half-supply
+# width, as the far-off tone sees it. It may be negative where the switch
+# already pulls rf_out near its floor before the gate reaches half supply.
+proc study::edge_loss {figures} {
+    return [expr {[dict get $figures width_ps] - [dict get $figures on_time_ps]}]
+}
+
+# Model circuit of one point at one corner and LO for an effective dead
+# time. route is the bb wiring a unit adds, in pF.
+proc study::circuit {point device flo effective_ps route} {
+    variable wire_ohm
     set corner [dict create ron_w [dict get $device ron_w] unit_pf [dict get $device unit_pf] \
-        unit_ohm [dict get $device unit_ohm] route_pf [expr {[dict get $point units] * $route}]]
-    return [model::circuit $point $corner [dict create dead_ps [study::effective $dead_ps $edge_loss_ps] flo $flo]]
+        unit_ohm [dict get $device unit_ohm] route_pf [expr {[dict get $point units] * $route}] wire_ohm $wire_ohm]
+    return [model::circuit $point $corner [dict create dead_ps $effective_ps flo $flo]]
 }
 
-proc study::point_figures {point device flo dead_ps edge_loss_ps route} {
-    return [model::figures [study::circuit $point $device $flo $dead_ps $edge_loss_ps $route]]
+proc study::point_figures {point device flo effective_ps route} {
+    return [model::figures [study::circuit $point $device $flo $effective_ps $route]]
 }
 
-# Margins of the walls for one point, positive where met
-# values: atten (slow_lowrc, 200 MHz), bw (slow, 200 MHz), il (slow, worst LO),
-# s11 (worst corner and LO), power (fast), area
-proc study::walls {spec values} {
-    variable power_reserve
-    set margins [dict create]
-    dict set margins attenuation [model::margin [dict get $values atten] min [spec::bound $spec attenuation min]]
-    dict set margins bandwidth_low [model::margin [dict get $values bw] min [spec::bound $spec bandwidth min]]
-    dict set margins bandwidth_high [model::margin [dict get $values bw] max [spec::bound $spec bandwidth max]]
-    dict set margins il [model::margin [dict get $values il] max [spec::bound $spec il max]]
-    dict set margins s11 [model::margin [dict get $values s11] max [spec::bound $spec s11 max]]
-    dict set margins clock_power [model::margin [dict get $values power] max \
-        [expr {[spec::bound $spec clock_power max] * (1.0 - $power_reserve)}]]
-    dict set margins area [model::margin [dict get $values area] max [spec::bound $spec area max]]
-    return $margins
+# Phase driver figures of an entry at a corner and LO
+proc study::phase_figures {entry name flo} {
+    return [dict get $entry [expr {$flo == 100e6 ? "low" : "corners"}] $name]
 }
 
-proc study::feasible {margins} {
-    dict for {wall margin} $margins {
-        if {$margin < 0} { return 0 }
-    }
-    return 1
-}
-
-proc study::point_attenuation {point device dead_ps edge_loss_ps route} {
-    return [model::attenuation [study::circuit $point $device 200e6 $dead_ps $edge_loss_ps $route]]
-}
-
-# Largest dead time at half supply for which the attenuation wall holds at
-# slow_lowrc and every phase keeps the least duty, or -1 where none does
-proc study::dead_limit {spec point device edge_loss_ps route} {
-    set least [spec::bound $spec attenuation min]
-    set period_ps 5000.0
-    set duty_ps [expr {$period_ps / 8.0 - [spec::bound $spec duty min] / 100.0 * $period_ps}]
-    set atten [study::point_attenuation $point $device 0.0 $edge_loss_ps $route]
-    if {$atten < $least} { return -1 }
-    set atten [study::point_attenuation $point $device $duty_ps $edge_loss_ps $route]
-    if {$atten >= $least} { return $duty_ps }
-    set low 0.0
-    set high $duty_ps
-    for {set i 0} {$i < 16} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        set atten [study::point_attenuation $point $device $middle $edge_loss_ps $route]
-        if {$atten >= $least} { set low $middle } else { set high $middle }
-    }
-    return $low
-}
-
-# All figures of a point at every corner and LO at one dead time
-proc study::corner_table {spec point devices drivers dead_ps route} {
+# All figures of a point at every corner and LO, each with the gap and
+# edges that its phase driver gave there
+proc study::corner_table {spec point devices entry route} {
     set table [dict create]
-    set edge_loss [study::edge_loss [study::driver $drivers $point slow_lowrc]]
     foreach name [dict keys $devices] {
         foreach flo {100e6 200e6} {
-            dict set table $name $flo [study::point_figures $point [dict get $devices $name] $flo $dead_ps \
-                $edge_loss $route]
+            set figures [study::phase_figures $entry $name $flo]
+            set effective [study::effective [dict get $figures gap_ps] [study::edge_loss $figures]]
+            dict set table $name $flo [study::point_figures $point [dict get $devices $name] $flo $effective $route]
         }
     }
     return $table
 }
 
-# Time that the edges cost against a square pulse of the same half-supply
-# width, as the far-off tone sees it. It may be negative where the switch
-# already pulls rf_out near its floor before the gate reaches half supply.
-proc study::edge_loss {driver} {
-    return [expr {[dict get $driver width_ps] - [dict get $driver on_time_ps]}]
+# Greatest or least of a figure over the corners and LOs of a table
+proc study::extreme {table figure side {flos {100e6 200e6}}} {
+    set values [dict create]
+    dict for {corner los} $table {
+        foreach flo $flos {
+            dict set values "$corner $flo" [dict get $los $flo $figure]
+        }
+    }
+    return [dict get $values [model::worst $values $side]]
 }
 
-# Scan the walls and choose the point with the widest dead-time window
-proc study::scan {spec devices drivers geometry route} {
-    variable widths
-    variable last_counts
-    variable unit_counts
-    variable res_counts
-    variable switch_unit_um
+# Tap-spacing floor at each LO: the loop's static phase error on the wrap
+# spacing, the delay line's cell error and the tap buffers' own excess
+proc study::floors {buffer_ps} {
+    variable loop_error_ps
+    variable cell_error_share
+    set floors [dict create]
+    foreach flo {100e6 200e6} {
+        set cell [expr {$cell_error_share * 1e12 / $flo / 8.0}]
+        dict set floors $flo [dict create loop $loop_error_ps cell $cell buffer $buffer_ps \
+            total [expr {$loop_error_ps + $cell + $buffer_ps}]]
+    }
+    return $floors
+}
+
+proc study::floor {floors} {
+    set largest 0.0
+    dict for {flo items} $floors {
+        set largest [expr {max($largest, [dict get $items total])}]
+    }
+    return $largest
+}
+
+# Margins of the walls for one point, positive where met
+# values: atten (slow_lowrc, 200 MHz), bw_low and bw_high (least and
+# greatest over the corners), il and s11 (greatest over corners and LOs),
+# power (fast), area, dead_least (fast, under mismatch), dead_largest, floor
+# (the tap-spacing excess), match (driver rise against fall, a share)
+proc study::walls {spec values} {
+    variable power_reserve_mw
+    set margins [dict create]
+    dict set margins attenuation [model::margin [dict get $values atten] min [spec::bound $spec attenuation min]]
+    dict set margins bandwidth_low [model::margin [dict get $values bw_low] min [spec::bound $spec bandwidth min]]
+    dict set margins bandwidth_high [model::margin [dict get $values bw_high] max [spec::bound $spec bandwidth max]]
+    dict set margins il [model::margin [dict get $values il] max [spec::bound $spec il max]]
+    dict set margins s11 [model::margin [dict get $values s11] max [spec::bound $spec s11 max]]
+    dict set margins clock_power [model::margin [dict get $values power] max \
+        [expr {[spec::bound $spec clock_power max] - $power_reserve_mw}]]
+    dict set margins area [model::margin [dict get $values area] max [spec::bound $spec area max]]
+
+    # dead time against the tap-spacing excess and the least duty at 200 MHz
+    set period_ps 5000.0
+    set duty_room [expr {$period_ps / 8.0 - [spec::bound $spec duty min] / 100.0 * $period_ps}]
+    dict set margins dead_time [model::margin [dict get $values dead_least] min [dict get $values floor]]
+    dict set margins duty [model::margin [expr {[dict get $values dead_largest] + [dict get $values floor]}] max $duty_room]
+    dict set margins driver_match [model::margin [dict get $values match] max $driver::match_tolerance]
+    return $margins
+}
+
+proc study::feasible {margins {except {}}} {
+    dict for {wall margin} $margins {
+        if {$wall in $except} continue
+        if {$margin < 0} { return 0 }
+    }
+    return 1
+}
+
+proc study::missed {margins} {
+    set failing {}
+    dict for {wall margin} $margins {
+        if {$margin < 0} { lappend failing $wall }
+    }
+    return $failing
+}
+
+# Values of the walls for one point
+proc study::point_values {spec point devices entry geometry route floor} {
     variable floorplan
-    variable tap_error_ps
+    set corners [dict get $entry corners]
+    set table [study::corner_table $spec $point $devices $entry $route]
+    set range [driver::dead_range $entry]
+    set values [dict create \
+        atten [dict get $table slow_lowrc 200e6 atten_db] \
+        bw_low [study::extreme $table bw_mhz min 200e6] \
+        bw_high [study::extreme $table bw_mhz max 200e6] \
+        il [study::extreme $table il_db max] \
+        s11 [study::extreme $table s11_db max] \
+        power [dict get $corners fast power_mw] \
+        area [dict get [area::tile $point $geometry $floorplan] area_um2] \
+        dead_least [dict get $range least] dead_largest [dict get $range largest] floor $floor \
+        match [driver::mismatch_share [dict get $entry low slow] [dict get $entry low fast]]]
+    return [list $values $table]
+}
+
+# Scan every candidate driver and switch width against units and resistor
+# columns. Returns the rows and the choice: the point that clears every wall
+# at the least clock power, or else the one that clears every wall but the
+# clock power at the least clock power. corrections take the model's error
+# against the second simulation off the attenuation and onto the insertion
+# loss.
+proc study::scan {spec devices candidates geometry route floor {corrections {atten_db 0.0 il_db 0.0}}} {
+    variable unit_counts
+    variable res_parallels
+    variable res_series
+    variable switch_unit_um
     set rows {}
     set best ""
-    foreach width $widths {
-        foreach last $last_counts {
-            foreach units $unit_counts {
-                foreach res $res_counts {
-                    set point [dict create width_um $width units $units res_units $res last_count $last \
-                        switch_units [expr {$width / $switch_unit_um}]]
-                    set edge_loss [study::edge_loss [study::driver $drivers $point slow_lowrc]]
-                    set power [dict get [study::driver $drivers $point fast] power_mw]
-                    set dead [study::dead_limit $spec $point [dict get $devices slow_lowrc] $edge_loss $route]
-                    set table [study::corner_table $spec $point $devices $drivers [expr {max($dead, 0.0)}] $route]
-                    set values [dict create \
-                        atten [dict get $table slow_lowrc 200e6 atten_db] \
-                        bw [dict get $table slow 200e6 bw_mhz] \
-                        il [expr {max([dict get $table slow 200e6 il_db], [dict get $table slow 100e6 il_db])}] \
-                        s11 [study::greatest $table s11_db] \
-                        power $power \
-                        area [dict get [area::tile $point $geometry $floorplan] area_um2]]
-                    set margins [study::walls $spec $values]
-                    set ok [expr {[study::feasible $margins] && $dead >= $tap_error_ps}]
-                    set row [list $point $dead $values $margins $ok]
-                    lappend rows $row
-                    if {$ok && ($best eq "" || $dead > [lindex $best 1] + 1e-6
-                            || (abs($dead - [lindex $best 1]) < 1e-6 && $power < [dict get [lindex $best 2] power]))} {
-                        set best $row
-                    }
+    set nearest ""
+    foreach entry $candidates {
+        if {[dict get $entry failed] ne ""} continue
+        set width [dict get $entry width]
+        foreach units $unit_counts {
+            foreach parallel $res_parallels {
+                set point [dict merge [dict get $entry candidate] [dict create width_um $width units $units \
+                    res_series $res_series res_parallel $parallel switch_units [expr {$width / $switch_unit_um}]]]
+                lassign [study::point_values $spec $point $devices $entry $geometry $route $floor] values table
+                dict set values atten [expr {[dict get $values atten] - [dict get $corrections atten_db]}]
+                dict set values il [expr {[dict get $values il] + [dict get $corrections il_db]}]
+                set margins [study::walls $spec $values]
+                set row [list $point $values $margins $entry]
+                lappend rows $row
+                set power [dict get $values power]
+                if {[study::feasible $margins] && ($best eq "" || $power < [dict get [lindex $best 1] power])} {
+                    set best $row
+                }
+                if {[study::feasible $margins clock_power]
+                        && ($nearest eq "" || $power < [dict get [lindex $nearest 1] power])} {
+                    set nearest $row
                 }
             }
         }
     }
-    return [list $rows $best]
+    return [list $rows $best $nearest]
 }
 
-proc study::greatest {table figure} {
-    set values [dict create]
-    dict for {corner los} $table {
-        dict for {flo figures} $los {
-            dict set values "$corner $flo" [dict get $figures $figure]
-        }
-    }
-    set worst [model::worst $values max]
-    return [dict get $values $worst]
-}
-
-# Second simulation of the chosen point: the schematic filter with bench
-# pulses of the budget's worst waveform at each wall's corner
-proc study::check_point {spec root point devices drivers dead_ps route} {
+# Second simulation of a point: the schematic filter with its eight phase
+# drivers and the drawn driver's schematic, taps through the tap buffer, at
+# each corner and LO of the list runs
+proc study::check_point {spec root point devices entry context floors route runs} {
     variable res_width
     variable res_length
-    set slow [study::driver $drivers $point slow_lowrc]
-    set edge_loss [study::edge_loss $slow]
-    set results {}
-    foreach {name flo} {slow_lowrc 200e6 slow 200e6 slow 100e6 tt 200e6} {
+    variable wire_ohm
+    set jobs {}
+    set keys {}
+    foreach {name flo} $runs {
+        set spacing [expr {$name in {slow slow_lowrc} ? [dict get $floors $flo total] : 0.0}]
         set params [dict create flo $flo switch_units [dict get $point switch_units] \
-            mim_units [dict get $point units] rin_units [dict get $point res_units] \
-            res_width $res_width res_length $res_length \
-            rise_ps [format %.1f [dict get $slow rise_ps]] fall_ps [format %.1f [dict get $slow fall_ps]] \
-            gap_ps [format %.1f $dead_ps] step 4e6 tones 6 amp 0.01 settle 150e-9]
-        set simulated [deck::run [spec::corner $spec $name] [file join $root sizing decks filter.sp] $params \
-            {il_db s11_db bw_mhz atten_db} [file join $root build sizing filter $name [expr {int($flo / 1e6)}]]]
-        set modelled [study::point_figures $point [dict get $devices $name] $flo $dead_ps $edge_loss $route]
+            mim_units [dict get $point units] rin_parallel [dict get $point res_parallel] \
+            res_width $res_width res_length $res_length wire_ohm $wire_ohm \
+            tap_edge $driver::tap_edge spacing_ps [format %.2f $spacing] \
+            tap_wire_ff [format %.2f [driver::tap_wire_ff $context [dict get $point width_um]]] \
+            gate_wire_ff [format %.2f [driver::gate_wire_ff $context [dict get $point width_um]]] \
+            tap_buffer [dict get $point tap_buffer] step 4e6 tones 6 amp 0.01 settle 150e-9]
+        lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks filter.sp] $params \
+            {il_db s11_db bw_mhz atten_db gap_ps duty_low_pct duty_high_pct power_mw} \
+            [file join $root build sizing filter [dict get $point width_um]_[dict get $point units]_[dict get $point res_parallel] \
+                $name [expr {int($flo / 1e6)}]]]
+        lappend keys [list $name $flo]
+    }
+    study::log "simulating the schematic filter with its phase drivers, [llength $jobs] runs"
+    set results {}
+    foreach key $keys simulated [deck::run_many $jobs $study::workers] {
+        lassign $key name flo
+        set figures [study::phase_figures $entry $name $flo]
+        set effective [study::effective [dict get $figures gap_ps] [study::edge_loss $figures]]
+        set modelled [study::point_figures $point [dict get $devices $name] $flo $effective $route]
         lappend results [list $name $flo $modelled $simulated]
         study::log "filter at $name, [expr {int($flo / 1e6)}] MHz: model [study::format_dict $modelled]; simulation [study::format_dict $simulated]"
     }
@@ -276,19 +334,21 @@ proc study::check_point {spec root point devices drivers dead_ps route} {
 }
 
 # Disagreements over every check
-proc study::all_misses {checks} {
+proc study::all_misses {checks entry} {
     set misses {}
     foreach check $checks {
         lassign $check name flo modelled simulated
-        foreach miss [study::agreement $modelled $simulated] {
+        set driver [study::phase_figures $entry $name $flo]
+        foreach miss [study::agreement $modelled $simulated $driver $flo] {
             lappend misses "$name [expr {int($flo / 1e6)}] MHz: $miss"
         }
     }
     return $misses
 }
 
-# Agreement of model and simulation, tight enough to catch a factor of 2
-proc study::agreement {modelled simulated} {
+# Agreement of model and simulation, and of the phase deck and the filter's
+# own phase drivers, each tight enough to catch a factor of 2 or a swapped edge
+proc study::agreement {modelled simulated driver flo} {
     set limits {il_db 1.0 s11_db 3.0 atten_db 2.0}
     set misses {}
     dict for {figure limit} $limits {
@@ -301,101 +361,202 @@ proc study::agreement {modelled simulated} {
     if {$ratio < 0.75 || $ratio > 1.33} {
         lappend misses "bw_mhz ratio [format %.2f $ratio] (limit 0.75 to 1.33)"
     }
+    if {$flo == 200e6} {
+        set ratio [expr {[dict get $simulated power_mw] / [dict get $driver power_mw]}]
+        if {$ratio < 0.8 || $ratio > 1.25} {
+            lappend misses "power_mw ratio [format %.2f $ratio] against the phase deck (limit 0.8 to 1.25)"
+        }
+        set difference [expr {abs([dict get $simulated gap_ps] - [dict get $driver gap_ps])}]
+        if {$difference > 10.0} {
+            lappend misses "gap_ps differs by [format %.1f $difference] ps from the phase deck (limit 10 ps)"
+        }
+    }
     return $misses
 }
 
-# The point nearest the window: fewest walls missed, then the least power
+# Third attempt: the last stage's rail lowered at fast, drawn from the
+# supply as a linear regulator would draw it. At each rail the last stage's
+# pfet fingers widen until its rise and fall delays match again, as they
+# would be sized for the lowered rail.
+proc study::lowered_swing {spec root point devices entry context route} {
+    variable rails
+    variable pfet_scales
+    set runs {}
+    set jobs {}
+    set pfet [dict get $point pfet_finger_um]
+    foreach rail $rails {
+        foreach scale $pfet_scales {
+            lappend runs [list [list $rail $scale] fast [driver::params $spec fast $point [dict get $point width_um] $context \
+                200e6 $rail [expr {$pfet * $scale}]]]
+        }
+        lappend jobs [list [spec::corner $spec fast] [file join $root sizing decks ron.sp] \
+            [dict create width 10 gate_v $rail] ron_w [file join $root build sizing rails ron_$rail]]
+    }
+    study::log "simulating the lowered swing at fast, [llength $runs] runs"
+    set phases [driver::run $spec $root $runs rails 1]
+    set resistances [deck::run_many $jobs $study::workers]
+    set rows {}
+    foreach rail $rails ron $resistances {
+        set best ""
+        foreach scale $pfet_scales {
+            set figures [dict get $phases [list $rail $scale]]
+            if {[dict exists $figures failed]} continue
+            set share [driver::mismatch_share $figures $figures]
+            if {$best eq "" || $share < [lindex $best 1]} {
+                set best [list $scale $share $figures]
+            }
+        }
+        if {$best eq ""} {
+            lappend rows [dict create rail $rail ron_w [dict get $ron ron_w] settled 0]
+            continue
+        }
+        lassign $best scale share figures
+        set device [dict replace [dict get $devices fast] ron_w [dict get $ron ron_w]]
+        set effective [study::effective [dict get $figures gap_ps] [study::edge_loss $figures]]
+        set model [study::point_figures $point $device 200e6 $effective $route]
+        lappend rows [dict create rail $rail ron_w [dict get $ron ron_w] settled 1 last_pfet [expr {$pfet * $scale}] \
+            match $share power [dict get $figures power_mw] gap [dict get $figures gap_ps] rise [dict get $figures rise_ps] \
+            fall [dict get $figures fall_ps] atten [dict get $model atten_db] il [dict get $model il_db]]
+    }
+    return [list $rows [study::least_rail $spec $rows]]
+}
+
+# The lowest rail that keeps the attenuation and the insertion loss
+proc study::least_rail {spec rows} {
+    set least ""
+    foreach row $rows {
+        if {![dict get $row settled]} continue
+        if {[dict get $row match] <= $driver::match_tolerance
+                && [dict get $row atten] >= [spec::bound $spec attenuation min] && [dict get $row il] <= [spec::bound $spec il max]
+                && ($least eq "" || [dict get $row rail] < [dict get $least rail])} {
+            set least $row
+        }
+    }
+    return $least
+}
+
+# First attempt at the chosen width: the lightest sky130_fd_sc_hd chain of
+# the first study, one clkinv_16 in the last stage, beside its switch
+proc study::kit_chain {spec root point context} {
+    set jobs {}
+    foreach name {slow_lowrc fast} {
+        set params [dict create period 5e-9 tap_edge $driver::tap_edge \
+            wire_ff [format %.2f [driver::gate_wire_ff $context [dict get $point width_um]]] \
+            width [dict get $point width_um] thevenin [format %.2f [dict get $context thevenin]] last_count 1 pre_count 1]
+        lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks driver.sp] $params \
+            {rise_ps fall_ps width_ps gap_ps on_time_ps power_mw} [file join $root build sizing chain $name]]
+    }
+    lassign [deck::run_many $jobs $study::workers] slow fast
+    return [dict create slow_lowrc $slow fast $fast]
+}
+
+# Spread of the delay cell's delay at the bottom of its control range over
+# mismatch at tt, as a share of its delay
+proc study::cell_spread {spec root samples} {
+    set jobs {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend jobs [list [spec::corner $spec tt] [file join $root sizing decks delay.sp] \
+            [dict create vctrl_low 0.8 seed $seed] {delay_min_ps delay_max_ps duty_ps} \
+            [file join $root build sizing cell $seed]]
+    }
+    set delays {}
+    foreach figures [deck::run_many $jobs $study::workers] {
+        lappend delays [dict get $figures delay_max_ps]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+    set sum 0.0
+    foreach delay $delays {
+        set sum [expr {$sum + ($delay - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $delays] - 1)) / $mean}]
+}
+
+# Rows that the second simulation misses at the walls' corners
+proc study::simulated_misses {spec checks} {
+    set misses {}
+    foreach check $checks {
+        lassign $check name flo modelled simulated
+        set mhz [expr {int($flo / 1e6)}]
+        if {$name eq "slow_lowrc" && $flo == 200e6
+                && [dict get $simulated atten_db] < [spec::bound $spec attenuation min]} {
+            lappend misses "attenuation [format %.2f [dict get $simulated atten_db]] dB at $name"
+        }
+        if {[dict get $simulated il_db] > [spec::bound $spec il max]} {
+            lappend misses "il [format %.2f [dict get $simulated il_db]] dB at $name, $mhz MHz"
+        }
+        if {$flo == 200e6 && [dict get $simulated bw_mhz] < [spec::bound $spec bandwidth min]} {
+            lappend misses "bandwidth [format %.2f [dict get $simulated bw_mhz]] MHz at $name"
+        }
+        if {[dict get $simulated duty_low_pct] < [spec::bound $spec duty min]
+                || [dict get $simulated duty_high_pct] > [spec::bound $spec duty max]} {
+            lappend misses "duty [format %.2f [dict get $simulated duty_low_pct]] to [format %.2f [dict get $simulated duty_high_pct]] % at $name, $mhz MHz"
+        }
+    }
+    return $misses
+}
+
+# Model's error against the second simulation at the walls' corners: how
+# much higher the model puts the attenuation at slow_lowrc, and how much
+# lower the largest insertion loss
+proc study::corrections {checks} {
+    set atten 0.0
+    set il -Inf
+    foreach check $checks {
+        lassign $check name flo modelled simulated
+        if {$name eq "slow_lowrc" && $flo == 200e6} {
+            set atten [expr {[dict get $modelled atten_db] - [dict get $simulated atten_db]}]
+        }
+        set il [expr {max($il, [dict get $simulated il_db] - [dict get $modelled il_db])}]
+    }
+    return [dict create atten_db $atten il_db $il]
+}
+
+# The point nearest the window: the fewest walls missed, then the best
+# attenuation margin, then the least clock power
 proc study::nearest {rows} {
     set best ""
     foreach row $rows {
-        lassign $row point dead values margins ok
-        set missed 0
-        dict for {wall margin} $margins {
-            if {$margin < 0} { incr missed }
-        }
-        variable tap_error_ps
-        if {$dead < $tap_error_ps} { incr missed }
-        set rank [list $missed [dict get $values power]]
-        if {$best eq "" || [lindex $rank 0] < [lindex $best 0 0]
-                || ([lindex $rank 0] == [lindex $best 0 0] && [lindex $rank 1] < [lindex $best 0 1])} {
+        lassign $row point values margins entry
+        set rank [list [llength [study::missed $margins]] [expr {-[dict get $margins attenuation]}] [dict get $values power]]
+        if {$best eq "" || [study::ranks_before $rank [lindex $best 0]]} {
             set best [list $rank $row]
         }
     }
     return [lindex $best 1]
 }
 
-# Least switch width that keeps the attenuation at slow_lowrc for an
-# effective dead time, at a unit and resistor count
-proc study::least_width {spec point device effective_ps route} {
-    set least [spec::bound $spec attenuation min]
-    set low 20.0
-    set high 2000.0
-    for {set i 0} {$i < 30} {incr i} {
-        set width [expr {($low + $high) / 2.0}]
-        set trial [dict replace $point width_um $width]
-        if {[study::point_attenuation $trial $device $effective_ps 0.0 $route] >= $least} {
-            set high $width
-        } else {
-            set low $width
-        }
+proc study::ranks_before {rank other} {
+    foreach a $rank b $other {
+        if {$a < $b - 1e-9} { return 1 }
+        if {$a > $b + 1e-9} { return 0 }
     }
-    return $high
+    return 0
 }
 
-# Changes that would open an empty window, each with its effect
-proc study::openings {spec root devices drivers route wire_ff} {
-    variable tap_error_ps
-    variable unit_counts
-    variable res_counts
-    variable widths
-    set fast [dict get $devices fast]
-    set slow [dict get $devices slow]
-    set lowrc [dict get $devices slow_lowrc]
-    set limit [spec::bound $spec clock_power max]
-
-    # sharpest edges measured, and the widths they need
-    set least_loss Inf
-    dict for {key corners} $drivers {
-        set least_loss [expr {min($least_loss, [study::edge_loss [dict get $corners slow_lowrc]])}]
-    }
-    set effective [expr {$tap_error_ps + $least_loss}]
-    set best ""
-    foreach units $unit_counts {
-        foreach res $res_counts {
-            set point [dict create width_um 160 units $units res_units $res last_count 1 switch_units 8]
-            set width [study::least_width $spec $point $lowrc $effective $route]
-            set checked [dict replace $point width_um $width]
-            set figures [study::point_figures $checked $slow 200e6 $tap_error_ps $least_loss $route]
-            set il [dict get [study::point_figures $checked $slow 100e6 $tap_error_ps $least_loss $route] il_db]
-            if {[dict get $figures bw_mhz] < [spec::bound $spec bandwidth min]
-                    || max([dict get $figures il_db], $il) > [spec::bound $spec il max]} continue
-            if {$best eq "" || $width < [dict get $best width_um]} {
-                set best $checked
-            }
-        }
-    }
-    if {$best eq ""} {
-        error "no unit and resistor count meets bandwidth and insertion loss at slow"
-    }
-    set width [dict get $best width_um]
-    set gate_mw [expr {$width * [dict get $fast gate_energy_fj] * 1e-15 * 8 * 200e6 * 1e3}]
-    set wire_mw [expr {$wire_ff * 1e-15 * [dict get [spec::corner $spec fast] vdd] ** 2 * 8 * 200e6 * 1e3}]
-
-    # a resistor with the slow corner's value at slow_lowrc too
-    set steady [dict replace $lowrc unit_ohm [dict get $slow unit_ohm]]
-    set steady_width [study::least_width $spec $best $steady $effective $route]
-
-    # the lightest chain measured, at the width nearest the attenuation wall
-    set nearest ""
-    foreach candidate $widths {
-        if {$candidate >= $width && $nearest eq ""} { set nearest $candidate }
-    }
-    if {$nearest eq ""} { set nearest [lindex $widths end] }
-    set light [dict get $drivers "$nearest 1" fast power_mw]
-    set light_gate [expr {$nearest * [dict get $fast gate_energy_fj] * 1e-15 * 8 * 200e6 * 1e3}]
-    set overhead [expr {$light - $light_gate - $wire_mw}]
-
-    return [dict create width $width units [dict get $best units] res [dict get $best res_units] \
-        effective $effective least_loss $least_loss gate_mw $gate_mw wire_mw $wire_mw limit $limit \
-        steady_width $steady_width nearest $nearest light $light overhead $overhead]
+# An empty window: simulate the point nearest it at the walls' corners, with
+# a driver of its sizes, and the three attempts on clock_power there, and
+# write docs/sizing.md without parameter files
+proc study::write_empty {spec root devices rows gates gate floors candidates context route} {
+    set near [study::nearest $rows]
+    lassign $near point values margins entry
+    set width [dict get $point width_um]
+    study::log "window empty; the nearest point is [driver::label $point], W $width um, missing [join [study::missed $margins] {, }]"
+    set range [driver::dead_range $entry]
+    lassign [dict get $range least_at] corner flo
+    set samples [driver::samples_of [driver::run $spec $root \
+        [driver::mismatch_runs $spec $point $width $context $corner $flo $driver::samples chosen] chosen] chosen]
+    lassign [driver::least $samples gap_ps] least seed
+    set floors [study::floors [expr {max(0.0, [driver::largest_spacing $samples])}]]
+    set range [dict merge $range [dict create least $least seed $seed]]
+    study::driver_netlist $point [file join $root build sizing switch_driver.spice]
+    set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
+        {slow_lowrc 200e6 slow 200e6 slow 100e6}]
+    set chain [study::kit_chain $spec $root $point $context]
+    lassign [study::lowered_swing $spec $root $point $devices $entry $context $route] rails least_rail
+    set table [study::corner_table $spec $point $devices $entry $route]
+    set cell [study::cell_spread $spec $root 20]
+    report::write_empty $root $spec [dict create point $point values $values margins $margins entry $entry \
+        range $range floors $floors table $table devices $devices checks $checks rows $rows gates $gates gate $gate \
+        candidates $candidates chain $chain rails $rails least_rail $least_rail context $context cell_spread $cell \
+        misses [study::all_misses $checks $entry] simulated [study::simulated_misses $spec $checks]]
 }

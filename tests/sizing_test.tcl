@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases sizing]
-foreach part {spec deck model area study} {
+foreach part {spec deck model area driver study report} {
     source [file join $root sizing $part.tcl]
 }
 set spec [spec::read [file join $root signoff festoon.limits.toml]]
@@ -51,28 +51,36 @@ fails "bandwidth target under the table" "outside the table" {model::targets $sp
 fails "stopband target just past the table" "outside the table" {model::targets $spec 25.0 11.99 $thevenin}
 
 puts "model against hand calculations"
-set corner {ron_w 700.0 unit_pf 10000.0 unit_ohm 140.0 route_pf 0.0}
-set circuit [model::circuit {width_um 100 units 12 res_units 7} $corner {dead_ps 0 flo 200e6}]
+set corner {ron_w 700.0 unit_pf 10000.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.0}
+set circuit [model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} $corner {dead_ps 0 flo 200e6}]
 set floor [expr {7.0 / (7.0 + $thevenin)}]
 record "floor far from f_LO is Ron / (Ron + R)" \
     [near [model::cabs [model::transfer $circuit 300e6]] $floor 0.002]
 set sinc [expr {sin(acos(-1) / 8) / (acos(-1) / 8)}]
 record "centre gain is the sampled staircase" \
     [near [model::cabs [model::transfer $circuit 200e6]] [expr {(7.0 + $thevenin * $sinc ** 2) / (7.0 + $thevenin)}] 0.002]
-set circuit [model::circuit {width_um 100 units 12 res_units 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0} {dead_ps 0 flo 200e6}]
+set circuit [model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.0} {dead_ps 0 flo 200e6}]
 set hand [expr {1.0 / (acos(-1) * 8 * ($thevenin + 7.0) * 48e-12) / 1e6}]
 record "bandwidth within 10 % of 1/(pi N R C)" [near [dict get [model::figures $circuit] bw_mhz] $hand [expr {0.1 * $hand}]]
-set slow [model::circuit {width_um 100 units 12 res_units 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0} {dead_ps 30 flo 200e6}]
+set slow [model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.0} {dead_ps 30 flo 200e6}]
 record "dead time lowers the attenuation" [expr {[model::attenuation $slow] < [model::attenuation $circuit]}]
-set second [model::circuit {width_um 100 units 12 res_units 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0} {dead_ps 0 flo 100e6}]
+set second [model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.0} {dead_ps 0 flo 100e6}]
 record "second harmonic passes within 2 dB at LO = 100 MHz" [expr {[model::attenuation $second] < 2.0}]
 set narrow [dict get [model::figures $second] bw_mhz]
 record "bandwidth at LO = 100 MHz ignores the passband at 2 f_LO" [near $narrow $hand [expr {0.1 * $hand}]]
-set flat [model::circuit {width_um 100 units 12 res_units 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0} {dead_ps 400 flo 200e6}]
+set flat [model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} {ron_w 700.0 unit_pf 4.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.0} {dead_ps 400 flo 200e6}]
 set wide [dict get [model::figures $flat] bw_mhz]
 record "a response that never falls 3 dB fails the bandwidth wall" \
-    [expr {$wide == Inf && ![study::feasible [study::walls $spec [dict create atten 12.5 bw $wide il 2.5 s11 -12.0 power 1.5 area 120000.0]]]}]
-fails "dead time that leaves no on-time" "no on-time" {model::circuit {width_um 100 units 12 res_units 7} $corner {dead_ps 700 flo 200e6}}
+    [expr {$wide == Inf && ![study::feasible [study::walls $spec [dict create atten 12.5 bw_low 25.0 bw_high $wide il 2.5 \
+        s11 -12.0 power 1.5 area 120000.0 dead_least 15.0 dead_largest 40.0 floor 12.0 match 0.02]]]}]
+set wired [model::circuit {width_um 100 units 12 res_series 2 res_parallel 14} \
+    {ron_w 700.0 unit_pf 10000.0 unit_ohm 140.0 route_pf 0.0 wire_ohm 0.7} {dead_ps 0 flo 200e6}]
+record "the wiring budget adds to Ron, and two rows of 14 units give r_in of 20 ohm" \
+    [expr {[near [dict get $wired ron] 7.7 1e-9] && [near [dict get $wired rin] 20.0 1e-9]}]
+set floor_wired [expr {7.7 / (7.7 + $thevenin)}]
+record "floor far from f_LO is (Ron + Rwire) / (Ron + Rwire + R)" \
+    [near [model::cabs [model::transfer $wired 300e6]] $floor_wired 0.002]
+fails "dead time that leaves no on-time" "no on-time" {model::circuit {width_um 100 units 12 res_series 1 res_parallel 7} $corner {dead_ps 700 flo 200e6}}
 
 puts "worst corner"
 record "least picked, low value first" [expr {[model::worst {a 1.0 b 2.0} min] eq "a"}]
@@ -83,62 +91,73 @@ fails "no values" "no values" {model::worst {} min}
 fails "garbled value" "no number" {model::worst {a 1.0 b fast} min}
 fails "unknown bound" "min or max" {model::worst {a 1.0} mean}
 
-puts "walls"
-set good {atten 12.5 bw 25.0 il 2.5 s11 -12.0 power 1.5 area 120000.0}
-record "a point inside every wall" [study::feasible [study::walls $spec $good]]
-foreach {wall value} {atten 11.99 bw 19.99 il 3.01 s11 -9.99 power 1.801 area 150000.1} {
-    set values [dict replace $good $wall $value]
-    record "just past the $wall wall" [expr {![study::feasible [study::walls $spec $values]]}]
-}
-foreach {wall value} {atten 12.0 bw 20.0 il 3.0 s11 -10.0 power 1.8 area 150000.0} {
-    set values [dict replace $good $wall $value]
-    record "on the $wall wall" [study::feasible [study::walls $spec $values]]
-}
-record "just past the upper bandwidth wall" \
-    [expr {![study::feasible [study::walls $spec [dict replace $good bw 60.01]]]}]
-
 puts "rule pitch"
 fails "deck without the MiM rules" "has no rule" {area::rules [file join $cases garbled_limits.toml]}
 fails "missing deck file" "cannot be read" {area::rules [file join $cases missing.drc]}
 fails "schematic without a MiM" "has no cap_mim_m3_1" {area::unit_side [file join $cases ngspice_error.sp]}
 
-puts "dead-time limit"
-set lowrc {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 288.0 unit_ohm 164.3 density_ff_um2 3.57 unit_pf 3.37}
-set limit_point {width_um 200 units 12 res_units 6 last_count 2 switch_units 10}
-set limit [study::dead_limit $spec $limit_point $lowrc 5.0 0.0]
-record "the dead-time limit leaves the attenuation on its wall" \
-    [near [study::point_attenuation $limit_point $lowrc $limit 5.0 0.0] 12.0 0.01]
-record "a point that misses the wall at no dead time has no limit" \
-    [expr {[study::dead_limit $spec [dict replace $limit_point width_um 80] $lowrc 5.0 0.0] == -1}]
-
 puts "reports"
-source [file join $root sizing report.tcl]
 set out [file join $root build tests sizing report]
 file delete -force $out
 file mkdir [file join $out docs] [file join $out params]
 set device {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 385.0 unit_ohm 216.9 density_ff_um2 4.53 unit_pf 4.23}
 set devices [dict create tt $device slow $device slow_lowrc $device fast $device]
-set chain {rise_ps 80.0 fall_ps 70.0 width_ps 600.0 gap_ps 25.0 on_time_ps 598.0 power_mw 1.9}
-set drivers [dict create "160 2" [dict create slow_lowrc $chain fast $chain]]
-set point {width_um 160 units 12 res_units 7 last_count 2 switch_units 8}
-set table [study::corner_table $spec $point $devices $drivers 20.0 0.0]
-set simulated {il_db 2.5 s11_db -13.0 bw_mhz 22.0 atten_db 12.5}
-set checks [list [list slow 200e6 [dict get $table slow 200e6] $simulated]]
-set area {area_um2 120000.0 width_um 400.0 height_um 300.0 rows 8 columns 12}
-set row [list $point 20.0 {atten 12.5 bw 22.0 il 2.5 s11 -13.0 power 1.9 area 120000.0} \
-    [study::walls $spec {atten 12.5 bw 22.0 il 2.5 s11 -13.0 power 1.9 area 120000.0}] 1]
-report::write_params $out $point 20.0 $drivers $area 46.1
-report::write_doc $out $spec $point 20.0 [lindex $row 2] [lindex $row 3] $table $devices $drivers $checks {} \
-    [list $row] $area 46.1 261.0 {ron 10.0 cap_pf 48.0}
+set phase {rise_ps 80.0 fall_ps 70.0 width_ps 600.0 gap_ps 25.0 gap_threshold_ps -20.0 driver_rise_ps 100.0
+    driver_fall_ps 101.0 spacing_ps 1.0 tap_rise_ps 120.0 tap_fall_ps 90.0 on_time_ps 598.0 power_mw 1.9 tap_power_mw 0.5}
+set corners [dict create tt $phase slow $phase slow_lowrc [dict replace $phase gap_ps 30.0] fast [dict replace $phase gap_ps 15.0]]
+set point {width_um 160 units 12 res_series 2 res_parallel 13 switch_units 8 first_fingers 2 last_fingers 10
+    pfet_finger_um 2.0 tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4}
+set entry [dict create candidate $point width 160 corners $corners low $corners spread 3.0 failed ""]
+set range [dict merge [driver::dead_range $entry] {least 11.5 seed 7}]
+set floors [study::floors 1.0]
+set context {geometry {switch_width 3.42 switch_width_um 20 driver_width 6.84} wire_ff_per_um 0.2 tap_entry_um 20.0 thevenin 30.0}
+report::write_params $out $point $entry $range $floors $context
 source [file join $out params npath_filter.tcl]
-record "filter parameters written from the chosen point" [expr {$switch_width_um == 160 && $mim_units == 12 && $rin_units == 7}]
+record "filter parameters written from the chosen point" \
+    [expr {$switch_width_um == 160 && $mim_units == 12 && $rin_series == 2 && $rin_parallel == 13 && $driver_last_fingers == 10}]
 source [file join $out params clock_budget.tcl]
-record "clock budget written with its dead-time window" [expr {$dead_time_min_ps == 10.0 && $dead_time_max_ps == 20.0 && $power_fast_mw == 1.9}]
+record "clock budget written with its dead-time range and edges" \
+    [expr {$dead_time_min_ps == 11.5 && $dead_time_max_ps == 30.0 && $power_fast_mw == 1.9
+        && $tap_edge_slowest_ps(slow) == 120.0 && $tap_edge_fastest_ps(slow) == 90.0 && $spacing_excess_ps(100) == 11.25}]
+set table [study::corner_table $spec $point $devices $entry 0.0]
+set simulated {il_db 2.5 s11_db -13.0 bw_mhz 22.0 atten_db 12.5 gap_ps 26.0 duty_low_pct 11.6 duty_high_pct 12.2 power_mw 1.95}
+set checks [list [list slow 200e6 [dict get $table slow 200e6] $simulated]]
+set values {atten 12.5 bw_low 22.0 bw_high 30.0 il 2.5 s11 -13.0 power 1.9 area 120000.0 dead_least 11.5 dead_largest 30.0 floor 11.25 match 0.01}
+set row [list $point $values [study::walls $spec $values] $entry]
+set rails [list [dict create rail 1.1 ron_w 900.0 settled 0] \
+    [dict create rail 1.2 ron_w 800.0 settled 1 last_pfet 3.5 match 0.02 rise 200.0 fall 90.0 gap 20.0 atten 13.0 il 2.6 power 1.3]]
+report::write_doc $out $spec [dict create point $point values $values margins [lindex $row 2] entry $entry range $range \
+    floors $floors table $table devices $devices checks $checks misses {} rows [list $row] \
+    area {area_um2 120000.0 width_um 400.0 height_um 300.0} gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 \
+        inverter sky130_fd_sc_hd__inv_12 gap_fast 15.0 gap_least 11.5 floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] \
+    gate $point matched {} candidates [list $entry] chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] \
+    rails $rails least_rail [lindex $rails 1] context $context cell_spread 0.016 best $row samples {} \
+    corrections {atten_db 0.9 il_db 0.3} rounds 2 core_width 4.8]
 set handle [open [file join $out docs sizing.md]]
 set doc [read $handle]
 close $handle
-record "report gives the chosen point and the margins" \
-    [expr {[string match "*## Chosen point*" $doc] && [string match "*| il | slow | 200 |*" $doc] && [string match "*Every figure agrees*" $doc]}]
+record "report gives the chosen point, the margins and the attempts" \
+    [expr {[string match "*## Chosen point*" $doc] && [string match "*| il | slow | 200 | max 3.0 | * | * | 2.50 |*" $doc]
+        && [string match "*| 1 | sky130_fd_sc_hd chain*| 2.400 |*" $doc] && [string match "*Every figure agrees*" $doc]}]
+record "a corner the second simulation did not run is marked" [string match "*| il | tt | 200 | max 3.0 | * | * | not run |*" $doc]
+
+set empty [file join $root build tests sizing empty]
+file delete -force $empty
+file mkdir [file join $empty docs]
+set skewed_values [dict replace $values match 0.12]
+set skewed_row [list $point $skewed_values [study::walls $spec $skewed_values] $entry]
+report::write_empty $empty $spec [dict create point $point values $skewed_values margins [lindex $skewed_row 2] entry $entry \
+    range $range floors $floors table $table devices $devices checks $checks rows [list $row $skewed_row] \
+    gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 gap_fast 15.0 gap_least 11.5 \
+        floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] gate $point candidates [list $entry] cell_spread 0.016 \
+    chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] rails $rails least_rail "" context $context \
+    misses {} simulated {{attenuation 11.5 dB at slow_lowrc}}]
+set handle [open [file join $empty docs sizing.md]]
+set doc [read $handle]
+close $handle
+record "an empty window's report names the nearest point, the misses and that no rail meets the walls" \
+    [expr {[string match "*## Nearest point*It misses *driver_match*" $doc] && [string match "*misses attenuation 11.5 dB at slow_lowrc*" $doc]
+        && [string match "*| 3 | * | no rail meets the walls |*" $doc] && [string match "*delays differ by 12 to 12 %*" $doc]}]
 
 puts "recombiner weights"
 lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error

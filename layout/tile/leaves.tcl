@@ -50,6 +50,16 @@ proc festoon::mim_body {core body} {
     festoon::make_port vss metal1 [list $left $cy0 $x1 $y1] 2 "" ""
 }
 
+# Ring a core whose vss rail runs along its lower edge, and strap the rail
+# down to the ring, because the ring is the cell's only substrate tap
+proc ring_strapped {core cell} {
+    lassign [festoon::ring $core $cell] ix0 iy0 ix1 iy1 width
+    set vss [lsearch -inline -index 0 [festoon::copy_ports $core] vss]
+    lassign [lindex $vss 2] vx0 vy0 vx1 vy1
+    load $cell
+    festoon::paint_box metal1 $vx0 $iy0 $vx1 $vy0
+}
+
 proc build_leaves {} {
     # tap strip, signed off alone
     write_leaf tap_strip 0
@@ -62,15 +72,11 @@ proc build_leaves {} {
     festoon::ring res_unit_core res_unit
     write_leaf res_unit
 
-    # delay cell inside its ring
-    # Strap the vss rail at the core's lower edge down to the ring, because
-    # the ring is the cell's only substrate tap.
-    lassign [festoon::ring delay_cell_core delay_cell] ix0 iy0 ix1 iy1 width
-    set vss [lsearch -inline -index 0 [festoon::copy_ports delay_cell_core] vss]
-    lassign [lindex $vss 2] vx0 vy0 vx1 vy1
-    load delay_cell
-    festoon::paint_box metal1 $vx0 $iy0 $vx1 $vy0
+    # delay cell and switch driver inside their rings
+    ring_strapped delay_cell_core delay_cell
     write_leaf delay_cell
+    ring_strapped switch_driver_core switch_driver
+    write_leaf switch_driver
 
     # MiM unit inside its ring
     festoon::mim_body mim_unit_core mim_unit_body

@@ -1,0 +1,13 @@
+* Phase driver
+
+* The pulse gate of kit cells and the project's switch driver, all on
+* vdd_drv. Pulse k is high while tap k is high and tap k+1 is still low.
+* The rise of tap k+1 ends pulse k through the NOR's input A and starts
+* pulse k+1 through the inverter and the NOR's input B, so the inverter's
+* delay is the dead time. The switch driver's rise and fall delays match,
+* so it carries the gap to the switch gate.
+.subckt phase_driver early late gate vdd_drv vss
+Xinverter early vss vss vdd_drv vdd_drv early_inverted sky130_fd_sc_hd__inv_12
+Xnor late early_inverted vss vss vdd_drv vdd_drv pulse sky130_fd_sc_hd__nor2_4
+Xdriver pulse gate vdd_drv vss switch_driver
+.ends phase_driver
