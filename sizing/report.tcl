@@ -328,7 +328,7 @@ proc report::write_doc {root spec study} {
 "" \
 "## Dead time" \
 "" \
-"The dead time is the gap at half supply from phase k falling to phase k+1 rising, at the switch gates. Its least value is [format %.1f [dict get $range least]] ps, over $driver::samples mismatch samples of the chosen phase driver at its width (seed [dict get $range seed]), at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz, where its nominal gap is least. Its largest is [format %.1f [dict get $range largest]] ps, at [dict get $range largest_corner], and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the same samples. The first two are allocations that the clock generator must meet. The cell error is [format %.1f [expr {$study::cell_error_share * 100}]] % of an eighth of the period. The present delay cell spreads by [format %.2f [expr {$cell_spread * 100}]] % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation." \
+"The dead time is the gap at half supply from phase k falling to phase k+1 rising, at the switch gates. Its least value is [format %.1f [dict get $range least]] ps, over $driver::samples mismatch samples of the chosen phase driver at its width (seed [dict get $range seed]), at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz, where its nominal gap is least. Its largest is [format %.1f [dict get $range largest]] ps, at [dict get $range largest_corner], and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. [report::floor_sentences $cell_spread]" \
 "" \
 [report::floor_table $floors] \
 "" \
@@ -364,25 +364,7 @@ $attempt_table \
 "" \
 [report::check_table $checks $entry] \
 "" \
-"## Phase driver" \
-"" \
-"The pulse gate and the tap buffer were chosen first, on a driver of 2 and 10 fingers at W = $driver::reference_width um. A larger inverter shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the pair with the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
-"" \
-[report::gate_table $gates $gate] \
-"" \
-"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate. The walls allow a mismatch of [expr {int($driver::match_tolerance * 100)}] % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
-"" \
-[report::candidate_table $candidates] \
-"" \
-"## Devices" \
-"" \
-"The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance." \
-"" \
-[report::device_table $devices] \
-"" \
-"## Recombiner weights" \
-"" \
-"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
+[report::closing_sections $gates $gate $candidates $devices] \
 ""] "\n"]
     report::write_file [file join $root docs sizing.md] $text
 }
@@ -475,7 +457,7 @@ proc report::write_empty {root spec study} {
 "" \
 "## Dead time" \
 "" \
-"The floor is the largest tap-spacing excess. It adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the nearest point's mismatch samples. The first two are allocations that the clock generator must meet, and the cell error is [format %.1f [expr {$study::cell_error_share * 100}]] % of an eighth of the period. The present delay cell spreads by [format %.2f [expr {$cell_spread * 100}]] % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation." \
+"The floor is the largest tap-spacing excess. [report::floor_sentences $cell_spread]" \
 "" \
 [report::floor_table $floors] \
 "" \
@@ -491,23 +473,7 @@ $attempt_table \
 "" \
 [report::rail_table $rails] \
 "" \
-"## Phase driver" \
-"" \
-"The pulse gate and the tap buffer were chosen on a matched driver of [lindex $driver::reference_sizes 0] and [lindex $driver::reference_sizes 1] fingers at W = $driver::reference_width um. The pair chosen has the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
-"" \
-[report::gate_table $gates $gate] \
-"" \
-"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast, at 100 MHz, where every gate settles. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
-"" \
-[report::candidate_table $candidates] \
-"" \
-"## Devices" \
-"" \
-[report::device_table $devices] \
-"" \
-"## Recombiner weights" \
-"" \
-"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]" \
+[report::closing_sections $gates $gate $candidates $devices] \
 ""] "\n"]
     report::write_file [file join $root docs sizing.md] $text
 }
@@ -518,6 +484,35 @@ proc report::rounds_sentence {rounds corrections} {
         return "The second simulation met the walls at the first point chosen, with the model alone."
     }
     return "The model put the attenuation at slow_lowrc higher and the insertion loss lower than the second simulation at the first points chosen. The scan of round $rounds took [format %.2f [dict get $corrections atten_db]] dB off the attenuation and added [format %.2f [dict get $corrections il_db]] dB to the insertion loss, the errors at the point before, and the simulation met the walls at its choice."
+}
+
+# What the tap-spacing floor adds, and how far the present delay cell is from its share
+proc report::floor_sentences {cell_spread} {
+    return "The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the mismatch samples of the point. The first two are allocations that the clock generator must meet. The cell error is [format %.1f [expr {$study::cell_error_share * 100}]] % of an eighth of the period. The present delay cell spreads by [format %.2f [expr {$cell_spread * 100}]] % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation."
+}
+
+# Phase driver, devices and recombiner weights, which every report ends with
+proc report::closing_sections {gates gate candidates devices} {
+    return [join [list \
+"## Phase driver" \
+"" \
+"The pulse gate and the tap buffer were chosen first, on a driver of [lindex $driver::reference_sizes 0] and [lindex $driver::reference_sizes 1] fingers at W = $driver::reference_width um, matched as below. A larger inverter shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the pair with the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
+"" \
+[report::gate_table $gates $gate] \
+"" \
+"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate, at 100 MHz, where every gate settles. The walls allow a mismatch of [expr {int($driver::match_tolerance * 100)}] % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
+"" \
+[report::candidate_table $candidates] \
+"" \
+"## Devices" \
+"" \
+"The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance." \
+"" \
+[report::device_table $devices] \
+"" \
+"## Recombiner weights" \
+"" \
+"The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). [report::weights_sentence]"] "\n"]
 }
 
 proc report::weights_sentence {} {

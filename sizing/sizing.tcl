@@ -96,14 +96,9 @@ proc command_study {} {
         study::log "round $round chooses [driver::label $point], W $width um, [dict get $point units] units, r_in of 2 rows of [dict get $point res_parallel], [format %.3f [dict get $values power]] mW at fast"
 
         # take the chosen driver over mismatch at its own width, where its gap is least
-        set range [driver::dead_range $entry]
-        lassign [dict get $range least_at] corner flo
-        set samples [driver::samples_of [driver::run $spec $root \
-            [driver::mismatch_runs $spec $point $width $context $corner $flo $driver::samples chosen] chosen] chosen]
-        lassign [driver::least $samples gap_ps] least seed
-        set chosen_floors [study::floors [expr {max(0.0, [driver::largest_spacing $samples])}]]
-        set range [dict merge $range [dict create least $least seed $seed]]
-        study::log "dead time from [format %.1f $least] ps at $corner, [expr {int($flo / 1e6)}] MHz under mismatch to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner], floor [format %.1f [study::floor $chosen_floors]] ps"
+        lassign [study::mismatch_range $spec $root $point $entry $context] range chosen_floors
+        set least [dict get $range least]
+        study::log "dead time from [format %.1f $least] ps at [dict get $range least_at] under mismatch to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner], floor [format %.1f [study::floor $chosen_floors]] ps"
 
         # simulate the filter at the walls' corners with a driver of the chosen sizes
         study::driver_netlist $point [file join $root build sizing switch_driver.spice]
@@ -149,7 +144,7 @@ proc command_study {} {
     report::write_doc $root $spec [dict create point $point values $values margins $margins entry $entry \
         range $range floors $floors table $table devices $devices checks $checks misses $misses rows $rows \
         area $area gates $gates gate $gate matched $matched candidates $candidates chain $chain rails $rails \
-        least_rail $least_rail context $context cell_spread $cell best $best samples $samples \
+        least_rail $least_rail context $context cell_spread $cell \
         corrections $corrections rounds $round core_width $core_width]
     if {[llength $misses]} {
         error "model and simulation disagree: [join $misses {; }]"

@@ -533,6 +533,18 @@ proc study::ranks_before {rank other} {
     return 0
 }
 
+# Dead time of a point over mismatch at its own width, where its nominal gap
+# is least, and the tap-spacing floors with the tap buffers' excess there
+proc study::mismatch_range {spec root point entry context} {
+    set range [driver::dead_range $entry]
+    lassign [dict get $range least_at] corner flo
+    set samples [driver::samples_of [driver::run $spec $root [driver::mismatch_runs $spec $point \
+        [dict get $point width_um] $context $corner $flo $driver::samples chosen] chosen] chosen]
+    lassign [driver::least $samples gap_ps] least seed
+    set floors [study::floors [expr {max(0.0, [driver::largest_spacing $samples])}]]
+    return [list [dict merge $range [dict create least $least seed $seed]] $floors]
+}
+
 # An empty window: simulate the point nearest it at the walls' corners, with
 # a driver of its sizes, and the three attempts on clock_power there, and
 # write docs/sizing.md without parameter files
@@ -541,13 +553,7 @@ proc study::write_empty {spec root devices rows gates gate floors candidates con
     lassign $near point values margins entry
     set width [dict get $point width_um]
     study::log "window empty; the nearest point is [driver::label $point], W $width um, missing [join [study::missed $margins] {, }]"
-    set range [driver::dead_range $entry]
-    lassign [dict get $range least_at] corner flo
-    set samples [driver::samples_of [driver::run $spec $root \
-        [driver::mismatch_runs $spec $point $width $context $corner $flo $driver::samples chosen] chosen] chosen]
-    lassign [driver::least $samples gap_ps] least seed
-    set floors [study::floors [expr {max(0.0, [driver::largest_spacing $samples])}]]
-    set range [dict merge $range [dict create least $least seed $seed]]
+    lassign [study::mismatch_range $spec $root $point $entry $context] range floors
     study::driver_netlist $point [file join $root build sizing switch_driver.spice]
     set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
         {slow_lowrc 200e6 slow 200e6 slow 100e6}]

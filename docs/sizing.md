@@ -87,7 +87,7 @@ sizing/decks/filter.sp simulates the schematic filter at this point with its eig
 
 ## Dead time
 
-The floor is the largest tap-spacing excess. It adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the nearest point's mismatch samples. The first two are allocations that the clock generator must meet, and the cell error is 0.5 % of an eighth of the period. The present delay cell spreads by 1.52 % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation.
+The floor is the largest tap-spacing excess. The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the mismatch samples of the point. The first two are allocations that the clock generator must meet. The cell error is 0.5 % of an eighth of the period. The present delay cell spreads by 1.52 % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation.
 
 | LO (MHz) | loop static phase error (ps) | delay cell error (ps) | tap buffers (ps) | largest excess (ps) |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ clock_power counts the pulse gates, the switch drivers, the switch gates and the
 
 ## Phase driver
 
-The pulse gate and the tap buffer were chosen on a matched driver of 2 and 10 fingers at W = 200 um. The pair chosen has the least gap at slow_lowrc whose least gap at fast over 20 mismatch samples clears its floor.
+The pulse gate and the tap buffer were chosen first, on a driver of 2 and 10 fingers at W = 200 um, matched as below. A larger inverter shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the pair with the least gap at slow_lowrc whose least gap at fast over 20 mismatch samples clears its floor.
 
 | tap buffer | inverter | gap, fast (ps) | least gap, fast, mismatch (ps) | floor (ps) | gap, slow_lowrc (ps) | vdd_drv power, fast (mW) | tap power, fast (mW) |  |
 |---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The pulse gate and the tap buffer were chosen on a matched driver of 2 and 10 fi
 | clkbuf_16 | inv_12 | 23.1 | 17.3 | 15.3 | 45.6 | 2.171 | 0.675 | chosen |
 | clkbuf_16 | inv_16 | 20.5 | 15.2 | 15.3 | 42.5 | 2.190 | 0.727 |  |
 
-For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a 0.25 um grid to match the driver's rise and fall delays at slow and at fast, at 100 MHz, where every gate settles. A size whose gate never reached a level at some corner is listed with the measure that found no crossing.
+For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a 0.25 um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate, at 100 MHz, where every gate settles. The walls allow a mismatch of 5 % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing.
 
 | W (um) | stage 1 fingers | stage 2 fingers | pfet finger (um) | rise, slow_lowrc (ps) | fall, slow_lowrc (ps) | driver rise/fall delay, slow_lowrc (ps) | driver rise/fall delay, fast (ps) | gap, fast (ps) | gap, slow_lowrc (ps) | edge loss, slow_lowrc (ps) | vdd_drv power, fast (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -272,6 +272,8 @@ For each pair of stage sizes at each switch width, the pfet finger width was the
 
 ## Devices
 
+The decks in sizing/decks measure each figure at each corner. The MiM unit is the drawn mim_unit, extracted by Magic with its plate capacitance.
+
 | corner | Ron W (ohm um) | gate energy (fJ/um) | res_high_po sheet (ohm/sq) | resistor unit (ohm) | MiM stack (fF/um2) | MiM unit, extracted (pF) |
 |---|---|---|---|---|---|---|
 | tt | 757 | 4.12 | 324 | 185.9 | 4.040 | 3.787 |
@@ -282,3 +284,4 @@ For each pair of stage sizes at each switch width, the pfet finger width was the
 ## Recombiner weights
 
 The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A Low-power Wideband Receiver Front-end Employing Active and Passive N-path Filters, section 4-3). The smallest integer pair within 0.15 % of that ratio is 12 and 29, with an error of 0.102 %.
+
