@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/delay_cell.gds build/gds/switch_driver.gds build/gds/mim_unit.gds
 LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
 
-.PHONY: all test tests checks ring-check signoff sizing clean
+.PHONY: all test tests checks ring-check signoff sizing switch_driver clean
 
 all: $(LEAF_GDS)
 
@@ -19,6 +19,12 @@ $(LEAF_GDS) &: $(LEAF_SOURCES)
 	$(MAGIC) layout/tile/leaves.tcl </dev/null >build/log/leaves.txt 2>&1 || { grep 'leaves:' build/log/leaves.txt; exit 1; }
 	@grep 'leaves:' build/log/leaves.txt
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# switch driver core and schematic at the sizes of params/npath_filter.tcl
+switch_driver:
+	@mkdir -p build/log
+	$(MAGIC) layout/leaf/switch_driver_draw.tcl </dev/null >build/log/switch_driver_draw.txt 2>&1; \
+	grep 'switch_driver_draw:' build/log/switch_driver_draw.txt; grep -q 'switch_driver_draw: wrote' build/log/switch_driver_draw.txt
 
 # sizing study, which writes params/ and docs/sizing.md
 sizing: all

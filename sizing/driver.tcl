@@ -4,15 +4,16 @@ namespace eval driver {
     variable figures {rise_ps fall_ps width_ps gap_ps gap_threshold_ps driver_rise_ps driver_fall_ps
         spacing_ps tap_rise_ps tap_fall_ps on_time_ps power_mw tap_power_mw}
     variable nfet_finger_um 1.0
+    variable first_pfet_um 2.25
     variable pfet_grid_um 0.25
-    variable pfet_fingers_um {1.5 1.75 2.0 2.25 2.5 2.75 3.0}
+    variable last_pfets_um {1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5}
     variable first_counts {1 2 3}
     variable last_counts {6 8 10 12 14}
     variable diffusion_um 0.18
     variable tap_buffers {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16}
     variable inverters {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_12 sky130_fd_sc_hd__inv_16}
-    variable nor sky130_fd_sc_hd__nor2_4
-    variable reference_gate {tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12}
+    variable nors {sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__nor2_8}
+    variable reference_gate {tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4}
     variable reference_sizes {2 10}
     variable reference_width 200
     variable tap_edge 100e-12
@@ -24,23 +25,25 @@ namespace eval driver {
 # Check that a candidate's sizes lie on the finger grid that the drawing follows
 proc driver::check_grid {candidate} {
     variable pfet_grid_um
-    variable pfet_fingers_um
+    variable last_pfets_um
     foreach key {first_fingers last_fingers} {
         set count [dict get $candidate $key]
         if {![string is integer -strict $count] || $count < 1} {
             error "driver: $key must be a whole number of fingers, not $count"
         }
     }
-    set width [dict get $candidate pfet_finger_um]
-    if {![string is double -strict $width]} {
-        error "driver: the pfet finger width $width is no number"
-    }
-    set steps [expr {$width / $pfet_grid_um}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "driver: a pfet finger of $width um is off the $pfet_grid_um um grid"
-    }
-    if {$width < [lindex $pfet_fingers_um 0] - 1e-9 || $width > [lindex $pfet_fingers_um end] + 1e-9} {
-        error "driver: a pfet finger of $width um is outside [lindex $pfet_fingers_um 0] to [lindex $pfet_fingers_um end] um"
+    foreach key {first_pfet_um last_pfet_um} {
+        set width [dict get $candidate $key]
+        if {![string is double -strict $width]} {
+            error "driver: the pfet finger width $width is no number"
+        }
+        set steps [expr {$width / $pfet_grid_um}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "driver: a pfet finger of $width um is off the $pfet_grid_um um grid"
+        }
+        if {$width < [lindex $last_pfets_um 0] - 1e-9 || $width > [lindex $last_pfets_um end] + 1e-9} {
+            error "driver: a pfet finger of $width um is outside [lindex $last_pfets_um 0] to [lindex $last_pfets_um end] um"
+        }
     }
     return $candidate
 }
@@ -58,13 +61,13 @@ proc driver::params {spec corner_name candidate width context flo {rail ""} {las
     }
     set corner [spec::corner $spec $corner_name]
     if {$rail eq ""} { set rail [dict get $corner vdd] }
-    if {$last_pfet eq ""} { set last_pfet [dict get $candidate pfet_finger_um] }
+    if {$last_pfet eq ""} { set last_pfet [dict get $candidate last_pfet_um] }
     return [dict create period [expr {1.0 / $flo}] tap_edge $tap_edge \
         tap_wire_ff [format %.2f [driver::tap_wire_ff $context $width]] \
         gate_wire_ff [format %.2f [driver::gate_wire_ff $context $width]] \
         width $width thevenin [format %.2f [dict get $context thevenin]] \
         first_fingers [dict get $candidate first_fingers] last_fingers [dict get $candidate last_fingers] \
-        nfet_finger_um $nfet_finger_um pfet_finger_um [dict get $candidate pfet_finger_um] last_pfet_um $last_pfet \
+        nfet_finger_um $nfet_finger_um first_pfet_um [dict get $candidate first_pfet_um] last_pfet_um $last_pfet \
         diffusion_um $diffusion_um last_rail $rail \
         tap_buffer [dict get $candidate tap_buffer] inverter [dict get $candidate inverter] nor [dict get $candidate nor]]
 }
@@ -91,7 +94,7 @@ proc driver::gate_wire_ff {context width} {
 }
 
 proc driver::label {candidate} {
-    return "[string map {sky130_fd_sc_hd__ {}} [dict get $candidate tap_buffer]] [string map {sky130_fd_sc_hd__ {}} [dict get $candidate inverter]] [dict get $candidate first_fingers]/[dict get $candidate last_fingers] x [dict get $candidate pfet_finger_um] um"
+    return "[string map {sky130_fd_sc_hd__ {}} [dict get $candidate tap_buffer]] [string map {sky130_fd_sc_hd__ {}} [dict get $candidate inverter]] [dict get $candidate first_fingers]/[dict get $candidate last_fingers] x [dict get $candidate first_pfet_um]/[dict get $candidate last_pfet_um] um"
 }
 
 # Run phase decks: runs is a list of {key corner params}, where params may
@@ -171,63 +174,71 @@ proc driver::samples_of {results tag} {
     return $samples
 }
 
-# Pulse gate and tap buffer: each pair on the matched reference driver, nominal at
-# slow_lowrc and fast and over mismatch at fast. The floor is the allocation
-# for the delay line and the loop plus the largest spacing excess that the
-# pair's tap buffers gave. The pair chosen gives the least gap at slow_lowrc
-# whose least gap at fast clears its floor, and the less power among equals.
+# Pulse gate and tap buffer: each tap buffer, inverter and NOR on the
+# matched reference driver, nominal at slow_lowrc and fast and over mismatch
+# at fast. The floor is the allocation for the delay line and the loop plus
+# the largest spacing excess that the gate's tap buffers gave. The gate
+# chosen gives the least gap at slow_lowrc whose least gap at fast clears its
+# floor, and the less power among equals.
 proc driver::pulse_gates {spec root context allocation_ps reference} {
     variable tap_buffers
     variable inverters
-    variable nor
+    variable nors
     variable reference_width
     variable selection_samples
-    set runs {}
-    foreach buffer $tap_buffers {
-        foreach inverter $inverters {
-            set candidate [dict merge $reference [dict create tap_buffer $buffer inverter $inverter nor $nor]]
-            foreach corner {slow_lowrc fast} {
-                lappend runs [list [list $buffer $inverter $corner] $corner \
-                    [driver::params $spec $corner $candidate $reference_width $context 200e6]]
+    set gates {}
+    foreach nor $nors {
+        foreach buffer $tap_buffers {
+            foreach inverter $inverters {
+                lappend gates [list $buffer $inverter $nor]
             }
-            lappend runs {*}[driver::mismatch_runs $spec $candidate $reference_width $context fast 200e6 \
-                $selection_samples [list $buffer $inverter mismatch]]
         }
+    }
+
+    set runs {}
+    foreach gate $gates {
+        lassign $gate buffer inverter nor
+        set candidate [dict merge $reference [dict create tap_buffer $buffer inverter $inverter nor $nor]]
+        foreach corner {slow_lowrc fast} {
+            lappend runs [list [concat $gate $corner] $corner \
+                [driver::params $spec $corner $candidate $reference_width $context 200e6]]
+        }
+        lappend runs {*}[driver::mismatch_runs $spec $candidate $reference_width $context fast 200e6 \
+            $selection_samples [concat $gate mismatch]]
     }
     study::log "simulating [llength $runs] pulse gate runs"
     set results [driver::run $spec $root $runs pulse]
 
     set table {}
     set best ""
-    foreach buffer $tap_buffers {
-        foreach inverter $inverters {
-            set samples [driver::samples_of $results [list $buffer $inverter mismatch]]
-            lassign [driver::least $samples gap_ps] least seed
-            set floor [expr {$allocation_ps + max(0.0, [driver::largest_spacing $samples])}]
-            set slow [dict get $results [list $buffer $inverter slow_lowrc]]
-            set fast [dict get $results [list $buffer $inverter fast]]
-            set row [dict create tap_buffer $buffer inverter $inverter gap_slow [dict get $slow gap_ps] \
-                gap_fast [dict get $fast gap_ps] gap_least $least floor $floor power [dict get $fast power_mw] \
-                tap_power [dict get $fast tap_power_mw] spread [expr {[dict get $fast gap_ps] - $least}]]
-            lappend table $row
-            study::log "pulse gate [string map {sky130_fd_sc_hd__ {}} "$buffer $inverter"]: gap [format %.1f [dict get $row gap_fast]] ps at fast, least [format %.1f $least] against a floor of [format %.1f $floor], [format %.1f [dict get $row gap_slow]] ps at slow_lowrc"
-            if {$least < $floor} continue
-            if {$best eq "" || [dict get $row gap_slow] < [dict get $best gap_slow] - 1e-9
-                    || (abs([dict get $row gap_slow] - [dict get $best gap_slow]) < 1e-9
-                        && [dict get $row power] < [dict get $best power])} {
-                set best $row
-            }
+    foreach gate $gates {
+        lassign $gate buffer inverter nor
+        set samples [driver::samples_of $results [concat $gate mismatch]]
+        lassign [driver::least $samples gap_ps] least seed
+        set floor [expr {$allocation_ps + max(0.0, [driver::largest_spacing $samples])}]
+        set slow [dict get $results [concat $gate slow_lowrc]]
+        set fast [dict get $results [concat $gate fast]]
+        set row [dict create tap_buffer $buffer inverter $inverter nor $nor gap_slow [dict get $slow gap_ps] \
+            gap_fast [dict get $fast gap_ps] gap_least $least floor $floor power [dict get $fast power_mw] \
+            tap_power [dict get $fast tap_power_mw] spread [expr {[dict get $fast gap_ps] - $least}]]
+        lappend table $row
+        study::log "pulse gate [string map {sky130_fd_sc_hd__ {}} $gate]: gap [format %.1f [dict get $row gap_fast]] ps at fast, least [format %.1f $least] against a floor of [format %.1f $floor], [format %.1f [dict get $row gap_slow]] ps at slow_lowrc"
+        if {$least < $floor} continue
+        if {$best eq "" || [dict get $row gap_slow] < [dict get $best gap_slow] - 1e-9
+                || (abs([dict get $row gap_slow] - [dict get $best gap_slow]) < 1e-9
+                    && [dict get $row power] < [dict get $best power])} {
+            set best $row
         }
     }
     if {$best eq ""} {
         error "no pulse gate keeps its least gap at fast above its tap-spacing floor"
     }
-    return [list $table [dict create tap_buffer [dict get $best tap_buffer] inverter [dict get $best inverter] nor $nor] \
-        [dict get $best floor]]
+    return [list $table [dict filter $best key tap_buffer inverter nor] [dict get $best floor]]
 }
 
 # Signed mismatch of the driver's rise against its fall delay, as a share
-# of their mean, averaged over slow and fast. It falls as the pfet widens.
+# of their mean, averaged over slow and fast. It falls as the last stage's
+# pfet widens, which speeds the rise and loads the first stage.
 proc driver::skew {slow fast} {
     set sum 0.0
     foreach figures [list $slow $fast] {
@@ -238,50 +249,68 @@ proc driver::skew {slow fast} {
     return [expr {$sum / 2.0}]
 }
 
-# pfet finger width that matches the driver's rise and fall delays best at
-# slow and at fast, behind the gate, for each stage size and switch width of
-# sizes, a list of {first last width}. The delays are taken at 100 MHz,
-# where every gate settles. A bisection over the grid halves the step three
-# times from its middle. Returns a dict of the sizes to the pfet finger and
-# the figures at slow and at fast; a size whose gate never crosses a level
-# at the grid's middle counts as unmatched.
+# Half of a bracket {low high} of grid indices that keeps the skew's sign
+# change, from the figures at slow and at fast at its middle. A slow rise or
+# a gate that never crosses a level moves it to wider pfets.
+proc driver::narrow {bracket figures} {
+    lassign $bracket low high
+    set middle [expr {($low + $high) / 2}]
+    if {[dict exists $figures slow failed] || [dict exists $figures fast failed]
+            || [driver::skew [dict get $figures slow] [dict get $figures fast]] > 0} {
+        return [list $middle $high]
+    }
+    return [list $low $middle]
+}
+
+# Last-stage pfet finger that matches the driver's rise and fall delays best
+# at slow and at fast, behind the gate, for each stage size and switch width
+# of sizes, a list of {first last width}. The first stage keeps its pfet of
+# first_pfet_um. The delays are taken at 100 MHz, where every gate settles.
+# A bisection over the grid keeps the skew's sign change inside a bracket
+# and tries both ends once the bracket closes. A gate that never crosses a
+# level is taken as too slow to rise, so the bracket moves to wider pfets.
+# Returns a dict of the sizes to the pfet finger and the figures at slow and
+# at fast; a size that never settles counts as unmatched.
 proc driver::matching {spec root context gate sizes tag} {
-    variable pfet_fingers_um
-    set middle [expr {[llength $pfet_fingers_um] / 2}]
-    set step [expr {($middle + 1) / 2}]
-    set index [dict create]
+    variable last_pfets_um
+    variable first_pfet_um
+    set bounds [dict create]
     foreach size $sizes {
-        dict set index $size $middle
+        dict set bounds $size [list 0 [expr {[llength $last_pfets_um] - 1}]]
     }
     set seen [dict create]
-    set round 0
-    while {1} {
-        incr round
+    for {set round 1} {1} {incr round} {
+
+        # take the middle of each open bracket and both ends of a closed one
         set runs {}
-        dict for {size at} $index {
+        dict for {size bracket} $bounds {
+            lassign $bracket low high
+            set picks [expr {$high - $low > 1 ? [list [expr {($low + $high) / 2}]] : [list $low $high]}]
             lassign $size first last width
-            set pfet [lindex $pfet_fingers_um $at]
-            if {[dict exists $seen [list $size $pfet]]} continue
-            set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last pfet_finger_um $pfet]]
-            foreach corner {slow fast} {
-                lappend runs [list [list $size $pfet $corner] $corner [driver::params $spec $corner $candidate $width $context 100e6]]
+            foreach at $picks {
+                set pfet [lindex $last_pfets_um $at]
+                if {[dict exists $seen [list $size $pfet]]} continue
+                set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last \
+                    first_pfet_um $first_pfet_um last_pfet_um $pfet]]
+                foreach corner {slow fast} {
+                    lappend runs [list [list $size $pfet $corner] $corner [driver::params $spec $corner $candidate $width $context 100e6]]
+                }
             }
         }
+        if {![llength $runs]} break
         study::log "simulating [llength $runs] matching runs, step $round"
         dict for {key figures} [driver::run $spec $root $runs [file join $tag $round] 1] {
             lassign $key size pfet corner
             dict set seen [list $size $pfet] $corner $figures
         }
-        if {$step == 0} break
-        dict for {size at} $index {
-            set pfet [lindex $pfet_fingers_um $at]
-            set figures [dict get $seen [list $size $pfet]]
-            if {[dict exists $figures slow failed] || [dict exists $figures fast failed]} continue
-            set skew [driver::skew [dict get $figures slow] [dict get $figures fast]]
-            set next [expr {$skew < 0 ? $at - $step : $at + $step}]
-            dict set index $size [expr {max(0, min([llength $pfet_fingers_um] - 1, $next))}]
+
+        # narrow each open bracket to the side where the skew changes sign
+        dict for {size bracket} $bounds {
+            lassign $bracket low high
+            if {$high - $low <= 1} continue
+            set middle [expr {($low + $high) / 2}]
+            dict set bounds $size [driver::narrow $bracket [dict get $seen [list $size [lindex $last_pfets_um $middle]]]]
         }
-        set step [expr {$step / 2}]
     }
 
     # best of the widths tried for each size
@@ -309,7 +338,8 @@ proc driver::candidates {spec root context gate matched} {
     set pairs {}
     dict for {size match} $matched {
         lassign $size first last width
-        set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last pfet_finger_um [dict get $match pfet]]]
+        set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last \
+            first_pfet_um $driver::first_pfet_um last_pfet_um [dict get $match pfet]]]
         foreach corner $corners {
             lappend runs [list [list $first $last $width $corner 200e6] $corner \
                 [driver::params $spec $corner $candidate $width $context 200e6]]
@@ -366,7 +396,8 @@ proc driver::candidates {spec root context gate matched} {
                 }
             }
         }
-        set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last pfet_finger_um [dict get $match pfet]]]
+        set candidate [dict merge $gate [dict create first_fingers $first last_fingers $last \
+            first_pfet_um $driver::first_pfet_um last_pfet_um [dict get $match pfet]]]
         lappend candidates [dict create candidate $candidate width $width corners $high low $low \
             spread [dict get $spreads [list $first $last]] failed $failed]
     }
@@ -425,20 +456,19 @@ proc driver::netlist_sizes {path} {
             error "driver: $path has unequal finger counts in its $stage stage"
         }
     }
-    set pfet [lindex [dict get $sizes first p] 0]
     set nfet [lindex [dict get $sizes first n] 0]
-    if {$pfet != [lindex [dict get $sizes last p] 0] || $nfet != [lindex [dict get $sizes last n] 0]} {
-        error "driver: $path has different finger widths in its two stages"
+    if {$nfet != [lindex [dict get $sizes last n] 0]} {
+        error "driver: $path has different nfet finger widths in its two stages"
     }
     return [dict create first_fingers [lindex [dict get $sizes first n] 1] last_fingers [lindex [dict get $sizes last n] 1] \
-        nfet_finger_um $nfet pfet_finger_um $pfet]
+        nfet_finger_um $nfet first_pfet_um [lindex [dict get $sizes first p] 0] last_pfet_um [lindex [dict get $sizes last p] 0]]
 }
 
 # Differences between the chosen candidate and the drawn schematic
 proc driver::drawn_differences {candidate drawn} {
     variable nfet_finger_um
     set differences {}
-    foreach key {first_fingers last_fingers pfet_finger_um} {
+    foreach key {first_fingers last_fingers first_pfet_um last_pfet_um} {
         if {abs([dict get $candidate $key] - [dict get $drawn $key]) > 1e-9} {
             lappend differences "$key [dict get $drawn $key] drawn, [dict get $candidate $key] chosen"
         }

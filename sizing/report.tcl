@@ -37,7 +37,8 @@ proc report::write_params {root point entry range floors context} {
         "set driver_first_fingers [dict get $point first_fingers]" \
         "set driver_last_fingers [dict get $point last_fingers]" \
         "set driver_nfet_finger_um $driver::nfet_finger_um" \
-        "set driver_pfet_finger_um [dict get $point pfet_finger_um]" \
+        "set driver_first_pfet_um [dict get $point first_pfet_um]" \
+        "set driver_last_pfet_um [dict get $point last_pfet_um]" \
         ""]
     report::write_file [file join $root params npath_filter.tcl] [join $filter "\n"]
 
@@ -99,13 +100,17 @@ proc report::gate_table {gates gate} {
     set rows {}
     foreach row $gates {
         set chosen [expr {[dict get $row tap_buffer] eq [dict get $gate tap_buffer]
-            && [dict get $row inverter] eq [dict get $gate inverter] ? "chosen" : ""}]
-        lappend rows [list [report::cell [dict get $row tap_buffer]] [report::cell [dict get $row inverter]] \
+            && [dict get $row inverter] eq [dict get $gate inverter] && [dict get $row nor] eq [dict get $gate nor] ? "chosen" : ""}]
+        lappend rows [list [report::cell [dict get $row tap_buffer]] [report::cell [dict get $row inverter]] [report::cell [dict get $row nor]] \
             [format %.1f [dict get $row gap_fast]] [format %.1f [dict get $row gap_least]] [format %.1f [dict get $row floor]] \
             [format %.1f [dict get $row gap_slow]] [format %.3f [dict get $row power]] [format %.3f [dict get $row tap_power]] $chosen]
     }
-    return [report::table {"tap buffer" inverter "gap, fast (ps)" "least gap, fast, mismatch (ps)" "floor (ps)" \
+    return [report::table {"tap buffer" inverter NOR "gap, fast (ps)" "least gap, fast, mismatch (ps)" "floor (ps)" \
         "gap, slow_lowrc (ps)" "vdd_drv power, fast (mW)" "tap power, fast (mW)" ""} $rows]
+}
+
+proc report::pfets {candidate} {
+    return "[dict get $candidate first_pfet_um]/[dict get $candidate last_pfet_um]"
 }
 
 proc report::candidate_table {candidates} {
@@ -115,21 +120,21 @@ proc report::candidate_table {candidates} {
         set corners [dict get $entry corners]
         if {[dict get $entry failed] ne ""} {
             lappend rows [concat [list [dict get $entry width] [dict get $candidate first_fingers] [dict get $candidate last_fingers] \
-                [dict get $candidate pfet_finger_um] [dict get $entry failed]] \
+                [report::pfets $candidate] [dict get $entry failed]] \
                 [lrepeat 7 ""]]
             continue
         }
         set slow [dict get $corners slow_lowrc]
         set fast [dict get $corners fast]
         lappend rows [list [dict get $entry width] [dict get $candidate first_fingers] [dict get $candidate last_fingers] \
-            [dict get $candidate pfet_finger_um] \
+            [report::pfets $candidate] \
             [format %.0f [dict get $slow rise_ps]] [format %.0f [dict get $slow fall_ps]] \
             [format %.0f [dict get $slow driver_rise_ps]]/[format %.0f [dict get $slow driver_fall_ps]] \
             [format %.0f [dict get $fast driver_rise_ps]]/[format %.0f [dict get $fast driver_fall_ps]] \
             [format %.1f [dict get $fast gap_ps]] [format %.1f [dict get $slow gap_ps]] \
             [format %.1f [study::edge_loss $slow]] [format %.3f [dict get $fast power_mw]]]
     }
-    return [report::table {"W (um)" "stage 1 fingers" "stage 2 fingers" "pfet finger (um)" "rise, slow_lowrc (ps)" \
+    return [report::table {"W (um)" "stage 1 fingers" "stage 2 fingers" "pfet fingers, stage 1/2 (um)" "rise, slow_lowrc (ps)" \
         "fall, slow_lowrc (ps)" "driver rise/fall delay, slow_lowrc (ps)" "driver rise/fall delay, fast (ps)" \
         "gap, fast (ps)" "gap, slow_lowrc (ps)" "edge loss, slow_lowrc (ps)" "vdd_drv power, fast (mW)"} $rows]
 }
@@ -278,7 +283,7 @@ proc report::design_section {} {
 "" \
 "The filter's switch width W, the MiM units of each path, the input resistor r_in and the phase driver must clear the walls of the specification at once. They are the attenuation at slow_lowrc, the bandwidth and the insertion loss at every corner, the input match, the clock-driver power at fast, the tile area, and the dead time between the phases. The study measures the kit's devices at every corner, simulates the phase driver beside its switch for every candidate, scans the design space with the N-path relations, and checks the chosen point with a transistor-level schematic filter driven by its own phase drivers." \
 "" \
-"Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter, whose size the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap."] "\n"]
+"Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter and the NOR's slower rise, whose cells the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap."] "\n"]
 }
 
 # docs/sizing.md, written from the study
@@ -308,7 +313,7 @@ proc report::write_doc {root spec study} {
 "" \
 "[report::rounds_sentence $rounds $corrections]" \
 "" \
-"The map gives, for each switch width and driver, the least clock power at fast of the points that clear every other wall, or else the walls that close the point that misses the fewest. The power wall keeps $study::power_reserve_mw mW of the clock_power limit in reserve, so \"over\" marks a point that clears every other wall." \
+"The map gives, for each switch width and driver, the least clock power at fast of the points that clear every other wall, or else the walls that close the point that misses the fewest. The power wall keeps $study::power_reserve_mw mW of the clock_power limit in reserve, so \"over\" marks a point that clears every other wall. \"gate does not settle\" marks a driver whose gate never crossed a measured level at some corner with any pfet of the grid." \
 "" \
 [report::window_map $rows] \
 "" \
@@ -319,7 +324,7 @@ proc report::write_doc {root spec study} {
     [list "MiM units a path" [dict get $point units]] \
     [list "r_in" "[dict get $point res_series] rows in series, each of [dict get $point res_parallel] res_high_po units of $study::res_width by $study::res_length um in parallel"] \
     [list "pulse gate" "[report::cell [dict get $point inverter]] on tap k and [report::cell [dict get $point nor]]"] \
-    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, each an nfet of $driver::nfet_finger_um um and a pfet of [dict get $point pfet_finger_um] um, a core [format %.2f $core_width] um wide in a slot of [dict get $study::floorplan driver_slot_um] um"] \
+    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, nfet fingers of $driver::nfet_finger_um um, pfet fingers of [dict get $point first_pfet_um] um in the first stage and [dict get $point last_pfet_um] um in the last, a core [format %.2f $core_width] um wide in a slot of [dict get $study::floorplan driver_slot_um] um"] \
     [list "tap buffer" "[report::cell [dict get $point tap_buffer]] from vdd"] \
     [list "wiring budget of the switch path" "$study::wire_ohm ohm, in the model and in the second simulation"] \
     [list "tile" "[format %.0f [dict get $area width_um]] by [format %.0f [dict get $area height_um]] um, [format %.0f [dict get $area area_um2]] um2"] \
@@ -360,7 +365,7 @@ $attempt_table \
 "" \
 "## Second simulation" \
 "" \
-"sizing/decks/filter.sp simulates the schematic filter at the chosen point. Eight phase drivers of netlist/phase_driver.spice with the drawn driver's schematic, netlist/switch_driver.spice, drive switch units of nfet_01v8, the kit's MiM devices and r_in of res_high_po. The rounds of the scan ran it at the walls' corners with a driver written from the chosen sizes, and the figures below come from the drawn driver. Each tap pin is fed through the tap buffer cell from vdd, with tap 0 late by the largest spacing excess at slow and slow_lowrc. The switch path carries the $study::wire_ohm ohm wiring budget. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth against the model, and 10 ps on the gap and a ratio of 0.8 to 1.25 on the power against the phase deck, which each catch a factor of 2 or a swapped edge. $agreement Each cell gives the model's figure, then the simulation's." \
+"sizing/decks/filter.sp simulates the schematic filter at the chosen point. Eight phase drivers of netlist/phase_driver.spice with the drawn driver's schematic, netlist/switch_driver.spice, drive switch units of nfet_01v8, the kit's MiM devices and r_in of res_high_po. The rounds of the scan ran it at the walls' corners with a driver and a pulse gate written from the chosen sizes and cells, and the figures below come from the committed schematics. Each tap pin is fed through the tap buffer cell from vdd, with tap 0 late by the largest spacing excess at slow and slow_lowrc. The switch path carries the $study::wire_ohm ohm wiring budget. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth against the model, and 10 ps on the gap and a ratio of 0.8 to 1.25 on the power against the phase deck, which each catch a factor of 2 or a swapped edge. $agreement Each cell gives the model's figure, then the simulation's." \
 "" \
 [report::check_table $checks $entry] \
 "" \
@@ -444,7 +449,7 @@ proc report::write_empty {root spec study} {
     [list "MiM units a path" [dict get $point units]] \
     [list "r_in" "[dict get $point res_series] rows in series, each of [dict get $point res_parallel] res_high_po units"] \
     [list "pulse gate" "[report::cell [dict get $point inverter]] on tap k and [report::cell [dict get $point nor]], taps through [report::cell [dict get $point tap_buffer]]"] \
-    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, each an nfet of $driver::nfet_finger_um um and a pfet of [dict get $point pfet_finger_um] um, rise and fall delays [format %.1f [expr {[dict get $values match] * 100}]] % apart"] \
+    [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, nfet fingers of $driver::nfet_finger_um um, pfet fingers of [dict get $point first_pfet_um] um in the first stage and [dict get $point last_pfet_um] um in the last, rise and fall delays [format %.1f [expr {[dict get $values match] * 100}]] % apart"] \
     [list "attenuation at slow_lowrc, model" "[format %.2f [dict get $table slow_lowrc 200e6 atten_db]] dB"] \
     [list "vdd_drv power at fast" "[format %.3f $power] mW"] \
     [list "dead time" "[format %.1f [dict get $range least]] ps at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz over $driver::samples mismatch samples (seed [dict get $range seed]), to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner]"]]] \
@@ -496,11 +501,11 @@ proc report::closing_sections {gates gate candidates devices} {
     return [join [list \
 "## Phase driver" \
 "" \
-"The pulse gate and the tap buffer were chosen first, on a driver of [lindex $driver::reference_sizes 0] and [lindex $driver::reference_sizes 1] fingers at W = $driver::reference_width um, matched as below. A larger inverter shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the pair with the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
+"The pulse gate and the tap buffer were chosen first, on a driver of [lindex $driver::reference_sizes 0] and [lindex $driver::reference_sizes 1] fingers at W = $driver::reference_width um, matched as below. A larger inverter or NOR shortens the gap, and a weaker tap buffer shortens it further through its slower edges, but spreads it more under mismatch. The study takes the gate with the least gap at slow_lowrc whose least gap at fast over $driver::selection_samples mismatch samples clears its floor." \
 "" \
 [report::gate_table $gates $gate] \
 "" \
-"For each pair of stage sizes at each switch width, the pfet finger width was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate, at 100 MHz, where every gate settles. The walls allow a mismatch of [expr {int($driver::match_tolerance * 100)}] % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
+"For each pair of stage sizes at each switch width, the last stage's pfet finger was then chosen on a $driver::pfet_grid_um um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate, at 100 MHz, where every gate settles. The first stage keeps pfet fingers of $driver::first_pfet_um um, so the last stage's pfet alone sets the match. The walls allow a mismatch of [expr {int($driver::match_tolerance * 100)}] % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing." \
 "" \
 [report::candidate_table $candidates] \
 "" \

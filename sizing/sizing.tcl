@@ -64,10 +64,9 @@ proc command_study {} {
     # choose the pulse gate, match the driver and simulate the candidates
     set allocation [study::floor [study::floors 0.0]]
     set size [concat $driver::reference_sizes [list $driver::reference_width]]
-    set matched [driver::matching $spec $root $context [dict merge $driver::reference_gate [dict create nor $driver::nor]] \
-        [list $size] reference]
+    set matched [driver::matching $spec $root $context $driver::reference_gate [list $size] reference]
     set reference [dict create first_fingers [lindex $size 0] last_fingers [lindex $size 1] \
-        pfet_finger_um [dict get $matched $size pfet]]
+        first_pfet_um $driver::first_pfet_um last_pfet_um [dict get $matched $size pfet]]
     lassign [driver::pulse_gates $spec $root $context $allocation $reference] gates gate floor
     set sizes {}
     foreach first $driver::first_counts {
@@ -102,8 +101,9 @@ proc command_study {} {
 
         # simulate the filter at the walls' corners with a driver of the chosen sizes
         study::driver_netlist $point [file join $root build sizing switch_driver.spice]
+        study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
         set walls [study::check_point $spec $root $point $devices $entry $context $chosen_floors $route \
-            {slow_lowrc 200e6 slow 200e6 slow 100e6}]
+            {slow_lowrc 200e6 slow 200e6 slow 100e6} written]
         set missed [study::simulated_misses $spec $walls]
         if {$least < [study::floor $chosen_floors]} {
             lappend missed "least dead time [format %.1f $least] ps under the floor"
@@ -129,8 +129,9 @@ proc command_study {} {
 
     # simulate the filter with the drawn driver at every corner and LO
     file copy -force [file join $root netlist switch_driver.spice] [file join $root build sizing switch_driver.spice]
+    file copy -force [file join $root netlist phase_driver.spice] [file join $root build sizing phase_driver.spice]
     set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
-        {slow_lowrc 200e6 slow 200e6 slow 100e6 tt 100e6 tt 200e6 slow_lowrc 100e6 fast 100e6 fast 200e6}]
+        {slow_lowrc 200e6 slow 200e6 slow 100e6 tt 100e6 tt 200e6 slow_lowrc 100e6 fast 100e6 fast 200e6} committed]
     set misses [concat [study::all_misses $checks $entry] [study::simulated_misses $spec $checks]]
 
     # record the first and third attempts on clock_power at this point

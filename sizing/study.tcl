@@ -1,7 +1,7 @@
 # Study of the sizing window
 
 namespace eval study {
-    variable widths {180 200 220 240 260 280 300 320}
+    variable widths {200 220 240 260 280 300 320 340}
     variable unit_counts {10 11 12 13}
     variable res_parallels {9 10 11 12 13 14 15 16}
     variable res_series 2
@@ -69,9 +69,9 @@ proc study::check_driver_core {root geometry} {
 proc study::driver_netlist {point path} {
     set lines [list "* Switch driver of the chosen sizes, written by sizing/sizing.tcl" ".subckt switch_driver in out vdd_drv vss"]
     foreach {name drain gate source kind width count} [list \
-            XP1 mid in vdd_drv pfet [dict get $point pfet_finger_um] [dict get $point first_fingers] \
+            XP1 mid in vdd_drv pfet [dict get $point first_pfet_um] [dict get $point first_fingers] \
             XN1 mid in vss nfet $driver::nfet_finger_um [dict get $point first_fingers] \
-            XP2 out mid vdd_drv pfet [dict get $point pfet_finger_um] [dict get $point last_fingers] \
+            XP2 out mid vdd_drv pfet [dict get $point last_pfet_um] [dict get $point last_fingers] \
             XN2 out mid vss nfet $driver::nfet_finger_um [dict get $point last_fingers]] {
         set area [expr {$width * $driver::diffusion_um}]
         set perimeter [expr {$width + 2 * $driver::diffusion_um}]
@@ -81,6 +81,25 @@ proc study::driver_netlist {point path} {
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts -nonewline $handle [join $lines "\n"]
+    close $handle
+}
+
+# Phase driver of the chosen pulse gate, for the second simulation before
+# the committed schematic holds it: netlist/phase_driver.spice with the
+# kit cells of its inverter and NOR replaced by the point's
+proc study::phase_netlist {root point path} {
+    set text [area::slurp [file join $root netlist phase_driver.spice]]
+    foreach {instance key} {Xinverter inverter Xnor nor} {
+        if {![regexp -line -indices "^$instance\\s.*\\s(sky130_fd_sc_hd__\\w+)\\s*\$" $text -> cell]} {
+            error "netlist/phase_driver.spice has no $instance line with a kit cell"
+        }
+        set text [string replace $text {*}$cell [dict get $point $key]]
+    }
+    set lines [split $text "\n"]
+    set text [join [concat [list "[lindex $lines 0], with the pulse gate of the chosen point, written by sizing/sizing.tcl"] [lrange $lines 1 end]] "\n"]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
     close $handle
 }
 
@@ -299,7 +318,7 @@ proc study::scan {spec devices candidates geometry route floor {corrections {att
 # Second simulation of a point: the schematic filter with its eight phase
 # drivers and the drawn driver's schematic, taps through the tap buffer, at
 # each corner and LO of the list runs
-proc study::check_point {spec root point devices entry context floors route runs} {
+proc study::check_point {spec root point devices entry context floors route runs tag} {
     variable res_width
     variable res_length
     variable wire_ohm
@@ -316,7 +335,7 @@ proc study::check_point {spec root point devices entry context floors route runs
             tap_buffer [dict get $point tap_buffer] step 4e6 tones 6 amp 0.01 settle 150e-9]
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks filter.sp] $params \
             {il_db s11_db bw_mhz atten_db gap_ps duty_low_pct duty_high_pct power_mw} \
-            [file join $root build sizing filter [dict get $point width_um]_[dict get $point units]_[dict get $point res_parallel] \
+            [file join $root build sizing filter $tag [dict get $point width_um]_[dict get $point units]_[dict get $point res_parallel] \
                 $name [expr {int($flo / 1e6)}]]]
         lappend keys [list $name $flo]
     }
@@ -383,7 +402,7 @@ proc study::lowered_swing {spec root point devices entry context route} {
     variable pfet_scales
     set runs {}
     set jobs {}
-    set pfet [dict get $point pfet_finger_um]
+    set pfet [dict get $point last_pfet_um]
     foreach rail $rails {
         foreach scale $pfet_scales {
             lappend runs [list [list $rail $scale] fast [driver::params $spec fast $point [dict get $point width_um] $context \
@@ -555,8 +574,9 @@ proc study::write_empty {spec root devices rows gates gate floors candidates con
     study::log "window empty; the nearest point is [driver::label $point], W $width um, missing [join [study::missed $margins] {, }]"
     lassign [study::mismatch_range $spec $root $point $entry $context] range floors
     study::driver_netlist $point [file join $root build sizing switch_driver.spice]
+    study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
     set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
-        {slow_lowrc 200e6 slow 200e6 slow 100e6}]
+        {slow_lowrc 200e6 slow 200e6 slow 100e6} written]
     set chain [study::kit_chain $spec $root $point $context]
     lassign [study::lowered_swing $spec $root $point $devices $entry $context $route] rails least_rail
     set table [study::corner_table $spec $point $devices $entry $route]

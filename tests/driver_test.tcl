@@ -26,12 +26,14 @@ record "a seed turns mismatch on with its own seed" \
     [string match "*MC_MM_SWITCH=1*.options seed=7*" [deck::header [spec::corner $spec tt] 7]]
 
 puts "finger grid"
-set candidate {first_fingers 2 last_fingers 10 pfet_finger_um 2.25 tap_buffer sky130_fd_sc_hd__clkbuf_8
+set candidate {first_fingers 2 last_fingers 10 first_pfet_um 2.25 last_pfet_um 2.25 tap_buffer sky130_fd_sc_hd__clkbuf_8
     inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4}
 record "a size on the grid" [expr {![catch {driver::check_grid $candidate}]}]
-fails "a pfet finger off the grid" "off the 0.25 um grid" {driver::check_grid [dict replace $candidate pfet_finger_um 2.3]}
-fails "a pfet finger past the grid's end" "outside" {driver::check_grid [dict replace $candidate pfet_finger_um 3.25]}
-fails "a pfet finger under the grid's start" "outside" {driver::check_grid [dict replace $candidate pfet_finger_um 1.25]}
+fails "a last-stage pfet finger off the grid" "off the 0.25 um grid" {driver::check_grid [dict replace $candidate last_pfet_um 2.3]}
+fails "a first-stage pfet finger off the grid" "off the 0.25 um grid" {driver::check_grid [dict replace $candidate first_pfet_um 2.3]}
+fails "a pfet finger just past the grid's end" "outside" {driver::check_grid [dict replace $candidate last_pfet_um 3.75]}
+fails "a pfet finger just under the grid's start" "outside" {driver::check_grid [dict replace $candidate last_pfet_um 0.75]}
+fails "a pfet finger that is no number" "no number" {driver::check_grid [dict replace $candidate first_pfet_um wide]}
 fails "no fingers" "whole number of fingers" {driver::check_grid [dict replace $candidate last_fingers 0]}
 fails "half a finger" "whole number of fingers" {driver::check_grid [dict replace $candidate first_fingers 1.5]}
 set context {geometry {switch_width 3.42 switch_width_um 20 driver_width 6.84} wire_ff_per_um 0.2 tap_entry_um 20.0 thevenin 30.0}
@@ -41,6 +43,8 @@ set params [driver::params $spec slow $candidate 200 $context 100e6]
 record "the last stage runs from the corner's supply" [expr {[dict get $params last_rail] == 1.6}]
 record "the period follows the LO" [near [dict get $params period] 10e-9 1e-15]
 record "a lowered rail reaches the deck" [expr {[dict get [driver::params $spec fast $candidate 200 $context 200e6 1.2] last_rail] == 1.2}]
+set params [driver::params $spec slow [dict replace $candidate last_pfet_um 2.0] 200 $context 100e6]
+record "each stage's pfet reaches the deck" [expr {[dict get $params first_pfet_um] == 2.25 && [dict get $params last_pfet_um] == 2.0}]
 
 puts "wires by hand"
 set row [expr {8 * (10 * 3.42 + 6.84)}]
@@ -81,15 +85,24 @@ record "worst mismatch at slow" [near [driver::mismatch_share $skewed $matched] 
 record "worst mismatch at fast" [near [driver::mismatch_share $matched $skewed] [expr {10.0 / 105.0}] 1e-9]
 record "a slow rise is a positive skew, which a wider pfet cures" [expr {[driver::skew $skewed $skewed] > 0}]
 record "a slow fall is a negative skew" [expr {[driver::skew {driver_rise_ps 100.0 driver_fall_ps 110.0} $matched] < 0}]
+set slow_fall {driver_rise_ps 100.0 driver_fall_ps 110.0}
+record "a slow rise moves the bracket to wider pfets" [expr {[driver::narrow {0 10} [dict create slow $skewed fast $skewed]] eq {5 10}}]
+record "a slow fall moves the bracket to narrower pfets" [expr {[driver::narrow {0 10} [dict create slow $slow_fall fast $slow_fall]] eq {0 5}}]
+record "a gate that never settles moves the bracket to wider pfets" \
+    [expr {[driver::narrow {2 6} [dict create slow {failed {no crossing}} fast $slow_fall]] eq {4 6}}]
+record "the skews at slow and fast are weighed together" \
+    [expr {[driver::narrow {0 4} [dict create slow $skewed fast {driver_rise_ps 100.0 driver_fall_ps 130.0}]] eq {0 2}}]
 
 puts "drawn schematics"
 set drawn [driver::netlist_sizes [file join $cases drawn.spice]]
 record "sizes read from a schematic" [expr {[dict get $drawn first_fingers] == 3 && [dict get $drawn last_fingers] == 12
-    && [dict get $drawn pfet_finger_um] == 2.25 && [dict get $drawn nfet_finger_um] == 1}]
+    && [dict get $drawn first_pfet_um] == 2.25 && [dict get $drawn last_pfet_um] == 2.0 && [dict get $drawn nfet_finger_um] == 1}]
 record "a schematic that matches the choice" \
-    [expr {[driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 12}] $drawn] eq ""}]
+    [expr {[driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 12 last_pfet_um 2.0}] $drawn] eq ""}]
+record "a schematic with the stages' pfets swapped" \
+    [expr {[llength [driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 12 first_pfet_um 2.0 last_pfet_um 2.25}] $drawn]] == 2}]
 record "a schematic with another last stage" \
-    [expr {[llength [driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 10}] $drawn]] == 1}]
+    [expr {[llength [driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 10 last_pfet_um 2.0}] $drawn]] == 1}]
 fails "a schematic without its last stage" "no nfet in its last stage" {driver::netlist_sizes [file join $cases missing_stage.spice]}
 fails "a stage with unequal fingers" "unequal finger counts" {driver::netlist_sizes [file join $cases unequal_fingers.spice]}
 fails "a device without a width" "without W and L" {driver::netlist_sizes [file join $cases garbled.spice]}
@@ -98,6 +111,16 @@ record "the phase driver's inverter against the choice" \
     [expr {[llength [driver::gate_differences $candidate [file join $cases phase_driver.spice]]] == 1}]
 fails "a phase driver without its NOR" "no Xnor line" {driver::gate_differences $candidate [file join $cases no_nor.spice]}
 
+set written [file join $root build tests driver phase_driver.spice]
+set gate_choice [dict merge $candidate {inverter sky130_fd_sc_hd__inv_16 nor sky130_fd_sc_hd__nor2_8}]
+study::phase_netlist $root $gate_choice $written
+record "a phase driver written from the chosen cells reads back as them" \
+    [expr {[driver::gate_differences $gate_choice $written] eq ""}]
+set broken [file join $root build tests driver broken]
+file mkdir [file join $broken netlist]
+file copy -force [file join $cases no_nor.spice] [file join $broken netlist phase_driver.spice]
+fails "a phase driver schematic without its NOR" "no Xnor line" {study::phase_netlist $broken $gate_choice $written}
+
 set written [file join $root build tests driver switch_driver.spice]
 study::driver_netlist [dict merge $candidate {first_fingers 3 last_fingers 12}] $written
 record "a driver written from the chosen sizes reads back as them" \
@@ -105,7 +128,7 @@ record "a driver written from the chosen sizes reads back as them" \
 record "the drawn core fits a slot of 9.5 um" \
     [expr {![catch {study::check_driver_core $root {driver_width 9.5 switch_height 6.57}}]}]
 fails "a drawn core wider than its slot" "wider than its slot" {study::check_driver_core $root {driver_width 3.0 switch_height 6.57}}
-fails "a drawn core taller than the switch" "taller than the switch core" {study::check_driver_core $root {driver_width 8.5 switch_height 5.0}}
+fails "a drawn core taller than the switch" "taller than the switch core" {study::check_driver_core $root {driver_width 9.5 switch_height 5.0}}
 
 puts "tap-spacing floor by hand"
 set floors [study::floors 1.5]
@@ -213,7 +236,7 @@ deck::run [spec::corner $spec tt] $kept_deck {width 2} ron_w $kept
 record "a changed project include runs again" [expr {[file mtime [file join $kept run.txt]] != $stamp}]
 
 puts "power split by hand"
-set deck_candidate [dict replace $candidate pfet_finger_um 2.0]
+set deck_candidate [dict replace $candidate first_pfet_um 2.0 last_pfet_um 2.0]
 proc phase {width wire tag} {
     global spec root folder deck_candidate
     set context [dict create geometry {switch_width 3.42 switch_width_um 20 driver_width 6.84} \

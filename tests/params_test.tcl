@@ -27,4 +27,40 @@ foreach {instance width length} [list \
 }
 record "a missing device is an error" [catch {sizes $text XQ9}]
 
+# Fingers of a device line, one when it gives no m
+proc fingers {text instance} {
+    if {![regexp -line "^$instance\\s.*" $text line]} {
+        error "no device $instance"
+    }
+    set count 1
+    regexp {\ym=(\d+)} $line -> count
+    return $count
+}
+
+# Kit cell of an instance line
+proc cell {text instance} {
+    if {![regexp -line "^$instance\\s.*\\s(sky130_fd_sc_hd__\\w+)\\s*\$" $text -> name]} {
+        error "no kit cell on $instance"
+    }
+    return $name
+}
+
+puts "filter parameters"
+source [file join $root params npath_filter.tcl]
+set handle [open [file join $root netlist switch_driver.spice]]
+set text [read $handle]
+close $handle
+foreach {instance width count} [list XP1 $driver_first_pfet_um $driver_first_fingers XN1 $driver_nfet_finger_um $driver_first_fingers \
+        XP2 $driver_last_pfet_um $driver_last_fingers XN2 $driver_nfet_finger_um $driver_last_fingers] {
+    lassign [sizes $text $instance] drawn_width drawn_length
+    record "switch_driver $instance is $count fingers of $width by 0.15 um as params/npath_filter.tcl gives" \
+        [expr {$drawn_width == $width && $drawn_length == 0.15 && [fingers $text $instance] == $count}]
+}
+set handle [open [file join $root netlist phase_driver.spice]]
+set text [read $handle]
+close $handle
+record "phase_driver's inverter is $pulse_inverter" [expr {[cell $text Xinverter] eq $pulse_inverter}]
+record "phase_driver's NOR is $pulse_nor" [expr {[cell $text Xnor] eq $pulse_nor}]
+record "an instance without a kit cell is an error" [catch {cell $text Xdriver}]
+
 exit [expr {![finish]}]

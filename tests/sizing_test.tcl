@@ -106,7 +106,7 @@ set phase {rise_ps 80.0 fall_ps 70.0 width_ps 600.0 gap_ps 25.0 gap_threshold_ps
     driver_fall_ps 101.0 spacing_ps 1.0 tap_rise_ps 120.0 tap_fall_ps 90.0 on_time_ps 598.0 power_mw 1.9 tap_power_mw 0.5}
 set corners [dict create tt $phase slow $phase slow_lowrc [dict replace $phase gap_ps 30.0] fast [dict replace $phase gap_ps 15.0]]
 set point {width_um 160 units 12 res_series 2 res_parallel 13 switch_units 8 first_fingers 2 last_fingers 10
-    pfet_finger_um 2.0 tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4}
+    first_pfet_um 2.25 last_pfet_um 2.0 tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4}
 set entry [dict create candidate $point width 160 corners $corners low $corners spread 3.0 failed ""]
 set range [dict merge [driver::dead_range $entry] {least 11.5 seed 7}]
 set floors [study::floors 1.0]
@@ -129,7 +129,7 @@ set rails [list [dict create rail 1.1 ron_w 900.0 settled 0] \
 report::write_doc $out $spec [dict create point $point values $values margins [lindex $row 2] entry $entry range $range \
     floors $floors table $table devices $devices checks $checks misses {} rows [list $row] \
     area {area_um2 120000.0 width_um 400.0 height_um 300.0} gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 \
-        inverter sky130_fd_sc_hd__inv_12 gap_fast 15.0 gap_least 11.5 floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] \
+        inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4 gap_fast 15.0 gap_least 11.5 floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] \
     gate $point matched {} candidates [list $entry] chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] \
     rails $rails least_rail [lindex $rails 1] context $context cell_spread 0.016 best $row samples {} \
     corrections {atten_db 0.9 il_db 0.3} rounds 2 core_width 4.8]
@@ -148,7 +148,7 @@ set skewed_values [dict replace $values match 0.12]
 set skewed_row [list $point $skewed_values [study::walls $spec $skewed_values] $entry]
 report::write_empty $empty $spec [dict create point $point values $skewed_values margins [lindex $skewed_row 2] entry $entry \
     range $range floors $floors table $table devices $devices checks $checks rows [list $row $skewed_row] \
-    gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 gap_fast 15.0 gap_least 11.5 \
+    gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4 gap_fast 15.0 gap_least 11.5 \
         floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] gate $point candidates [list $entry] cell_spread 0.016 \
     chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] rails $rails least_rail "" context $context \
     misses {} simulated {{attenuation 11.5 dB at slow_lowrc}}]

@@ -4,15 +4,15 @@ Eight-path filter
 * drivers. Ideal taps with edges of tap_edge drive the tap buffer cell from
 * vdd, which drives a tap wire of tap_wire_ff, and tap 0 comes spacing_ps late,
 * so that the spacing from tap 7 to tap 0 is the longest. The study puts the
-* switch driver's schematic in build/sizing/switch_driver.spice, written from
-* the chosen sizes or copied from netlist/. A first run drives
+* switch driver's and the phase driver's schematics in build/sizing/, written
+* from the chosen sizes and cells or copied from netlist/. A first run drives
 * tones at f_LO + m * step together and a second run drives the tone at
 * f_LO + 100 MHz alone.
 .include @SC_HD@
 .include @ROOT@/netlist/nfet_switch.spice
 .include @ROOT@/netlist/mim_unit.spice
 .include @ROOT@/build/sizing/switch_driver.spice
-.include @ROOT@/netlist/phase_driver.spice
+.include @ROOT@/build/sizing/phase_driver.spice
 .csparam flo=flo
 .csparam step=step
 .csparam tones=tones

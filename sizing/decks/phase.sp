@@ -9,8 +9,8 @@ Phase driver
 * Pass every parameter on every run, because a .param here would override
 * the runner's value: period, tap_edge, tap_wire_ff, gate_wire_ff, width (the
 * switch, um), thevenin (the resistance that the switch works against, ohm),
-* first_fingers, last_fingers, nfet_finger_um, pfet_finger_um, last_pfet_um
-* (the last stage's pfet finger), diffusion_um (contacted diffusion a finger
+* first_fingers, last_fingers, nfet_finger_um, first_pfet_um and
+* last_pfet_um (each stage's pfet finger), diffusion_um (contacted diffusion a finger
 * side), last_rail and the cells tap_buffer, inverter and nor. The gate's
 * levels are shares of last_rail.
 .include @SC_HD@
@@ -42,8 +42,8 @@ Ctap2 tap2 0 {tap_wire_ff*1e-15}
 
 * switch driver
 .subckt driver in out supply last vss
-XP1 mid in supply supply sky130_fd_pr__pfet_01v8 W={pfet_finger_um} L=0.15 m={first_fingers}
-+ ad={pfet_finger_um*diffusion_um} as={pfet_finger_um*diffusion_um} pd={pfet_finger_um+2*diffusion_um} ps={pfet_finger_um+2*diffusion_um}
+XP1 mid in supply supply sky130_fd_pr__pfet_01v8 W={first_pfet_um} L=0.15 m={first_fingers}
++ ad={first_pfet_um*diffusion_um} as={first_pfet_um*diffusion_um} pd={first_pfet_um+2*diffusion_um} ps={first_pfet_um+2*diffusion_um}
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 W={nfet_finger_um} L=0.15 m={first_fingers}
 + ad={nfet_finger_um*diffusion_um} as={nfet_finger_um*diffusion_um} pd={nfet_finger_um+2*diffusion_um} ps={nfet_finger_um+2*diffusion_um}
 XP2 out mid last last sky130_fd_pr__pfet_01v8 W={last_pfet_um} L=0.15 m={last_fingers}

@@ -12,7 +12,7 @@ The plan is the architecture document in the shared folder that stands beside th
 | nfet_switch | leaf | d, g, s, vss | drawn, four 5 um fingers of nfet_01v8 at L = 0.15 um inside a ring |
 | res_unit | leaf | a, b, vss | drawn, one res_high_po of 5.73 by 2 um inside a ring |
 | delay_cell | leaf | in, out, vctrl, vdd, vss | drawn, two inverters starved on the pull-down by vctrl, each loaded by a 2.2 um MiM, inside a ring |
-| switch_driver | leaf | in, out, vdd_drv, vss | drawn, two inverters in series of 2 and 6 fingers, each finger an nfet of 1 um and a pfet of 2.25 um at L = 0.15 um, that drive a switch gate from vdd_drv, inside a ring |
+| switch_driver | leaf | in, out, vdd_drv, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate from vdd_drv, inside a ring. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
 | mim_unit | leaf | top, vss | drawn, a 30 um cap_mim_m3_1 under a 30 um cap_mim_m3_2 inside a ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
@@ -36,7 +36,7 @@ These are the schematic's figures from that command. A load of 3 fF on a cell's 
 
 ## Layout
 
-The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 4.80 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core.
+The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
 
 | tiler | in layout/tile/tilers.tcl | does |
 |---|---|---|
@@ -61,7 +61,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 sizing/sizing.tcl sizes the filter and its phase drivers against the walls of the specification: attenuation at slow_lowrc, bandwidth, insertion loss and input match at every corner, clock-driver power at fast, tile area, and the dead time between the phases. Its decks in sizing/decks measure the kit's devices at every corner. sizing/decks/phase.sp simulates two neighbouring phase drivers beside their switches, with each tap fed through the tap buffer cell from vdd, for every candidate pulse gate, driver and switch width, and over mismatch at fast. The scan combines these with the N-path model, chooses the point, and checks it with the schematic filter driven by its eight phase drivers in sizing/decks/filter.sp.
 
-`make sizing` runs the study, which takes about 50 minutes on six cores from a clean build. It writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The present study finds no such point, so the parameter files are not written (docs/sizing.md, Result). The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. You can run one deck at one corner while you work:
+`make sizing` runs the study, which takes about 90 minutes on six cores from a clean build. It writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
 
     tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 gate_v=1.6 -- ron_w
 
@@ -88,7 +88,8 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 |---|---|
 | `make` | builds every layout and netlist from source into build/ |
 | `make test` | runs the project's tests and then `signoff run signoff/festoon.toml` whole |
-| `make sizing` | runs the sizing study, which takes about 50 minutes on six cores from a clean build |
+| `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
+| `make sizing` | runs the sizing study, which takes about 90 minutes on six cores from a clean build |
 
 Nothing under build/ is committed.
 
