@@ -479,14 +479,20 @@ proc driver::drawn_differences {candidate drawn} {
     return $differences
 }
 
+# Span and name of the kit cell that ends an instance line of a schematic
+proc driver::gate_cell {text instance path} {
+    if {![regexp -line -indices "^$instance\\s.*\\s(sky130_fd_sc_hd__\\w+)\\s*\$" $text -> span]} {
+        error "driver: $path has no $instance line with a kit cell"
+    }
+    return [list $span [string range $text {*}$span]]
+}
+
 # Differences between the chosen pulse gate and the phase driver's schematic
 proc driver::gate_differences {candidate path} {
     set text [area::slurp $path]
     set differences {}
     foreach {instance key} {Xinverter inverter Xnor nor} {
-        if {![regexp -line "^$instance\\s.*\\s(sky130_fd_sc_hd__\\w+)\\s*\$" $text -> cell]} {
-            error "driver: $path has no $instance line with a kit cell"
-        }
+        set cell [lindex [driver::gate_cell $text $instance $path] 1]
         if {$cell ne [dict get $candidate $key]} {
             lappend differences "$key $cell drawn, [dict get $candidate $key] chosen"
         }

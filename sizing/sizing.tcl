@@ -100,8 +100,7 @@ proc command_study {} {
         study::log "dead time from [format %.1f $least] ps at [dict get $range least_at] under mismatch to [format %.1f [dict get $range largest]] ps at [dict get $range largest_corner], floor [format %.1f [study::floor $chosen_floors]] ps"
 
         # simulate the filter at the walls' corners with a driver of the chosen sizes
-        study::driver_netlist $point [file join $root build sizing switch_driver.spice]
-        study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
+        study::write_schematics $root $point
         set walls [study::check_point $spec $root $point $devices $entry $context $chosen_floors $route \
             {slow_lowrc 200e6 slow 200e6 slow 100e6} written]
         set missed [study::simulated_misses $spec $walls]

@@ -88,12 +88,11 @@ proc study::driver_netlist {point path} {
 # the committed schematic holds it: netlist/phase_driver.spice with the
 # kit cells of its inverter and NOR replaced by the point's
 proc study::phase_netlist {root point path} {
-    set text [area::slurp [file join $root netlist phase_driver.spice]]
+    set source [file join $root netlist phase_driver.spice]
+    set text [area::slurp $source]
     foreach {instance key} {Xinverter inverter Xnor nor} {
-        if {![regexp -line -indices "^$instance\\s.*\\s(sky130_fd_sc_hd__\\w+)\\s*\$" $text -> cell]} {
-            error "netlist/phase_driver.spice has no $instance line with a kit cell"
-        }
-        set text [string replace $text {*}$cell [dict get $point $key]]
+        set span [lindex [driver::gate_cell $text $instance $source] 0]
+        set text [string replace $text {*}$span [dict get $point $key]]
     }
     set lines [split $text "\n"]
     set text [join [concat [list "[lindex $lines 0], with the pulse gate of the chosen point, written by sizing/sizing.tcl"] [lrange $lines 1 end]] "\n"]
@@ -101,6 +100,13 @@ proc study::phase_netlist {root point path} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+# Switch driver and phase driver of a point, written into build/sizing for
+# the second simulation of the rounds
+proc study::write_schematics {root point} {
+    study::driver_netlist $point [file join $root build sizing switch_driver.spice]
+    study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
 }
 
 # Device figures at every corner
@@ -573,8 +579,7 @@ proc study::write_empty {spec root devices rows gates gate floors candidates con
     set width [dict get $point width_um]
     study::log "window empty; the nearest point is [driver::label $point], W $width um, missing [join [study::missed $margins] {, }]"
     lassign [study::mismatch_range $spec $root $point $entry $context] range floors
-    study::driver_netlist $point [file join $root build sizing switch_driver.spice]
-    study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
+    study::write_schematics $root $point
     set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
         {slow_lowrc 200e6 slow 200e6 slow 100e6} written]
     set chain [study::kit_chain $spec $root $point $context]
