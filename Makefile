@@ -6,10 +6,10 @@ $(error PDK_ROOT is not set; point it at the folder that holds $(PDK))
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/delay_cell.gds build/gds/switch_driver.gds build/gds/mim_unit.gds
+LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/delay_cell.gds build/gds/switch_driver.gds build/gds/mim_unit.gds build/gds/swing_regulator.gds
 LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
 
-.PHONY: all test tests checks ring-check signoff sizing switch_driver clean
+.PHONY: all test tests checks ring-check signoff sizing switch_driver swing_regulator clean
 
 all: $(LEAF_GDS)
 
@@ -25,6 +25,12 @@ switch_driver:
 	@mkdir -p build/log
 	$(MAGIC) layout/leaf/switch_driver_draw.tcl </dev/null >build/log/switch_driver_draw.txt 2>&1; \
 	grep 'switch_driver_draw:' build/log/switch_driver_draw.txt; grep -q 'switch_driver_draw: wrote' build/log/switch_driver_draw.txt
+
+# swing regulator core at the sizes of params/npath_filter.tcl
+swing_regulator:
+	@mkdir -p build/log
+	$(MAGIC) layout/leaf/swing_regulator_draw.tcl </dev/null >build/log/swing_regulator_draw.txt 2>&1; \
+	grep 'swing_regulator_draw:' build/log/swing_regulator_draw.txt; grep -q 'swing_regulator_draw: wrote' build/log/swing_regulator_draw.txt
 
 # sizing study, which writes params/ and docs/sizing.md
 sizing: all

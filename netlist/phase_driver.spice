@@ -1,7 +1,8 @@
 * Phase driver
 
-* The pulse gate of kit cells and the project's switch driver, all on
-* vdd_drv. Pulse k is high while tap k is high and tap k+1 is still low.
+* The pulse gate of kit cells and the project's switch driver, all on the port
+* vdd_drv, which the switch row joins to the swing regulator's rail. Pulse k is
+* high while tap k is high and tap k+1 is still low.
 * The rise of tap k+1 ends pulse k through the NOR's input A and starts
 * pulse k+1 through the inverter and the NOR's input B, so the inverter's
 * delay and the NOR's slower rise set the dead time. The switch driver's

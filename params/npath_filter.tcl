@@ -21,3 +21,6 @@ set driver_last_fingers 14
 set driver_nfet_finger_um 1.0
 set driver_first_pfet_um 2.25
 set driver_last_pfet_um 1.75
+set regulator_reference_um 9.0
+set regulator_pass_fingers 200
+set regulator_rail_cap_units 20

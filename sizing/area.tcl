@@ -89,7 +89,8 @@ proc area::row_height {geometry floorplan} {
 # Tile area of one design point
 # geometry: side plates enclosure least_width site switch_width switch_width_um
 #   switch_height tap_width tie_size driver_width
-# floorplan: trunk_um dummy_um clearance_um
+# floorplan: trunk_um dummy_um clearance_um regulator_slot_um, the length
+#   of the switch row that the swing regulator takes at its end
 # The least area over the even row counts, or the area at a given row count.
 proc area::tile {point geometry floorplan {only_rows ""}} {
     set total [expr {8 * [dict get $point units]}]
@@ -101,7 +102,7 @@ proc area::tile {point geometry floorplan {only_rows ""}} {
     set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
     set row [area::row_height $geometry $floorplan]
     set switches [expr {8 * ([dict get $point width_um] / [dict get $geometry switch_width_um] \
-        * [dict get $geometry switch_width] + [dict get $geometry driver_width])}]
+        * [dict get $geometry switch_width] + [dict get $geometry driver_width]) + [dict get $floorplan regulator_slot_um]}]
 
     # try each even row count that divides the array, split by the switch row
     set best ""
@@ -120,3 +121,33 @@ proc area::tile {point geometry floorplan {only_rows ""}} {
     }
     return $best
 }
+
+# Bounding box of a GDS file's top cell in microns, read with KLayout's
+# Python module from PYTHON_EXE
+proc area::gds_box {path} {
+    global env
+    if {![file readable $path]} {
+        error "area: $path cannot be read"
+    }
+    if {![info exists env(PYTHON_EXE)]} {
+        error "area: PYTHON_EXE is not set, so KLayout cannot read $path"
+    }
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+tops = layout.top_cells()
+if len(tops) != 1:
+    sys.exit("%d top cells" % len(tops))
+box = tops[0].dbbox()
+print(box.left, box.bottom, box.right, box.top)}
+    if {[catch {exec $env(PYTHON_EXE) -c $script $path 2>@1} output]} {
+        set lines [lsearch -all -inline -not [split [string trim $output] \n] "child process exited abnormally"]
+        error "area: KLayout cannot read $path: [lindex $lines end]"
+    }
+    set box [regexp -all -inline {\S+} $output]
+    if {[llength $box] != 4 || [llength [lmap value $box {expr {[string is double -strict $value] ? $value : [continue]}}]] != 4} {
+        error "area: KLayout gave no box for $path: $output"
+    }
+    return $box
+}
+

@@ -20,6 +20,7 @@ namespace eval driver {
     variable match_tolerance 0.05
     variable selection_samples 20
     variable samples 40
+    variable levels {}
 }
 
 # Check that a candidate's sizes lie on the finger grid that the drawing follows
@@ -49,26 +50,29 @@ proc driver::check_grid {candidate} {
 }
 
 # Parameters of one phase deck run at an LO. context holds the wires and the
-# Thevenin resistance; rail lowers the last stage's supply and last_pfet
-# widens its pfet fingers where given.
-proc driver::params {spec corner_name candidate width context flo {rail ""} {last_pfet ""}} {
+# Thevenin resistance. The phase drivers run from the regulated rail, whose
+# level and the regulator's own current at each corner driver::levels holds.
+proc driver::params {spec corner_name candidate width context flo} {
     variable nfet_finger_um
     variable diffusion_um
     variable tap_edge
+    variable levels
     driver::check_grid $candidate
     if {$flo ni {100e6 200e6}} {
         error "driver: an LO of $flo is not one of the specification's, 100e6 and 200e6"
     }
     set corner [spec::corner $spec $corner_name]
-    if {$rail eq ""} { set rail [dict get $corner vdd] }
-    if {$last_pfet eq ""} { set last_pfet [dict get $candidate last_pfet_um] }
+    if {![dict exists $levels $corner_name]} {
+        error "driver: no regulated rail level at $corner_name"
+    }
     return [dict create period [expr {1.0 / $flo}] tap_edge $tap_edge \
         tap_wire_ff [format %.2f [driver::tap_wire_ff $context $width]] \
         gate_wire_ff [format %.2f [driver::gate_wire_ff $context $width]] \
         width $width thevenin [format %.2f [dict get $context thevenin]] \
         first_fingers [dict get $candidate first_fingers] last_fingers [dict get $candidate last_fingers] \
-        nfet_finger_um $nfet_finger_um first_pfet_um [dict get $candidate first_pfet_um] last_pfet_um $last_pfet \
-        diffusion_um $diffusion_um last_rail $rail \
+        nfet_finger_um $nfet_finger_um first_pfet_um [dict get $candidate first_pfet_um] \
+        last_pfet_um [dict get $candidate last_pfet_um] diffusion_um $diffusion_um \
+        rail [dict get $levels $corner_name rail] quiescent_ma [dict get $levels $corner_name quiescent_ma] \
         tap_buffer [dict get $candidate tap_buffer] inverter [dict get $candidate inverter] nor [dict get $candidate nor]]
 }
 

@@ -38,8 +38,15 @@ proc report::write_params {root point entry range floors context} {
         "set driver_last_fingers [dict get $point last_fingers]" \
         "set driver_nfet_finger_um $driver::nfet_finger_um" \
         "set driver_first_pfet_um [dict get $point first_pfet_um]" \
-        "set driver_last_pfet_um [dict get $point last_pfet_um]" \
-        ""]
+        "set driver_last_pfet_um [dict get $point last_pfet_um]"]
+    set sizes [regulator::netlist_sizes [file join $root netlist swing_regulator.spice]]
+    lappend filter "set regulator_reference_um [dict get $sizes reference_um]" \
+        "set regulator_pass_fingers [dict get $sizes pass_fingers]" \
+        "set regulator_rail_cap_units [dict get $sizes rail_cap_units]"
+    dict for {name level} $driver::levels {
+        lappend filter "set swing_rail_v($name) [format %.3f [dict get $level rail]]"
+    }
+    lappend filter ""
     report::write_file [file join $root params npath_filter.tcl] [join $filter "\n"]
 
     set clock [list \
@@ -47,8 +54,8 @@ proc report::write_params {root point entry range floors context} {
         "" \
         "# Written by sizing/sizing.tcl (make sizing) from its study; run it again rather than edit." \
         "# Edges are 10 to 90 % at the filter's tap pins, under the load of one tap wire and" \
-        "# two phase drivers. The dead time is the gap at half supply from phase k falling" \
-        "# to phase k+1 rising, at the switch gates." \
+        "# two phase drivers. The dead time is the gap at half the regulated rail from phase k" \
+        "# falling to phase k+1 rising, at the switch gates." \
         "set phases 8" \
         "set tap_buffer [dict get $point tap_buffer]" \
         "set tap_wire_um [format %.1f [expr {[driver::tap_wire_ff $context [dict get $point width_um]] / [dict get $context wire_ff_per_um]}]]" \
@@ -241,7 +248,7 @@ proc report::corner_timing_table {entry} {
         }
     }
     return [report::table {corner "LO (MHz)" "gate rise (ps)" "gate fall (ps)" "driver rise delay (ps)" "driver fall delay (ps)" \
-        "gap at half supply (ps)" "gap at 0.4 V (ps)" "width at half supply (ps)" "edge loss (ps)" \
+        "gap at half the rail (ps)" "gap at 0.4 V (ps)" "width at half the rail (ps)" "edge loss (ps)" \
         "tap rise (ps)" "tap fall (ps)" "vdd_drv power (mW)" "vdd tap power (mW)"} $rows]
 }
 
@@ -252,24 +259,6 @@ proc report::floor_table {floors} {
             [format %.2f [dict get $items buffer]] [format %.2f [dict get $items total]]]
     }
     return [report::table {"LO (MHz)" "loop static phase error (ps)" "delay cell error (ps)" "tap buffers (ps)" "largest excess (ps)"} $rows]
-}
-
-proc report::rail_table {rails} {
-    set rows {}
-    foreach row $rails {
-        if {![dict get $row settled]} {
-            lappend rows [concat [list [dict get $row rail] [format %.0f [dict get $row ron_w]] \
-                "the gate does not settle with any pfet of the scan"] [lrepeat 7 ""]]
-            continue
-        }
-        lappend rows [list [dict get $row rail] [format %.0f [dict get $row ron_w]] [format %.2f [dict get $row last_pfet]] \
-            [format %.1f [expr {[dict get $row match] * 100}]] [format %.0f [dict get $row rise]] \
-            [format %.0f [dict get $row fall]] [format %.1f [dict get $row gap]] [format %.2f [dict get $row atten]] \
-            [format %.2f [dict get $row il]] [format %.3f [dict get $row power]]]
-    }
-    return [report::table {"last-stage rail (V)" "Ron W (ohm um)" "last-stage pfet finger (um)" "rise against fall delay (%)" \
-        "gate rise (ps)" "gate fall (ps)" "gap at half swing (ps)" "attenuation, model (dB)" "IL, model (dB)" \
-        "power from 1.95 V (mW)"} $rows]
 }
 
 # Title and design, which every report opens with
@@ -283,7 +272,9 @@ proc report::design_section {} {
 "" \
 "The filter's switch width W, the MiM units of each path, the input resistor r_in and the phase driver must clear the walls of the specification at once. They are the attenuation at slow_lowrc, the bandwidth and the insertion loss at every corner, the input match, the clock-driver power at fast, the tile area, and the dead time between the phases. The study measures the kit's devices at every corner, simulates the phase driver beside its switch for every candidate, scans the design space with the N-path relations, and checks the chosen point with a transistor-level schematic filter driven by its own phase drivers." \
 "" \
-"Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter and the NOR's slower rise, whose cells the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap."] "\n"]
+"Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter and the NOR's slower rise, whose cells the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap." \
+"" \
+"The phase drivers run from the rail of swing_regulator, a linear regulator from vdd_drv drawn by the project, netlist/swing_regulator.spice. It holds the on-resistance of a replica of the switch's fingers against a resistor, so at fast, where the switches are far stronger than the walls need, it lowers the gates' high level and every edge draws less charge from vdd_drv. At slow and slow_lowrc it runs in dropout at full swing. Every figure of the phase driver below is taken on the regulated rail of its corner, and the gate's levels are shares of that rail."] "\n"]
 }
 
 # docs/sizing.md, written from the study
@@ -299,11 +290,11 @@ proc report::write_doc {root spec study} {
     } elseif {$spare >= 0} {
         set verdict "The drawn driver meets clock_power at fast with [format %.2f $spare] mW to spare, less than the $study::power_reserve_mw mW that the extracted wiring and mismatch still need, so no point clears the power wall."
     } else {
-        set verdict "No point clears the power wall. The drawn driver misses clock_power at the chosen point by [format %.2f [expr {-$spare}]] mW at fast."
+        set verdict "No point clears the power wall. The regulated phase drivers miss clock_power at the chosen point by [format %.2f [expr {-$spare}]] mW at fast."
     }
     set agreement [expr {[llength $misses] ? "They disagree beyond the limits: [join $misses {; }]." : "Every figure agrees within these limits."}]
     set width [dict get $point width_um]
-    lassign [report::attempts $point $chain $power $least_rail] attempt_table least_text
+    set attempt_table [report::attempts $point $chain $power $row]
     set text [join [list \
 [report::design_section] \
 "" \
@@ -326,6 +317,7 @@ proc report::write_doc {root spec study} {
     [list "pulse gate" "[report::cell [dict get $point inverter]] on tap k and [report::cell [dict get $point nor]]"] \
     [list "switch driver" "[dict get $point first_fingers] and [dict get $point last_fingers] fingers, nfet fingers of $driver::nfet_finger_um um, pfet fingers of [dict get $point first_pfet_um] um in the first stage and [dict get $point last_pfet_um] um in the last, a core [format %.2f $core_width] um wide in a slot of [dict get $study::floorplan driver_slot_um] um"] \
     [list "tap buffer" "[report::cell [dict get $point tap_buffer]] from vdd"] \
+    [list "swing regulator" "a ringed cell of [format %.2f [lindex $regulator_cell 0]] by [format %.2f [lindex $regulator_cell 1]] um at the end of the switch row, in a slot of [dict get $study::floorplan regulator_slot_um] um"] \
     [list "wiring budget of the switch path" "$study::wire_ohm ohm, in the model and in the second simulation"] \
     [list "tile" "[format %.0f [dict get $area width_um]] by [format %.0f [dict get $area height_um]] um, [format %.0f [dict get $area area_um2]] um2"] \
     [list "vdd_drv power at fast" "[format %.3f $power] mW"] \
@@ -333,7 +325,7 @@ proc report::write_doc {root spec study} {
 "" \
 "## Dead time" \
 "" \
-"The dead time is the gap at half supply from phase k falling to phase k+1 rising, at the switch gates. Its least value is [format %.1f [dict get $range least]] ps, over $driver::samples mismatch samples of the chosen phase driver at its width (seed [dict get $range seed]), at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz, where its nominal gap is least. Its largest is [format %.1f [dict get $range largest]] ps, at [dict get $range largest_corner], and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. [report::floor_sentences $cell_spread]" \
+"The dead time is the gap at half the regulated rail from phase k falling to phase k+1 rising, at the switch gates. Its least value is [format %.1f [dict get $range least]] ps, over $driver::samples mismatch samples of the chosen phase driver at its width (seed [dict get $range seed]), at [lindex [dict get $range least_at] 0] and [expr {int([lindex [dict get $range least_at] 1] / 1e6)}] MHz, where its nominal gap is least. Its largest is [format %.1f [dict get $range largest]] ps, at [dict get $range largest_corner], and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. [report::floor_sentences $cell_spread]" \
 "" \
 [report::floor_table $floors] \
 "" \
@@ -355,9 +347,9 @@ proc report::write_doc {root spec study} {
 "" \
 $attempt_table \
 "" \
-"The third attempt is a study figure only. It lowers the last stage's rail at fast, where the switches are far stronger than the attenuation needs, and counts that stage's current at 1.95 V, as a linear regulator from vdd_drv would draw it. The gap is measured at half the lowered swing. $least_text" \
+"The first two attempts run from vdd_drv at full swing. The third is the swing regulator, whose row of eight phase drivers draws the figure from vdd_drv with the regulator's own current, as the section below gives it." \
 "" \
-[report::rail_table $rails] \
+[report::regulator_section $regulator $row $filter_ripple $regulator_spread] \
 "" \
 "## Tap budget" \
 "" \
@@ -374,19 +366,97 @@ $attempt_table \
     report::write_file [file join $root docs sizing.md] $text
 }
 
-# Attempts on clock_power at a point, and the sentence on the least rail
-proc report::attempts {point chain power least_rail} {
+# The rail's spread over the regulator's own mismatch
+proc report::spread_sentence {spread} {
+    if {$spread eq ""} {
+        return "The regulator's own mismatch was not simulated at this point."
+    }
+    set fast [dict get $spread fast]
+    set slow [dict get $spread slow]
+    return "Over $regulator::samples mismatch samples of the regulator alone, under the same load, the rail lies between [format %.3f [dict get $fast least]] V (seed [dict get $fast least_seed]) and [format %.3f [dict get $fast greatest]] V (seed [dict get $fast greatest_seed]) at fast, and between [format %.3f [dict get $slow least]] V (seed [dict get $slow least_seed]) and [format %.3f [dict get $slow greatest]] V (seed [dict get $slow greatest_seed]) at slow. The phase drivers' figures below take the nominal rail."
+}
+
+# The ripple of the switch row against the schematic filter's own rail
+proc report::ripple_sentence {row filter_ripple} {
+    if {$filter_ripple eq ""} {
+        return "The schematic filter's own rail was not compared with the switch row at this point."
+    }
+    set fast [report::row_at $row fast 200e6]
+    set row_mv [dict get $fast ripple_mv]
+    set idle [dict get $fast idle_power]
+    set each [lsort -real [dict get $fast ripple_each]]
+    return "At fast and 200 MHz the eight edges pull the rail down by [format %.2f [lindex $each 0]] to [format %.2f [lindex $each end]] mV. The regulator idling beside the ideal rail draws [format %.3f $idle] mW from vdd_drv at fast, its quiescent power in the switch row's second run, within a ratio of 0.8 to 1.25 of the regulator deck's. The schematic filter of the second simulation, whose switches carry the signal, gives a ripple of [format %.2f $filter_ripple] mV on its own rail at fast and 200 MHz, against [format %.2f $row_mv] mV from the switch row. The limit is a ratio of 0.67 to 1.5, which catches a factor of 2."
+}
+
+# Attempts on clock_power at a point
+proc report::attempts {point chain power row} {
     set width [dict get $point width_um]
+    set regulated [report::row_at $row fast 200e6]
     set rows [list \
-        [list 1 "sky130_fd_sc_hd chain, one clkinv_16 in the last stage, beside the switch" \
+        [list 1 "sky130_fd_sc_hd chain, one clkinv_16 in the last stage, beside the switch, at full swing" \
             [format %.3f [dict get $chain fast power_mw]] "sizing/decks/driver.sp at W = $width um"] \
-        [list 2 "the drawn switch_driver with its kit-cell pulse gate" [format %.3f $power] "sizing/decks/phase.sp at W = $width um"] \
-        [list 3 "the same, its last stage on a rail lowered at fast, drawn from 1.95 V" \
-            [expr {$least_rail eq "" ? "no rail meets the walls" : [format %.3f [dict get $least_rail power]]}] \
-            "sizing/decks/phase.sp and ron.sp at fast"]]
-    set sentence [expr {$least_rail eq "" ? "No rail of the scan keeps the attenuation and the insertion loss at fast." \
-        : "The least rail that keeps the attenuation and the insertion loss at fast in the model is [dict get $least_rail rail] V, where the phase driver draws [format %.3f [dict get $least_rail power]] mW from the 1.95 V supply."}]
-    return [list [report::table {attempt design "power at fast (mW)" run} $rows] $sentence]
+        [list 2 "the drawn switch_driver with its kit-cell pulse gate at full swing" \
+            [format %.3f [dict get $chain full_swing power_mw]] "sizing/decks/phase.sp at W = $width um on a 1.95 V rail"] \
+        [list 3 "the same phase drivers on the swing regulator" [format %.3f [dict get $regulated power]] \
+            "sizing/decks/row.sp at W = $width um"]]
+    return [report::table {attempt design "power at fast (mW)" run} $rows]
+}
+
+# The switch row's figures at one corner and LO
+proc report::row_at {row name flo} {
+    foreach item $row {
+        if {[dict get $item corner] eq $name && [dict get $item flo] == $flo} {
+            return $item
+        }
+    }
+    error "report: the switch row has no run at $name and $flo"
+}
+
+# The swing regulator's design, its figures at every corner and the switch row on it
+proc report::regulator_section {regulator row {filter_ripple ""} {spread ""}} {
+    set rows {}
+    set hand ""
+    dict for {name figures} $regulator {
+        if {[dict get $figures state] eq "regulating"} {
+            lappend rows [list $name [format %.3f [dict get $figures rail_v]] regulating [format %.1f [dict get $figures dc_db]] \
+                [format %.2f [expr {[dict get $figures unity_hz] / 1e6}]] [format %.1f [dict get $figures phase_margin_deg]] \
+                [format %.1f [expr {[dict get $figures quiescent_ma] * 1e3}]] [format %.0f [dict get $figures settling_ns]]]
+            if {$name eq "fast"} { set hand $figures }
+        } else {
+            lappend rows [list $name [format %.3f [dict get $figures rail_v]] dropout [format %.1f [dict get $figures dc_db]] \
+                "no crossing" "none" [format %.1f [expr {[dict get $figures quiescent_ma] * 1e3}]] [format %.0f [dict get $figures settling_ns]]]
+        }
+    }
+    set row_rows {}
+    foreach item $row {
+        lappend row_rows [list [dict get $item corner] [expr {int([dict get $item flo] / 1e6)}] [format %.3f [dict get $item rail]] \
+            [format %.2f [dict get $item ripple_mv]] [dict get $item ripple_phase] [format %.1f [dict get $item gap]] \
+            [format %.1f [dict get $item ideal_gap]] [format %.1f [expr {[dict get $item gap] - [dict get $item ideal_gap]}]] \
+            "[format %.2f [dict get $item duty_low]] to [format %.2f [dict get $item duty_high]]" [format %.3f [dict get $item power]]]
+    }
+    set hand_text ""
+    if {$hand ne ""} {
+        set calc [dict get $hand hand]
+        set hand_text "At fast the hand calculation from the operating point puts the first pole, at the pass pfet's gate with the Miller capacitor and the pass pfet's gate-drain capacitance multiplied by the output stage's gain, at [format %.0f [expr {[dict get $calc first_hz] / 1e3}]] kHz, the second, at the rail split by that capacitance, at [format %.1f [expr {[dict get $calc second_hz] / 1e6}]] MHz and the zero in the right half plane at [format %.1f [expr {[dict get $calc zero_hz] / 1e9}]] GHz. With the AC run's low-frequency gain it gives unity at [format %.2f [expr {[dict get $calc unity_hz] / 1e6}]] MHz and a phase margin of [format %.1f [dict get $calc phase_margin_deg]] degrees, against [format %.2f [expr {[dict get $hand unity_hz] / 1e6}]] MHz and [format %.1f [dict get $hand phase_margin_deg]] degrees from the AC run. The hand calculation leaves out the pole of the replica's chain of 64 fingers, which the AC run shows at the replica's drain and which takes about 15 degrees at unity. The limits are a ratio of 0.8 to 1.25 on unity and 20 degrees on the margin, which catch a factor of 2 or a swapped sense."
+    }
+    return [join [list \
+"## Swing regulator" \
+"" \
+"swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of [dict get $regulator fast pass_fingers] fingers of 5 um. A beta multiplier with a start-up gives the bias. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by [dict get $regulator fast reference_um] um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and [dict get $regulator fast rail_cap_units] nfet capacitors of 10 by 10 um on the rail carry each edge's charge." \
+"" \
+"sizing/decks/regulator.sp loads the regulator with $regulator::load_ohm ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in [format %.0f [expr {$regulator::ramp * 1e9}]] ns for the power-up, whose settling is the time after which the rail stays within [format %.0f [expr {$regulator::settle_share * 100}]] % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin." \
+"" \
+[report::table {corner "rail (V)" state "loop gain at 1 kHz (dB)" "unity (MHz)" "phase margin (degrees)" "quiescent current (uA)" "settling after power-up (ns)"} $rows] \
+"" \
+[report::spread_sentence $spread] \
+"" \
+$hand_text \
+"" \
+"sizing/decks/row.sp runs the chosen point's eight phase drivers on the regulator, each driving its switch's gate, and again on an ideal rail at the regulated mean, so that the difference of the gaps is the ripple's share. The ripple is the rail's fall from where a gate starts to rise to its least value before the next gate starts, the largest of the eight. The gap and the duty are taken at half the rail. The power is the mean from vdd_drv over two periods, the regulator's current included." \
+"" \
+[report::table {corner "LO (MHz)" "rail (V)" "ripple (mV)" "worst phase" "gap (ps)" "gap, ideal rail (ps)" "ripple's share (ps)" "duty (%)" "vdd_drv power (mW)"} $row_rows] \
+"" \
+[report::ripple_sentence $row $filter_ripple]] "\n"]
 }
 
 # Why the window is empty, from the pulse gates and the scan's rows
@@ -424,7 +494,7 @@ proc report::write_empty {root spec study} {
     set corners [dict get $entry corners]
     set power [dict get $corners fast power_mw]
     set width [dict get $point width_um]
-    lassign [report::attempts $point $chain $power $least_rail] attempt_table rail_sentence
+    set attempt_table [report::attempts $point $chain $power $row]
     set simulated_text [expr {[llength $simulated] ? "The second simulation at this point misses [join $simulated {; }]." \
         : "The second simulation at this point meets the walls at their corners."}]
     set text [join [list \
@@ -472,11 +542,11 @@ proc report::write_empty {root spec study} {
 "" \
 "## Clock power" \
 "" \
-"clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The three attempts at the nearest point follow. The third lowers the last stage's rail at fast and counts that stage's current at 1.95 V, as a linear regulator from vdd_drv would draw it. $rail_sentence" \
+"clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The three attempts at the nearest point follow. The third runs the phase drivers on the swing regulator." \
 "" \
 $attempt_table \
 "" \
-[report::rail_table $rails] \
+[report::regulator_section $regulator $row "" $regulator_spread] \
 "" \
 [report::closing_sections $gates $gate $candidates $devices] \
 ""] "\n"]

@@ -7,6 +7,7 @@ source [file join $here model.tcl]
 source [file join $here area.tcl]
 source [file join $here driver.tcl]
 source [file join $here study.tcl]
+source [file join $here regulator.tcl]
 source [file join $here report.tcl]
 set root [file dirname $here]
 set limits [file join $root signoff festoon.limits.toml]
@@ -49,9 +50,20 @@ proc command_study {} {
     }
     set wire_per_um [study::read_figure [file join $root build sizing phase_wire.txt] wire_ff_per_um]
 
+    # characterise the swing regulator, whose rail the phase drivers run from
+    set regulator [regulator::characterise $spec $root]
+    set driver::levels [regulator::levels $regulator]
+    set regulator::figures $regulator
+    set regulator_spread [regulator::spread $spec $root $regulator::samples]
+    set regulator::spread_figures $regulator_spread
+    set hand_misses [regulator::hand_agreement [dict get $regulator fast]]
+    if {[llength $hand_misses]} {
+        error "the regulator's hand calculation disagrees at fast: [join $hand_misses {; }]"
+    }
+
     # measure the devices
     set geometry [study::geometry $root]
-    set devices [study::devices $spec $root]
+    set devices [study::devices $spec $root $driver::levels]
     set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
     set route [expr {$pitch * $wire_per_um * 1e-3}]
 
@@ -125,6 +137,7 @@ proc command_study {} {
         error "the drawn driver differs from the chosen point ([join $differences {; }]); draw it at the chosen sizes and run the study again"
     }
     set core_width [study::check_driver_core $root $geometry]
+    set regulator_cell [study::check_regulator_cell [file join $root build gds swing_regulator.gds] $geometry]
 
     # simulate the filter with the drawn driver at every corner and LO
     file copy -force [file join $root netlist switch_driver.spice] [file join $root build sizing switch_driver.spice]
@@ -133,9 +146,13 @@ proc command_study {} {
         {slow_lowrc 200e6 slow 200e6 slow 100e6 tt 100e6 tt 200e6 slow_lowrc 100e6 fast 100e6 fast 200e6} committed]
     set misses [concat [study::all_misses $checks $entry] [study::simulated_misses $spec $checks]]
 
-    # record the first and third attempts on clock_power at this point
+    # record the attempts on clock_power at this point, the third on the regulator
     set chain [study::kit_chain $spec $root $point $context]
-    lassign [study::lowered_swing $spec $root $point $devices $entry $context $route] rails least_rail
+    set row [regulator::row $spec $root $point $entry $context $floors]
+    set filter_ripple [regulator::filter_ripple $root $point fast 200e6]
+    set misses [concat $misses [regulator::ripple_agreement [dict get [report::row_at $row fast 200e6] ripple_mv] $filter_ripple]]
+    set quiescent_mw [expr {[dict get $regulator fast quiescent_ma] * [dict get [spec::corner $spec fast] vdd]}]
+    set misses [concat $misses [regulator::quiescent_agreement $quiescent_mw [dict get [report::row_at $row fast 200e6] idle_power]]]
 
     # write the results
     set cell [study::cell_spread $spec $root 20]
@@ -143,9 +160,9 @@ proc command_study {} {
     set area [area::tile $point $geometry $study::floorplan]
     report::write_doc $root $spec [dict create point $point values $values margins $margins entry $entry \
         range $range floors $floors table $table devices $devices checks $checks misses $misses rows $rows \
-        area $area gates $gates gate $gate matched $matched candidates $candidates chain $chain rails $rails \
-        least_rail $least_rail context $context cell_spread $cell \
-        corrections $corrections rounds $round core_width $core_width]
+        area $area gates $gates gate $gate matched $matched candidates $candidates chain $chain row $row \
+        regulator $regulator filter_ripple $filter_ripple regulator_spread $regulator_spread context $context cell_spread $cell \
+        corrections $corrections rounds $round core_width $core_width regulator_cell $regulator_cell]
     if {[llength $misses]} {
         error "model and simulation disagree: [join $misses {; }]"
     }

@@ -5,7 +5,7 @@ namespace eval study {
     variable unit_counts {10 11 12 13}
     variable res_parallels {9 10 11 12 13 14 15 16}
     variable res_series 2
-    variable workers 6
+    variable workers 8
     variable switch_unit_um 20
     variable res_width 5.73
     variable res_length 2.0
@@ -15,9 +15,7 @@ namespace eval study {
     variable cell_error_share 0.005
     variable tap_entry_um 20.0
     variable rounds 3
-    variable rails {1.0 1.1 1.2 1.3 1.4 1.5}
-    variable pfet_scales {1.0 1.5 2.0 2.5 3.0 4.0}
-    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0 driver_slot_um 9.5}
+    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0 driver_slot_um 9.5 regulator_slot_um 240.0}
 }
 
 proc study::log {text} {
@@ -52,6 +50,23 @@ proc study::geometry {root} {
 
 # Check that the drawn driver core fits its slot in the switch row and is
 # no taller than the switch core it sits against
+# Check that the ringed regulator fits its slot at the end of the switch row
+# and the row's height, and return its width and height
+proc study::check_regulator_cell {path geometry} {
+    variable floorplan
+    lassign [area::gds_box $path] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    if {$width > [dict get $floorplan regulator_slot_um] + 1e-6} {
+        error "the ringed swing regulator is [format %.2f $width] um long, longer than its slot of [dict get $floorplan regulator_slot_um] um"
+    }
+    set row [area::row_height $geometry $floorplan]
+    if {$height > $row + 1e-6} {
+        error "the ringed swing regulator is [format %.2f $height] um tall, taller than the switch row's [format %.2f $row] um"
+    }
+    return [list $width $height]
+}
+
 proc study::check_driver_core {root geometry} {
     lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
     if {$x1 - $x0 > [dict get $geometry driver_width] + 1e-6} {
@@ -109,8 +124,8 @@ proc study::write_schematics {root point} {
     study::phase_netlist $root $point [file join $root build sizing phase_driver.spice]
 }
 
-# Device figures at every corner
-proc study::devices {spec root} {
+# Device figures at every corner, the switch's Ron at the regulated rail
+proc study::devices {spec root levels} {
     variable res_width
     variable res_length
     set side [area::unit_side [file join $root netlist mim_unit.spice]]
@@ -119,7 +134,7 @@ proc study::devices {spec root} {
         set corner [spec::corner $spec $name]
         set folder [file join $root build sizing devices $name]
         set figures [dict merge \
-            [deck::run $corner [file join $root sizing decks ron.sp] [dict create width 10 gate_v [dict get $corner vdd]] \
+            [deck::run $corner [file join $root sizing decks ron.sp] [dict create width 10 gate_v [dict get $levels $name rail]] \
                 ron_w [file join $folder ron]] \
             [deck::run $corner [file join $root sizing decks gate.sp] {width 10} gate_energy_fj [file join $folder gate]] \
             [deck::run $corner [file join $root sizing decks resistor.sp] \
@@ -338,7 +353,8 @@ proc study::check_point {spec root point devices entry context floors route runs
             tap_edge $driver::tap_edge spacing_ps [format %.2f $spacing] \
             tap_wire_ff [format %.2f [driver::tap_wire_ff $context [dict get $point width_um]]] \
             gate_wire_ff [format %.2f [driver::gate_wire_ff $context [dict get $point width_um]]] \
-            tap_buffer [dict get $point tap_buffer] step 4e6 tones 6 amp 0.01 settle 150e-9]
+            tap_buffer [dict get $point tap_buffer] step 4e6 tones 6 amp 0.01 settle 150e-9 \
+            load_ma [format %.4f [expr {[dict get [study::phase_figures $entry $name $flo] power_mw] / [dict get [spec::corner $spec $name] vdd]}]]]
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks filter.sp] $params \
             {il_db s11_db bw_mhz atten_db gap_ps duty_low_pct duty_high_pct power_mw} \
             [file join $root build sizing filter $tag [dict get $point width_um]_[dict get $point units]_[dict get $point res_parallel] \
@@ -399,69 +415,9 @@ proc study::agreement {modelled simulated driver flo} {
     return $misses
 }
 
-# Third attempt: the last stage's rail lowered at fast, drawn from the
-# supply as a linear regulator would draw it. At each rail the last stage's
-# pfet fingers widen until its rise and fall delays match again, as they
-# would be sized for the lowered rail.
-proc study::lowered_swing {spec root point devices entry context route} {
-    variable rails
-    variable pfet_scales
-    set runs {}
-    set jobs {}
-    set pfet [dict get $point last_pfet_um]
-    foreach rail $rails {
-        foreach scale $pfet_scales {
-            lappend runs [list [list $rail $scale] fast [driver::params $spec fast $point [dict get $point width_um] $context \
-                200e6 $rail [expr {$pfet * $scale}]]]
-        }
-        lappend jobs [list [spec::corner $spec fast] [file join $root sizing decks ron.sp] \
-            [dict create width 10 gate_v $rail] ron_w [file join $root build sizing rails ron_$rail]]
-    }
-    study::log "simulating the lowered swing at fast, [llength $runs] runs"
-    set phases [driver::run $spec $root $runs rails 1]
-    set resistances [deck::run_many $jobs $study::workers]
-    set rows {}
-    foreach rail $rails ron $resistances {
-        set best ""
-        foreach scale $pfet_scales {
-            set figures [dict get $phases [list $rail $scale]]
-            if {[dict exists $figures failed]} continue
-            set share [driver::mismatch_share $figures $figures]
-            if {$best eq "" || $share < [lindex $best 1]} {
-                set best [list $scale $share $figures]
-            }
-        }
-        if {$best eq ""} {
-            lappend rows [dict create rail $rail ron_w [dict get $ron ron_w] settled 0]
-            continue
-        }
-        lassign $best scale share figures
-        set device [dict replace [dict get $devices fast] ron_w [dict get $ron ron_w]]
-        set effective [study::effective [dict get $figures gap_ps] [study::edge_loss $figures]]
-        set model [study::point_figures $point $device 200e6 $effective $route]
-        lappend rows [dict create rail $rail ron_w [dict get $ron ron_w] settled 1 last_pfet [expr {$pfet * $scale}] \
-            match $share power [dict get $figures power_mw] gap [dict get $figures gap_ps] rise [dict get $figures rise_ps] \
-            fall [dict get $figures fall_ps] atten [dict get $model atten_db] il [dict get $model il_db]]
-    }
-    return [list $rows [study::least_rail $spec $rows]]
-}
-
-# The lowest rail that keeps the attenuation and the insertion loss
-proc study::least_rail {spec rows} {
-    set least ""
-    foreach row $rows {
-        if {![dict get $row settled]} continue
-        if {[dict get $row match] <= $driver::match_tolerance
-                && [dict get $row atten] >= [spec::bound $spec attenuation min] && [dict get $row il] <= [spec::bound $spec il max]
-                && ($least eq "" || [dict get $row rail] < [dict get $least rail])} {
-            set least $row
-        }
-    }
-    return $least
-}
-
-# First attempt at the chosen width: the lightest sky130_fd_sc_hd chain of
-# the first study, one clkinv_16 in the last stage, beside its switch
+# First and second attempts at the chosen width: the lightest
+# sky130_fd_sc_hd chain of the first study, one clkinv_16 in the last stage,
+# beside its switch, and the chosen phase driver at full swing, both at fast
 proc study::kit_chain {spec root point context} {
     set jobs {}
     foreach name {slow_lowrc fast} {
@@ -471,8 +427,12 @@ proc study::kit_chain {spec root point context} {
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks driver.sp] $params \
             {rise_ps fall_ps width_ps gap_ps on_time_ps power_mw} [file join $root build sizing chain $name]]
     }
-    lassign [deck::run_many $jobs $study::workers] slow fast
-    return [dict create slow_lowrc $slow fast $fast]
+    set full [dict merge [driver::params $spec fast $point [dict get $point width_um] $context 200e6] \
+        [dict create rail [dict get [spec::corner $spec fast] vdd] quiescent_ma 0]]
+    lappend jobs [list [spec::corner $spec fast] [file join $root sizing decks phase.sp] $full $driver::figures \
+        [file join $root build sizing chain full_swing]]
+    lassign [deck::run_many $jobs $study::workers] slow fast full_swing
+    return [dict create slow_lowrc $slow fast $fast full_swing $full_swing]
 }
 
 # Spread of the delay cell's delay at the bottom of its control range over
@@ -583,11 +543,12 @@ proc study::write_empty {spec root devices rows gates gate floors candidates con
     set checks [study::check_point $spec $root $point $devices $entry $context $floors $route \
         {slow_lowrc 200e6 slow 200e6 slow 100e6} written]
     set chain [study::kit_chain $spec $root $point $context]
-    lassign [study::lowered_swing $spec $root $point $devices $entry $context $route] rails least_rail
+    set row [regulator::row $spec $root $point $entry $context $floors]
     set table [study::corner_table $spec $point $devices $entry $route]
     set cell [study::cell_spread $spec $root 20]
     report::write_empty $root $spec [dict create point $point values $values margins $margins entry $entry \
         range $range floors $floors table $table devices $devices checks $checks rows $rows gates $gates gate $gate \
-        candidates $candidates chain $chain rails $rails least_rail $least_rail context $context cell_spread $cell \
+        candidates $candidates chain $chain row $row regulator $regulator::figures regulator_spread $regulator::spread_figures \
+        context $context cell_spread $cell \
         misses [study::all_misses $checks $entry] simulated [study::simulated_misses $spec $checks]]
 }

@@ -39,10 +39,13 @@ fails "half a finger" "whole number of fingers" {driver::check_grid [dict replac
 set context {geometry {switch_width 3.42 switch_width_um 20 driver_width 6.84} wire_ff_per_um 0.2 tap_entry_um 20.0 thevenin 30.0}
 fails "a corner not in the specification" "not in the specification" {driver::params $spec nokit $candidate 200 $context 200e6}
 fails "an LO not in the specification" "not one of the specification's" {driver::params $spec slow $candidate 200 $context 150e6}
+fails "a corner without a regulated rail level" "no regulated rail level" {driver::params $spec slow $candidate 200 $context 100e6}
+set driver::levels {slow {rail 1.592 quiescent_ma 0.031} fast {rail 1.464 quiescent_ma 0.033}}
 set params [driver::params $spec slow $candidate 200 $context 100e6]
-record "the last stage runs from the corner's supply" [expr {[dict get $params last_rail] == 1.6}]
+record "the phase drivers run from the corner's regulated rail" \
+    [expr {[dict get $params rail] == 1.592 && [dict get $params quiescent_ma] == 0.031}]
 record "the period follows the LO" [near [dict get $params period] 10e-9 1e-15]
-record "a lowered rail reaches the deck" [expr {[dict get [driver::params $spec fast $candidate 200 $context 200e6 1.2] last_rail] == 1.2}]
+record "another corner's rail reaches the deck" [expr {[dict get [driver::params $spec fast $candidate 200 $context 200e6] rail] == 1.464}]
 set params [driver::params $spec slow [dict replace $candidate last_pfet_um 2.0] 200 $context 100e6]
 record "each stage's pfet reaches the deck" [expr {[dict get $params first_pfet_um] == 2.25 && [dict get $params last_pfet_um] == 2.0}]
 
@@ -157,22 +160,6 @@ record "greatest over corners and LOs" [expr {[study::extreme $table il_db max] 
 record "least over corners and LOs" [expr {[study::extreme $table il_db min] == 2.0}]
 record "least at one LO" [expr {[study::extreme $table il_db min 200e6] == 2.5}]
 
-puts "lowered swing"
-set high {rail 1.3 settled 1 match 0.01 atten 13.0 il 2.5}
-set low {rail 1.1 settled 1 match 0.02 atten 12.1 il 2.9}
-set lower {rail 1.0 settled 1 match 0.02 atten 11.9 il 3.1}
-record "least rail picked, low rail first" [expr {[dict get [study::least_rail $spec [list $low $high]] rail] == 1.1}]
-record "least rail picked, low rail second" [expr {[dict get [study::least_rail $spec [list $high $low]] rail] == 1.1}]
-record "a rail just past the attenuation wall is not taken" \
-    [expr {[dict get [study::least_rail $spec [list $high [dict replace $low atten 11.99]]] rail] == 1.3}]
-record "a rail just past the insertion loss wall is not taken" \
-    [expr {[dict get [study::least_rail $spec [list $high [dict replace $low il 3.01]]] rail] == 1.3}]
-record "a rail whose driver is just past the match wall is not taken" \
-    [expr {[dict get [study::least_rail $spec [list $high [dict replace $low match 0.0501]]] rail] == 1.3}]
-record "a rail whose gate does not settle is not taken" \
-    [expr {[dict get [study::least_rail $spec [list $high {rail 0.9 settled 0}]] rail] == 1.3}]
-record "no rail that keeps both" [expr {[study::least_rail $spec [list $lower]] eq ""}]
-
 puts "second simulation against the model and the phase deck"
 set modelled {il_db 2.5 s11_db -13.0 bw_mhz 25.0 atten_db 12.5}
 set measured {il_db 2.5 s11_db -13.0 bw_mhz 25.0 atten_db 12.5 gap_ps 30.0 power_mw 2.0}
@@ -236,6 +223,9 @@ deck::run [spec::corner $spec tt] $kept_deck {width 2} ron_w $kept
 record "a changed project include runs again" [expr {[file mtime [file join $kept run.txt]] != $stamp}]
 
 puts "power split by hand"
+# Hold the rail at tt's full supply with no regulator current, where the
+# gate energy of sizing/decks/gate.sp applies.
+dict set driver::levels tt {rail 1.8 quiescent_ma 0}
 set deck_candidate [dict replace $candidate first_pfet_um 2.0 last_pfet_um 2.0]
 proc phase {width wire tag} {
     global spec root folder deck_candidate

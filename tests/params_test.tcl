@@ -63,4 +63,16 @@ record "phase_driver's inverter is $pulse_inverter" [expr {[cell $text Xinverter
 record "phase_driver's NOR is $pulse_nor" [expr {[cell $text Xnor] eq $pulse_nor}]
 record "an instance without a kit cell is an error" [catch {cell $text Xdriver}]
 
+puts "regulator parameters"
+set handle [open [file join $root netlist swing_regulator.spice]]
+set text [read $handle]
+close $handle
+regexp -line {^XRX\s.*\sL=(\S+)} $text -> reference
+record "swing_regulator's reference is $regulator_reference_um um long as params/npath_filter.tcl gives" \
+    [expr {$reference == $regulator_reference_um}]
+record "swing_regulator's pass pfet has $regulator_pass_fingers fingers as params/npath_filter.tcl gives" \
+    [expr {[fingers $text XPASS] == $regulator_pass_fingers}]
+record "swing_regulator's rail capacitor has $regulator_rail_cap_units units as params/npath_filter.tcl gives" \
+    [expr {[fingers $text XCR] == $regulator_rail_cap_units}]
+
 exit [expr {![finish]}]

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases sizing]
-foreach part {spec deck model area driver study report} {
+foreach part {spec deck model area driver study regulator report} {
     source [file join $root sizing $part.tcl]
 }
 set spec [spec::read [file join $root signoff festoon.limits.toml]]
@@ -96,10 +96,38 @@ fails "deck without the MiM rules" "has no rule" {area::rules [file join $cases 
 fails "missing deck file" "cannot be read" {area::rules [file join $cases missing.drc]}
 fails "schematic without a MiM" "has no cap_mim_m3_1" {area::unit_side [file join $cases ngspice_error.sp]}
 
+puts "regulator cell in the switch row"
+# Write a GDS of one box of a given size, as a ringed cell stands in it
+proc box_gds {name width height} {
+    global env root
+    set path [file join $root build tests sizing $name.gds]
+    file mkdir [file dirname $path]
+    exec $env(PYTHON_EXE) -c "import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.005
+top = layout.create_cell('$name')
+top.shapes(layout.layer(66, 20)).insert(db.DBox(0, 0, $width, $height))
+layout.write('$path')"
+    return $path
+}
+set geometry [study::geometry $root]
+set row [area::row_height $geometry $study::floorplan]
+set slot [dict get $study::floorplan regulator_slot_um]
+set fits [study::check_regulator_cell [box_gds fits [expr {$slot - 1}] [expr {$row - 1}]] $geometry]
+record "a cell inside the slot and the row gives its size" [expr {[near [lindex $fits 0] [expr {$slot - 1}] 0.01] && [near [lindex $fits 1] [expr {$row - 1}] 0.01]}]
+fails "a cell 0.02 um longer than its slot" "longer than its slot" \
+    {study::check_regulator_cell [box_gds long [expr {$slot + 0.02}] 10] $geometry}
+fails "a cell 0.02 um taller than the row" "taller than the switch row" \
+    {study::check_regulator_cell [box_gds tall 10 [expr {$row + 0.02}]] $geometry}
+fails "a missing GDS" "cannot be read" {area::gds_box [file join $cases missing.gds]}
+fails "a file that is no GDS" "KLayout cannot read" {area::gds_box [file join $cases garbled_limits.toml]}
+
 puts "reports"
 set out [file join $root build tests sizing report]
 file delete -force $out
-file mkdir [file join $out docs] [file join $out params]
+file mkdir [file join $out docs] [file join $out params] [file join $out netlist]
+file copy [file join $root netlist swing_regulator.spice] [file join $out netlist]
+set driver::levels {tt {rail 1.675 quiescent_ma 0.033} fast {rail 1.464 quiescent_ma 0.033}}
 set device {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 385.0 unit_ohm 216.9 density_ff_um2 4.53 unit_pf 4.23}
 set devices [dict create tt $device slow $device slow_lowrc $device fast $device]
 set phase {rise_ps 80.0 fall_ps 70.0 width_ps 600.0 gap_ps 25.0 gap_threshold_ps -20.0 driver_rise_ps 100.0
@@ -115,6 +143,9 @@ report::write_params $out $point $entry $range $floors $context
 source [file join $out params npath_filter.tcl]
 record "filter parameters written from the chosen point" \
     [expr {$switch_width_um == 160 && $mim_units == 12 && $rin_series == 2 && $rin_parallel == 13 && $driver_last_fingers == 10}]
+record "the regulator's sizes and rail levels written" \
+    [expr {$regulator_pass_fingers == [dict get [regulator::netlist_sizes [file join $root netlist swing_regulator.spice]] pass_fingers]
+        && $swing_rail_v(fast) == 1.464 && $swing_rail_v(tt) == 1.675}]
 source [file join $out params clock_budget.tcl]
 record "clock budget written with its dead-time range and edges" \
     [expr {$dead_time_min_ps == 11.5 && $dead_time_max_ps == 30.0 && $power_fast_mw == 1.9
@@ -124,21 +155,40 @@ set simulated {il_db 2.5 s11_db -13.0 bw_mhz 22.0 atten_db 12.5 gap_ps 26.0 duty
 set checks [list [list slow 200e6 [dict get $table slow 200e6] $simulated]]
 set values {atten 12.5 bw_low 22.0 bw_high 30.0 il 2.5 s11 -13.0 power 1.9 area 120000.0 dead_least 11.5 dead_largest 30.0 floor 11.25 match 0.01}
 set row [list $point $values [study::walls $spec $values] $entry]
-set rails [list [dict create rail 1.1 ron_w 900.0 settled 0] \
-    [dict create rail 1.2 ron_w 800.0 settled 1 last_pfet 3.5 match 0.02 rise 200.0 fall 90.0 gap 20.0 atten 13.0 il 2.6 power 1.3]]
+set sizes {reference_um 4.8 pass_fingers 200 rail_cap_units 20}
+set regulator [dict create \
+    fast [dict merge $sizes {rail_v 1.464 state regulating dc_db 22.6 unity_hz 1.72e6 phase_margin_deg 79.5 quiescent_ma 0.0335
+        settling_ns 199 hand {first_hz 1.3e5 second_hz 2.2e7 zero_hz 4e10 unity_hz 1.76e6 phase_margin_deg 89.6}}] \
+    slow [dict merge $sizes {rail_v 1.592 state dropout dc_db -35.9 quiescent_ma 0.031 settling_ns 581}]]
+set regulated {}
+foreach name {slow fast} {
+    foreach flo {200e6 100e6} {
+        lappend regulated [dict create corner $name flo $flo rail 1.45 power [expr {$name eq "fast" ? 2.28 : 1.9}] gap 71.6 \
+            ideal_gap 70.1 duty_low 11.05 duty_high 11.07 ripple_mv 9.0 ripple_phase 3 ripple_each {8.1 9.0 8.5 8.2 8.3 8.4 8.6 8.7} idle_power 0.066]
+    }
+}
+set chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4] full_swing [dict replace $phase power_mw 3.2]]
 report::write_doc $out $spec [dict create point $point values $values margins [lindex $row 2] entry $entry range $range \
     floors $floors table $table devices $devices checks $checks misses {} rows [list $row] \
     area {area_um2 120000.0 width_um 400.0 height_um 300.0} gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 \
         inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4 gap_fast 15.0 gap_least 11.5 floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] \
-    gate $point matched {} candidates [list $entry] chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] \
-    rails $rails least_rail [lindex $rails 1] context $context cell_spread 0.016 best $row samples {} \
-    corrections {atten_db 0.9 il_db 0.3} rounds 2 core_width 4.8]
+    gate $point matched {} candidates [list $entry] chain $chain \
+    row $regulated regulator $regulator filter_ripple 10.0 regulator_spread {fast {least 1.41 least_seed 3 greatest 1.52 greatest_seed 9} slow {least 1.55 least_seed 4 greatest 1.593 greatest_seed 1}} context $context cell_spread 0.016 best $row samples {} \
+    corrections {atten_db 0.9 il_db 0.3} rounds 2 core_width 4.8 regulator_cell {150.0 22.0}]
 set handle [open [file join $out docs sizing.md]]
 set doc [read $handle]
 close $handle
 record "report gives the chosen point, the margins and the attempts" \
     [expr {[string match "*## Chosen point*" $doc] && [string match "*| il | slow | 200 | max 3.0 | * | * | 2.50 |*" $doc]
-        && [string match "*| 1 | sky130_fd_sc_hd chain*| 2.400 |*" $doc] && [string match "*Every figure agrees*" $doc]}]
+        && [string match "*| 1 | sky130_fd_sc_hd chain*| 2.400 |*" $doc] && [string match "*| 3 | * swing regulator | 2.280 |*" $doc]
+        && [string match "*Every figure agrees*" $doc]}]
+record "report gives the regulator at each corner and its hand calculation" \
+    [expr {[string match "*| fast | 1.464 | regulating | 22.6 | 1.72 | 79.5 | 33.5 | 199 |*" $doc]
+        && [string match "*| slow | 1.592 | dropout | -35.9 | no crossing | none |*" $doc]
+        && [string match "*phase margin of 89.6 degrees, against 1.72 MHz and 79.5 degrees*" $doc]
+        && [string match "*ripple of 10.00 mV on its own rail at fast and 200 MHz, against 9.00 mV*" $doc]
+        && [string match "*between 1.410 V (seed 3) and 1.520 V (seed 9) at fast*" $doc]
+        && [string match "*eight edges pull the rail down by 8.10 to 9.00 mV*" $doc]}]
 record "a corner the second simulation did not run is marked" [string match "*| il | tt | 200 | max 3.0 | * | * | not run |*" $doc]
 
 set empty [file join $root build tests sizing empty]
@@ -150,14 +200,15 @@ report::write_empty $empty $spec [dict create point $point values $skewed_values
     range $range floors $floors table $table devices $devices checks $checks rows [list $row $skewed_row] \
     gates [list [dict create tap_buffer sky130_fd_sc_hd__clkbuf_8 inverter sky130_fd_sc_hd__inv_12 nor sky130_fd_sc_hd__nor2_4 gap_fast 15.0 gap_least 11.5 \
         floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] gate $point candidates [list $entry] cell_spread 0.016 \
-    chain [dict create slow_lowrc $phase fast [dict replace $phase power_mw 2.4]] rails $rails least_rail "" context $context \
+    chain $chain row $regulated regulator $regulator regulator_spread {fast {least 1.41 least_seed 3 greatest 1.52 greatest_seed 9} slow {least 1.55 least_seed 4 greatest 1.593 greatest_seed 1}} context $context \
     misses {} simulated {{attenuation 11.5 dB at slow_lowrc}}]
 set handle [open [file join $empty docs sizing.md]]
 set doc [read $handle]
 close $handle
-record "an empty window's report names the nearest point, the misses and that no rail meets the walls" \
+record "an empty window's report names the nearest point, the misses and the regulated attempt" \
     [expr {[string match "*## Nearest point*It misses *driver_match*" $doc] && [string match "*misses attenuation 11.5 dB at slow_lowrc*" $doc]
-        && [string match "*| 3 | * | no rail meets the walls |*" $doc] && [string match "*delays differ by 12 to 12 %*" $doc]}]
+        && [string match "*| 3 | * swing regulator | 2.280 |*" $doc] && [string match "*delays differ by 12 to 12 %*" $doc]
+        && [string match "*was not compared with the switch row*" $doc]}]
 
 puts "recombiner weights"
 lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error

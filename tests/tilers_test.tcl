@@ -54,7 +54,9 @@ festoon::dummy_ring $box [dict get $floorplan dummy_um] $spacing [expr {$spacing
 
 # compare the built array with the sizing study's area model
 set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
-set model [area::tile {width_um 160 units 12} $geometry $floorplan 8]
+# Leave the regulator's slot out, which makes the switch row longer than
+# this small array.
+set model [area::tile {width_um 160 units 12} $geometry [dict replace $floorplan regulator_slot_um 0.0] 8]
 lassign [festoon::bbox tiler_array] c0 d0 c1 d1
 puts "        built [format %.2f [expr {$c1 - $c0}]] by [format %.2f [expr {$d1 - $d0}]] um, model [format %.2f [expr {[dict get $model width_um] - 2 * $ring}]] by [format %.2f [expr {[dict get $model height_um] - 2 * $ring}]] um"
 record "area model gives the built array with its dummy ring" \

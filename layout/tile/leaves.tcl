@@ -78,6 +78,10 @@ proc build_leaves {} {
     ring_strapped switch_driver_core switch_driver
     write_leaf switch_driver
 
+    # swing regulator inside its ring
+    ring_strapped swing_regulator_core swing_regulator
+    write_leaf swing_regulator
+
     # MiM unit inside its ring
     festoon::mim_body mim_unit_core mim_unit_body
     lassign [festoon::ring mim_unit_body mim_unit] ix0 iy0 ix1 iy1 width

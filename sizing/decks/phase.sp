@@ -4,30 +4,30 @@ Phase driver
 * of tap_edge drive the tap buffer cell from vdd, which drives a tap wire of
 * tap_wire_ff. Tap k+1 feeds the NOR of phase k and the inverter of phase k+1,
 * so the fall of pulse k and the rise of pulse k+1 come from the same edge.
-* Each pulse drives the two inverters of the switch driver, whose last stage
-* runs from last_rail, and a short wire of gate_wire_ff to the switch gate.
+* Each pulse drives the two inverters of the switch driver and a short wire
+* of gate_wire_ff to the switch gate. The phase drivers run from rail, the
+* regulated swing, which the swing regulator draws from vdd_drv at vdd.
 * Pass every parameter on every run, because a .param here would override
 * the runner's value: period, tap_edge, tap_wire_ff, gate_wire_ff, width (the
 * switch, um), thevenin (the resistance that the switch works against, ohm),
 * first_fingers, last_fingers, nfet_finger_um, first_pfet_um and
 * last_pfet_um (each stage's pfet finger), diffusion_um (contacted diffusion a finger
-* side), last_rail and the cells tap_buffer, inverter and nor. The gate's
-* levels are shares of last_rail.
+* side), rail, quiescent_ma (the regulator's own current) and the cells
+* tap_buffer, inverter and nor. The gate's levels are shares of rail.
 .include @SC_HD@
 .csparam period=period
 .csparam supply=vdd
-.csparam rail=last_rail
+.csparam rail=rail
+.csparam quiescent_ma=quiescent_ma
 .csparam thevenin=thevenin
 
 * supplies
 * Give tap 1 and phase 0 their own sources, so that the tap power from vdd
-* and the phase power from vdd_drv can be read apart.
+* and the phase power from the swing rail can be read apart.
 Vsupply vdd 0 {vdd}
 Vtap_supply vdd_tap 0 {vdd}
-Vdrive vdd_drv 0 {vdd}
-Vdrive0 vdd_drv0 0 {vdd}
-Vlast last 0 {last_rail}
-Vlast0 last0 0 {last_rail}
+Vswing swing 0 {rail}
+Vswing0 swing0 0 {rail}
 
 * taps
 Vsource0 source0 0 pulse(0 {vdd} 0 {tap_edge} {tap_edge} {period/2-tap_edge} {period})
@@ -41,12 +41,12 @@ Ctap1 tap1 0 {tap_wire_ff*1e-15}
 Ctap2 tap2 0 {tap_wire_ff*1e-15}
 
 * switch driver
-.subckt driver in out supply last vss
+.subckt driver in out supply vss
 XP1 mid in supply supply sky130_fd_pr__pfet_01v8 W={first_pfet_um} L=0.15 m={first_fingers}
 + ad={first_pfet_um*diffusion_um} as={first_pfet_um*diffusion_um} pd={first_pfet_um+2*diffusion_um} ps={first_pfet_um+2*diffusion_um}
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 W={nfet_finger_um} L=0.15 m={first_fingers}
 + ad={nfet_finger_um*diffusion_um} as={nfet_finger_um*diffusion_um} pd={nfet_finger_um+2*diffusion_um} ps={nfet_finger_um+2*diffusion_um}
-XP2 out mid last last sky130_fd_pr__pfet_01v8 W={last_pfet_um} L=0.15 m={last_fingers}
+XP2 out mid supply supply sky130_fd_pr__pfet_01v8 W={last_pfet_um} L=0.15 m={last_fingers}
 + ad={last_pfet_um*diffusion_um} as={last_pfet_um*diffusion_um} pd={last_pfet_um+2*diffusion_um} ps={last_pfet_um+2*diffusion_um}
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W={nfet_finger_um} L=0.15 m={last_fingers}
 + ad={nfet_finger_um*diffusion_um} as={nfet_finger_um*diffusion_um} pd={nfet_finger_um+2*diffusion_um} ps={nfet_finger_um+2*diffusion_um}
@@ -55,21 +55,21 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W={nfet_finger_um} L=0.15 m={last_fi
 * phase driver
 * Feed the inverted early tap to the NOR's inner pfet, input B, whose rise
 * is the faster of the two.
-.subckt phase early late gate supply last
+.subckt phase early late gate supply
 Xinverter early 0 0 supply supply early_inverted @inverter@
 Xnor late early_inverted 0 0 supply supply pulse @nor@
-Xdriver pulse out supply last 0 driver
+Xdriver pulse out supply 0 driver
 Rwire out gate 1
 Cwire gate 0 {gate_wire_ff*1e-15}
 .ends phase
 
 * phases 0 and 1
-Xphase0 tap0 tap1 gate0 vdd_drv0 last0 phase
-Xphase1 tap1 tap2 gate1 vdd_drv last phase
+Xphase0 tap0 tap1 gate0 swing0 phase
+Xphase1 tap1 tap2 gate1 swing phase
 
 * loads that the row puts on taps 0 and 2
-Xload0 tap0 0 0 0 vdd_drv vdd_drv load0 @nor@
-Xload2 tap2 0 0 vdd_drv vdd_drv load2 @inverter@
+Xload0 tap0 0 0 0 swing swing load0 @nor@
+Xload2 tap2 0 0 swing swing load2 @inverter@
 
 * switches
 Xswitch0 drain0 gate0 0 0 sky130_fd_pr__nfet_01v8 W={width} L=0.15
@@ -82,22 +82,21 @@ Vdrain1 drain1 0 0.01
 * bias. Its drain current is the gate coupling alone, which the conduction
 * figure subtracts. Give it its own taps, so that every tap carries the
 * row's load.
-Vreference_supply vdd_reference 0 {vdd}
-Vreference_last last_reference 0 {last_rail}
+Vreference_swing swing_reference 0 {rail}
 Xreference_buffer0 source0 0 0 vdd vdd reference_tap0 @tap_buffer@
 Xreference_buffer1 source1 0 0 vdd vdd reference_tap1 @tap_buffer@
 Creference_tap0 reference_tap0 0 {tap_wire_ff*1e-15}
 Creference_tap1 reference_tap1 0 {tap_wire_ff*1e-15}
-Xreference_load0 reference_tap0 0 0 0 vdd_drv vdd_drv reference_load0 @nor@
-Xreference_load1 reference_tap1 0 0 vdd_drv vdd_drv reference_load1 @inverter@
-Xreference_phase reference_tap0 reference_tap1 gate_reference vdd_reference last_reference phase
+Xreference_load0 reference_tap0 0 0 0 swing swing reference_load0 @nor@
+Xreference_load1 reference_tap1 0 0 swing swing reference_load1 @inverter@
+Xreference_phase reference_tap0 reference_tap1 gate_reference swing_reference phase
 Xreference reference gate_reference 0 0 sky130_fd_pr__nfet_01v8 W={width} L=0.15
 Vreference reference 0 0
 
 * switch held on
 * Hold a third switch on at the gate's top level. Its current is the full
 * conduction that the model's Ron stands for.
-Vfull_gate full_gate 0 {last_rail}
+Vfull_gate full_gate 0 {rail}
 Xfull full full_gate 0 0 sky130_fd_pr__nfet_01v8 W={width} L=0.15
 Vfull full 0 0.01
 
@@ -124,13 +123,14 @@ meas tran down_threshold_s when v(gate0)=$&threshold fall=1 td=$&t0
 meas tran next_threshold_s when v(gate1)=$&threshold rise=1 td=$&t0
 
 * delays of the switch driver
-let pulse_half = 0.5 * supply
+let pulse_half = 0.5 * rail
+let tap_half = 0.5 * supply
 meas tran pulse_up_s when v(xphase0.pulse)=$&pulse_half rise=1 td=$&t0
 meas tran pulse_down_s when v(xphase0.pulse)=$&pulse_half fall=1 td=$&t0
 
 * spacing of taps 0 and 1 against an eighth of the period
-meas tran tap0_up_s when v(tap0)=$&pulse_half rise=1 td=$&t0
-meas tran tap1_up_s when v(tap1)=$&pulse_half rise=1 td=$&t0
+meas tran tap0_up_s when v(tap0)=$&tap_half rise=1 td=$&t0
+meas tran tap1_up_s when v(tap1)=$&tap_half rise=1 td=$&t0
 
 * edges at the tap pin
 let tap_low = 0.1 * supply
@@ -153,13 +153,12 @@ let pull = (1 - 0.01 / (0.01 + abs(channel) * thevenin)) / (1 - open_on)
 meas tran on_time_s integ pull from=$&t_from to=$&t_to
 
 * supplies over the last two periods
-meas tran drive_mean avg i(vdrive0) from=$&t0 to=$&t_stop
-meas tran last_mean avg i(vlast0) from=$&t0 to=$&t_stop
+meas tran drive_mean avg i(vswing0) from=$&t0 to=$&t_stop
 meas tran tap_mean avg i(vtap_supply) from=$&t0 to=$&t_stop
 
 * figures
-* Count the last stage's current at the supply voltage, as a regulator
-* between vdd_drv and the last stage would draw it.
+* Count the phase drivers' current and the regulator's own at vdd, as the
+* regulator draws them from vdd_drv.
 let rise_ps = rise_s * 1e12
 let fall_ps = fall_s * 1e12
 let width_ps = (down_s - up_s) * 1e12
@@ -171,7 +170,7 @@ let spacing_ps = (tap1_up_s - tap0_up_s - period / 8) * 1e12
 let tap_rise_ps = tap_rise_s * 1e12
 let tap_fall_ps = tap_fall_s * 1e12
 let on_time_ps = on_time_s * 1e12
-let power_mw = -(drive_mean + last_mean) * supply * 8 * 1e3
+let power_mw = (-drive_mean * 8 + quiescent_ma * 1e-3) * supply * 1e3
 let tap_power_mw = -tap_mean * supply * 8 * 1e3
 print rise_ps
 print fall_ps

@@ -14,6 +14,7 @@ The plan is the architecture document in the shared folder that stands beside th
 | delay_cell | leaf | in, out, vctrl, vdd, vss | drawn, two inverters starved on the pull-down by vctrl, each loaded by a 2.2 um MiM, inside a ring |
 | switch_driver | leaf | in, out, vdd_drv, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate from vdd_drv, inside a ring. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
 | mim_unit | leaf | top, vss | drawn, a 30 um cap_mim_m3_1 under a 30 um cap_mim_m3_2 inside a ring |
+| swing_regulator | leaf | vdd_drv, rail, sense, vss | drawn at the sizes of params/npath_filter.tcl, the linear regulator that feeds the phase drivers' rail, inside a ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
 
@@ -34,9 +35,19 @@ The delay line is eight delay cells, and the DLL locks its total delay to one pe
 
 These are the schematic's figures from that command. A load of 3 fF on a cell's output adds about 50 ps of duty distortion a cell at slow, so the clock generator must buffer its taps.
 
+## Swing regulator
+
+swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.45 V and every edge draws less charge from vdd_drv. At tt it lowers the rail a little, and at slow and slow_lowrc it runs in dropout at full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. docs/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
+
+    tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
+
+The switch driver and the phase driver keep their supply port vdd_drv, which the switch row joins to the regulator's rail.
+
 ## Layout
 
 The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
+
+The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um inside its ring, under the row's height of 22.89 um. The rail capacitor's 20 units lie in one row along the lower edge, over the vss rail. The band above them holds, from the left, the pass pfet in one row of 200 fingers with the MiM Miller capacitor over it, the mirror pfets, the bias nfets, and the clamp with the cascode, and the 64 replica fingers fill the corner right of the capacitor row. The two resistors lie along the strip in a lane over the band. The ports rail and vdd_drv are labelled on metal2 straps over the pass pfet, sense on metal1 at the right edge and vss on the metal1 rail along the lower edge. layout/leaf/swing_regulator_draw.tcl draws the core from the reference resistor's length, the pass pfet's fingers and the rail capacitor's units in params/npath_filter.tcl and the other sizes in netlist/swing_regulator.spice, so run `make swing_regulator` when they change. The sizing study checks that the ringed cell fits its slot of 240 um at the end of the switch row and the row's height.
 
 | tiler | in layout/tile/tilers.tcl | does |
 |---|---|---|
@@ -59,9 +70,9 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 ## Sizing
 
-sizing/sizing.tcl sizes the filter and its phase drivers against the walls of the specification: attenuation at slow_lowrc, bandwidth, insertion loss and input match at every corner, clock-driver power at fast, tile area, and the dead time between the phases. Its decks in sizing/decks measure the kit's devices at every corner. sizing/decks/phase.sp simulates two neighbouring phase drivers beside their switches, with each tap fed through the tap buffer cell from vdd, for every candidate pulse gate, driver and switch width, and over mismatch at fast. The scan combines these with the N-path model, chooses the point, and checks it with the schematic filter driven by its eight phase drivers in sizing/decks/filter.sp.
+sizing/sizing.tcl sizes the filter and its phase drivers against the walls of the specification: attenuation at slow_lowrc, bandwidth, insertion loss and input match at every corner, clock-driver power at fast, tile area, and the dead time between the phases. Its decks in sizing/decks measure the kit's devices at every corner. sizing/decks/phase.sp simulates two neighbouring phase drivers beside their switches, with each tap fed through the tap buffer cell from vdd, for every candidate pulse gate, driver and switch width, and over mismatch at fast. Every phase driver runs from the swing regulator's rail, at the level that sizing/decks/regulator.sp gives at each corner, and the chosen point's switch row runs on the regulator itself in sizing/decks/row.sp. The scan combines these with the N-path model, chooses the point, and checks it with the schematic filter driven by its eight phase drivers in sizing/decks/filter.sp.
 
-`make sizing` runs the study, which takes about 90 minutes on six cores from a clean build. It writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
+`make sizing` runs the study, eight simulations at a time. Its length from a clean build with the swing regulator is not measured, because the run that wrote docs/sizing.md was restarted from its kept runs as the regulator changed, and the study before the regulator took about 90 minutes on six cores. It writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
 
     tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 gate_v=1.6 -- ron_w
 
@@ -89,7 +100,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 | `make` | builds every layout and netlist from source into build/ |
 | `make test` | runs the project's tests and then `signoff run signoff/festoon.toml` whole |
 | `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
-| `make sizing` | runs the sizing study, which takes about 90 minutes on six cores from a clean build |
+| `make sizing` | runs the sizing study, eight simulations at a time |
 
 Nothing under build/ is committed.
 

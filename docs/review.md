@@ -31,8 +31,8 @@ These faults came from the review of the clock path after the first sizing study
 
 | id | fault | covered by |
 |---|---|---|
-| R10 | The gap is the difference of two unlike delays, so it moves with corner and mismatch | The sizing study matches each switch driver's rise and fall delays at slow and at fast by its last stage's pfet finger, on a 0.25 um grid with the first stage's pfet fixed, and a wall allows them 5 % apart. The dead time comes from the pulse gate, the inverter on tap k and the NOR, whose cells the study chooses on a matched reference driver, and it is carried as a range, its least over the corners and both LOs under 40 mismatch samples and its largest at slow or slow_lowrc, where W is sized (`make sizing`, docs/sizing.md, Dead time). tests/driver_test.tcl covers the range, the matching share and the walls. The 320 gaps of the Monte Carlo on the extracted filter are not built yet |
-| R11 | The trial driver's power was quoted at a width that its own edges cannot use | The scan takes each driver's own gap and edge loss at every corner into the model, with the 0.7 ohm wiring budget, so each candidate meets the attenuation only at the width that its edges allow, and its power is quoted there (docs/sizing.md, the map) |
+| R10 | The gap is the difference of two unlike delays, so it moves with corner and mismatch | The sizing study matches each switch driver's rise and fall delays at slow and at fast, on the regulated rail of each corner, by its last stage's pfet finger, on a 0.25 um grid with the first stage's pfet fixed, and a wall allows them 5 % apart. The dead time comes from the pulse gate, the inverter on tap k and the NOR, whose cells the study chooses on a matched reference driver, and it is carried as a range, its least over the corners and both LOs under 40 mismatch samples and its largest at slow or slow_lowrc, where W is sized (`make sizing`, docs/sizing.md, Dead time). tests/driver_test.tcl covers the range, the matching share and the walls. The 320 gaps of the Monte Carlo on the extracted filter are not built yet |
+| R11 | The trial driver's power was quoted at a width that its own edges cannot use | The scan takes each driver's own gap and edge loss at every corner into the model, with the 0.7 ohm wiring budget, so each candidate meets the attenuation only at the width that its edges allow, and its power is quoted there (docs/sizing.md, the map). The regulated swing, the attempt that the review named next, is built as swing_regulator, and the study runs every phase driver on its rail at every corner and records it as the third attempt on clock_power (`make sizing`, docs/sizing.md, Clock power and Swing regulator) |
 | R12 | Ideal bench taps hide the tap wires' unequal loads | The sizing study feeds every tap through the tap buffer cell from vdd into a wire of one length, half the switch row and the entry from the pins, and params/clock_budget.tcl gives the tap edges at the pins under that load at every corner. The folded order and the drawn tap wires are not built yet (switch_row) |
 | R13 | The dead-time floor was set for 200 MHz alone | The floor covers both LOs. It adds the loop's static phase error on the wrap spacing, the delay line's cell error, which doubles at 100 MHz, and the tap buffers' spacing excess over the mismatch samples, and the second simulation puts the excess on the spacing from tap 7 to tap 0 at slow and slow_lowrc (docs/sizing.md, Dead time). The delay line's dummy cells, the repeated detector load and the matched pump are not built yet |
 | R14 | Clock path benches on the whole extracted front end break the CI budget | not built yet. The sizing study's phase deck already runs two phases of the switch row alone, in 3.9 s of one core at slow_lowrc, timed once with `tclsh sizing/sizing.tcl deck` |

@@ -8,142 +8,148 @@ The filter's switch width W, the MiM units of each path, the input resistor r_in
 
 Each phase driver is a pulse gate of sky130_fd_sc_hd cells followed by switch_driver, two inverters drawn by the project. Pulse k is high while tap k is high and tap k+1 is still low. The rise of tap k+1 ends pulse k through the NOR's input A and starts pulse k+1 through an inverter and the NOR's input B, so the dead time comes from that inverter and the NOR's slower rise, whose cells the study chooses. The switch driver's rise and fall delays match at slow and at fast, so it carries the gap to the switch gate. Each tap reaches its two phase drivers through the tap buffer cell from vdd and a tap wire of the same length for every tap.
 
+The phase drivers run from the rail of swing_regulator, a linear regulator from vdd_drv drawn by the project, netlist/swing_regulator.spice. It holds the on-resistance of a replica of the switch's fingers against a resistor, so at fast, where the switches are far stronger than the walls need, it lowers the gates' high level and every edge draws less charge from vdd_drv. At slow and slow_lowrc it runs in dropout at full swing. Every figure of the phase driver below is taken on the regulated rail of its corner, and the gate's levels are shares of that rail.
+
 ## Result
 
-The chosen point is W = 300 um, 13 MiM units a path and r_in of two rows of 16 resistor units, with a switch driver of 2 and 14 fingers. It clears every wall but the clock power at the least clock power, or every wall where such a point exists. No point clears the power wall. The drawn driver misses clock_power at the chosen point by 1.21 mW at fast.
+No point clears every wall but the clock power, so the window is empty and no point is chosen. params/npath_filter.tcl and params/clock_budget.tcl are not written, and the filter must not be laid out until the design changes.
 
-The model put the attenuation at slow_lowrc higher and the insertion loss lower than the second simulation at the first points chosen. The scan of round 3 took 0.79 dB off the attenuation and added 0.24 dB to the insertion loss, the errors at the point before, and the simulation met the walls at its choice.
+The dead time closes it. The floor of 35.6 ps, the largest tap-spacing excess, admits as pulse gate clkbuf_4 with inv_16, whose gap on the reference driver is 37.3 ps at fast and 24.0 ps at slow_lowrc. On the drivers whose rise and fall delays match within 5 %, the largest gap is 35 to 77 ps, at 200 MHz, where a large switch's gate barely settles within its pulse, and the attenuation at slow_lowrc reaches at most 15.40 dB in the model. The points that keep the attenuation all have drivers whose delays differ by 5 to 15 %, which shortens the gap.
 
-The map gives, for each switch width and driver, the least clock power at fast of the points that clear every other wall, or else the walls that close the point that misses the fewest. The power wall keeps 0.3 mW of the clock_power limit in reserve, so "over" marks a point that clears every other wall. "gate does not settle" marks a driver whose gate never crossed a measured level at some corner with any pfet of the grid.
+The map gives, for each switch width and driver, the walls that close the point that misses the fewest. "gate does not settle" marks a driver whose gate never crossed a measured level at some corner with any pfet of the grid.
 
 | W (um) by driver fingers | 1/6 | 1/8 | 1/10 | 1/12 | 1/14 | 2/6 | 2/8 | 2/10 | 2/12 | 2/14 | 3/6 | 3/8 | 3/10 | 3/12 | 3/14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 200 | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, dead_time, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power, duty, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power, duty | attenuation, clock_power, duty | attenuation, clock_power, duty |
-| 220 | attenuation, clock_power, duty, driver_match | attenuation, clock_power | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power, duty, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power, duty |
-| 240 | gate does not settle | attenuation, clock_power | attenuation, clock_power, duty | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power, duty, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power |
-| 260 | gate does not settle | attenuation, clock_power, duty | attenuation, clock_power, dead_time | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power, duty, driver_match | attenuation, clock_power, duty, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power |
-| 280 | gate does not settle | attenuation, clock_power, duty | attenuation, clock_power, dead_time | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | attenuation, clock_power, driver_match | clock_power, driver_match | attenuation, clock_power, duty | attenuation, clock_power | attenuation, clock_power, duty, driver_match | attenuation, clock_power, duty, driver_match | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power |
-| 300 | gate does not settle | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | gate does not settle | clock_power, driver_match | clock_power, driver_match | attenuation, clock_power, duty | 3.21 mW, over | gate does not settle | attenuation, clock_power, duty, driver_match | attenuation, clock_power | 3.22 mW, over | 3.29 mW, over |
-| 320 | gate does not settle | gate does not settle | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | gate does not settle | clock_power, driver_match | clock_power, driver_match | clock_power, duty | 3.38 mW, over | gate does not settle | attenuation, clock_power, duty, driver_match | 3.31 mW, over | 3.38 mW, over | 3.46 mW, over |
-| 340 | gate does not settle | gate does not settle | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty | attenuation, clock_power, dead_time, duty | gate does not settle | clock_power, duty, driver_match | clock_power, driver_match | clock_power, duty | clock_power, duty | gate does not settle | attenuation, clock_power, duty, driver_match | clock_power, duty, driver_match | 3.55 mW, over | 3.62 mW, over |
+| 200 | attenuation, dead_time, duty | attenuation, dead_time, duty | attenuation, clock_power, dead_time | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, dead_time, duty, driver_match | clock_power, dead_time, driver_match | attenuation, clock_power, dead_time, duty | clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty | clock_power, dead_time |
+| 220 | attenuation, dead_time, duty, driver_match | clock_power, dead_time | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, driver_match | clock_power, dead_time, duty | clock_power, dead_time | attenuation, clock_power, dead_time, duty | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
+| 240 | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
+| 260 | gate does not settle | clock_power, dead_time | clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
+| 280 | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time |
+| 300 | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match |
+| 320 | gate does not settle | gate does not settle | gate does not settle | clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match |
+| 340 | gate does not settle | gate does not settle | gate does not settle | clock_power, dead_time, duty | gate does not settle | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match |
 
-## Chosen point
+## Nearest point
+
+The point nearest the window misses the fewest walls, then has the best attenuation margin. It misses clock_power, dead_time.
 
 | parameter | value |
 |---|---|
-| switch width | 300 um, 15 units of 20 um |
+| switch width | 340 um, 17 units of 20 um |
 | MiM units a path | 13 |
-| r_in | 2 rows in series, each of 16 res_high_po units of 5.73 by 2.0 um in parallel |
-| pulse gate | inv_12 on tap k and nor2_8 |
-| switch driver | 2 and 14 fingers, nfet fingers of 1.0 um, pfet fingers of 2.25 um in the first stage and 1.75 um in the last, a core 8.88 um wide in a slot of 9.5 um |
-| tap buffer | clkbuf_8 from vdd |
-| wiring budget of the switch path | 0.7 ohm, in the model and in the second simulation |
-| tile | 838 by 168 um, 141061 um2 |
-| vdd_drv power at fast | 3.213 mW |
-| tap power from vdd at fast | 0.674 mW, for clock_total_power |
+| r_in | 2 rows in series, each of 13 res_high_po units |
+| pulse gate | inv_16 on tap k and nor2_8, taps through clkbuf_4 |
+| switch driver | 2 and 14 fingers, nfet fingers of 1.0 um, pfet fingers of 2.25 um in the first stage and 1.75 um in the last, rise and fall delays 3.0 % apart |
+| attenuation at slow_lowrc, model | 14.98 dB |
+| vdd_drv power at fast | 2.718 mW |
+| dead time | 9.0 ps at tt and 100 MHz over 40 mismatch samples (seed 36), to 44.5 ps at fast |
 
-## Dead time
-
-The dead time is the gap at half supply from phase k falling to phase k+1 rising, at the switch gates. Its least value is 22.9 ps, over 40 mismatch samples of the chosen phase driver at its width (seed 28), at fast and 100 MHz, where its nominal gap is least. Its largest is 55.3 ps, at slow, and the attenuation is sized against it. The least must exceed the largest tap-spacing excess, so that no pulse exceeds 12.5 % duty. The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the mismatch samples of the point. The first two are allocations that the clock generator must meet. The cell error is 0.5 % of an eighth of the period. The present delay cell spreads by 1.52 % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation.
-
-| LO (MHz) | loop static phase error (ps) | delay cell error (ps) | tap buffers (ps) | largest excess (ps) |
-|---|---|---|---|---|
-| 100 | 4.00 | 6.25 | 7.40 | 17.65 |
-| 200 | 4.00 | 3.12 | 7.40 | 14.53 |
-
-The phase driver at each corner and LO with the chosen point's wires. A gate that barely settles within its pulse at 200 MHz shows a larger gap there than at 100 MHz:
-
-| corner | LO (MHz) | gate rise (ps) | gate fall (ps) | driver rise delay (ps) | driver fall delay (ps) | gap at half supply (ps) | gap at 0.4 V (ps) | width at half supply (ps) | edge loss (ps) | tap rise (ps) | tap fall (ps) | vdd_drv power (mW) | vdd tap power (mW) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 200 | 223 | 125 | 187 | 189 | 31.7 | -60.0 | 593.1 | -36.9 | 185 | 126 | 2.687 | 0.571 |
-| slow | 200 | 283 | 182 | 265 | 260 | 55.3 | -56.1 | 569.3 | -15.0 | 256 | 206 | 2.055 | 0.447 |
-| slow_lowrc | 200 | 283 | 182 | 265 | 260 | 55.3 | -56.1 | 569.3 | -15.0 | 256 | 206 | 2.055 | 0.447 |
-| fast | 200 | 194 | 96 | 150 | 149 | 26.4 | -54.5 | 598.3 | -75.5 | 162 | 91 | 3.213 | 0.674 |
-| tt | 100 | 223 | 125 | 187 | 189 | 31.3 | -60.3 | 1218.5 | -46.8 | 185 | 126 | 1.346 | 0.286 |
-| slow_lowrc | 100 | 283 | 180 | 265 | 265 | 50.2 | -61.1 | 1199.4 | -14.9 | 256 | 206 | 1.043 | 0.224 |
-| slow | 100 | 283 | 180 | 265 | 265 | 50.2 | -61.1 | 1199.4 | -14.9 | 256 | 206 | 1.043 | 0.224 |
-| fast | 100 | 194 | 96 | 150 | 149 | 26.4 | -54.5 | 1223.4 | -145.2 | 162 | 91 | 1.607 | 0.337 |
-
-## Margins
-
-The model and the second simulation against each row at each corner. Each corner takes the gap and edge loss that its phase driver gave there. A positive margin meets the row.
-
-| row | corner | LO (MHz) | limit | model | model margin | simulation | simulation margin |
-|---|---|---|---|---|---|---|---|
-| il | tt | 100 | max 3.0 | 1.90 | 1.10 | 2.23 | 0.77 |
-| il | tt | 200 | max 3.0 | 2.14 | 0.86 | 2.27 | 0.73 |
-| il | slow | 100 | max 3.0 | 2.24 | 0.76 | 2.44 | 0.56 |
-| il | slow | 200 | max 3.0 | 2.36 | 0.64 | 2.46 | 0.54 |
-| il | slow_lowrc | 100 | max 3.0 | 1.64 | 1.36 | 1.98 | 1.02 |
-| il | slow_lowrc | 200 | max 3.0 | 1.86 | 1.14 | 1.99 | 1.01 |
-| il | fast | 100 | max 3.0 | 1.52 | 1.48 | 2.02 | 0.98 |
-| il | fast | 200 | max 3.0 | 1.86 | 1.14 | 2.09 | 0.91 |
-| s11 | tt | 100 | max -10.0 | -14.60 | 4.60 | -15.75 | 5.75 |
-| s11 | tt | 200 | max -10.0 | -15.43 | 5.43 | -15.81 | 5.81 |
-| s11 | slow | 100 | max -10.0 | -13.74 | 3.74 | -14.29 | 4.29 |
-| s11 | slow | 200 | max -10.0 | -14.08 | 4.08 | -14.28 | 4.28 |
-| s11 | slow_lowrc | 100 | max -10.0 | -15.24 | 5.24 | -16.62 | 6.62 |
-| s11 | slow_lowrc | 200 | max -10.0 | -16.18 | 6.18 | -16.57 | 6.57 |
-| s11 | fast | 100 | max -10.0 | -15.21 | 5.21 | -17.48 | 7.48 |
-| s11 | fast | 200 | max -10.0 | -16.72 | 6.72 | -17.70 | 7.70 |
-| bandwidth | tt | 200 | min 20.0 | 24.54 | 4.54 | 25.81 | 5.81 |
-| bandwidth | slow | 200 | min 20.0 | 20.09 | 0.09 | 20.81 | 0.81 |
-| bandwidth | slow_lowrc | 200 | min 20.0 | 26.00 | 6.00 | 27.41 | 7.41 |
-| bandwidth | fast | 200 | min 20.0 | 28.83 | 8.83 | 31.53 | 11.53 |
-| bandwidth | tt | 200 | max 60.0 | 24.54 | 35.46 | 25.81 | 34.19 |
-| bandwidth | slow | 200 | max 60.0 | 20.09 | 39.91 | 20.81 | 39.19 |
-| bandwidth | slow_lowrc | 200 | max 60.0 | 26.00 | 34.00 | 27.41 | 32.59 |
-| bandwidth | fast | 200 | max 60.0 | 28.83 | 31.17 | 31.53 | 28.47 |
-| attenuation | tt | 200 | min 12.0 | 16.75 | 4.75 | 15.70 | 3.70 |
-| attenuation | slow | 200 | min 12.0 | 13.53 | 1.53 | 12.66 | 0.66 |
-| attenuation | slow_lowrc | 200 | min 12.0 | 12.87 | 0.87 | 12.16 | 0.16 |
-| attenuation | fast | 200 | min 12.0 | 17.30 | 5.30 | 16.95 | 4.95 |
-| attenuation_lo100 | tt | 100 | min 12.0 | 1.13 | -10.87 | 1.23 | -10.77 |
-| attenuation_lo100 | slow | 100 | min 12.0 | 1.02 | -10.98 | 1.10 | -10.90 |
-| attenuation_lo100 | slow_lowrc | 100 | min 12.0 | 0.99 | -11.01 | 1.08 | -10.92 |
-| attenuation_lo100 | fast | 100 | min 12.0 | 1.13 | -10.87 | 1.35 | -10.65 |
-
-The attenuation at LO = 100 MHz is measured at the second harmonic, where a single-ended passive N-path filter passes, so attenuation_lo100 stays open at every point.
-
-## Clock power
-
-clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The tap buffers and tap wires run from vdd and count in clock_total_power.
-
-| attempt | design | power at fast (mW) | run |
-|---|---|---|---|
-| 1 | sky130_fd_sc_hd chain, one clkinv_16 in the last stage, beside the switch | 3.549 | sizing/decks/driver.sp at W = 300 um |
-| 2 | the drawn switch_driver with its kit-cell pulse gate | 3.213 | sizing/decks/phase.sp at W = 300 um |
-| 3 | the same, its last stage on a rail lowered at fast, drawn from 1.95 V | 2.732 | sizing/decks/phase.sp and ron.sp at fast |
-
-The third attempt is a study figure only. It lowers the last stage's rail at fast, where the switches are far stronger than the attenuation needs, and counts that stage's current at 1.95 V, as a linear regulator from vdd_drv would draw it. The gap is measured at half the lowered swing. The least rail that keeps the attenuation and the insertion loss at fast in the model is 1.3 V, where the phase driver draws 2.732 mW from the 1.95 V supply.
-
-| last-stage rail (V) | Ron W (ohm um) | last-stage pfet finger (um) | rise against fall delay (%) | gate rise (ps) | gate fall (ps) | gap at half swing (ps) | attenuation, model (dB) | IL, model (dB) | power from 1.95 V (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1.0 | 1259 | the gate does not settle with any pfet of the scan |  |  |  |  |  |  |  |
-| 1.1 | 928 | 7.00 | 33.6 | 239 | 87 | 105.8 | 8.29 | 1.66 | 2.353 |
-| 1.2 | 753 | 7.00 | 13.6 | 162 | 91 | 57.0 | 12.04 | 1.75 | 2.553 |
-| 1.3 | 646 | 7.00 | 0.6 | 129 | 94 | 24.9 | 14.44 | 1.81 | 2.732 |
-| 1.4 | 574 | 4.38 | 0.9 | 143 | 87 | 27.8 | 15.39 | 1.82 | 2.628 |
-| 1.5 | 523 | 3.50 | 1.0 | 149 | 87 | 24.4 | 16.89 | 1.86 | 2.697 |
-
-## Tap budget
-
-params/clock_budget.tcl holds the budget at the filter's pins. Every tap wire is 263 um long, half the switch row and the entry from the pins, at 46.6 fF. The clock generator places clkbuf_8 on every tap, so its edges at the pins are those of the corner table above, and it must hold the spacing excess of the table under Dead time.
-
-## Second simulation
-
-sizing/decks/filter.sp simulates the schematic filter at the chosen point. Eight phase drivers of netlist/phase_driver.spice with the drawn driver's schematic, netlist/switch_driver.spice, drive switch units of nfet_01v8, the kit's MiM devices and r_in of res_high_po. The rounds of the scan ran it at the walls' corners with a driver and a pulse gate written from the chosen sizes and cells, and the figures below come from the committed schematics. Each tap pin is fed through the tap buffer cell from vdd, with tap 0 late by the largest spacing excess at slow and slow_lowrc. The switch path carries the 0.7 ohm wiring budget. The limits are 1 dB on IL, 3 dB on S11, 2 dB on attenuation and a ratio of 0.75 to 1.33 on bandwidth against the model, and 10 ps on the gap and a ratio of 0.8 to 1.25 on the power against the phase deck, which each catch a factor of 2 or a swapped edge. Every figure agrees within these limits. Each cell gives the model's figure, then the simulation's.
+sizing/decks/filter.sp simulates the schematic filter at this point with its eight phase drivers and a driver schematic written from its sizes, at the walls' corners. The second simulation at this point misses duty 10.98 to 12.43 % at slow_lowrc, 200 MHz; duty 10.98 to 12.43 % at slow, 200 MHz; duty 11.84 to 12.55 % at slow, 100 MHz. Each cell gives the model's figure, then the simulation's.
 
 | corner | LO (MHz) | IL (dB) | S11 (dB) | BW (MHz) | attenuation (dB) | gap (ps) | duty (%) | vdd_drv power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| slow_lowrc | 200 | 1.86 / 1.99 | -16.18 / -16.57 | 26.00 / 27.41 | 12.87 / 12.16 | 55.3 / 56.5 | 11.05 to 11.63 | 2.055 / 2.063 |
-| slow | 200 | 2.36 / 2.46 | -14.08 / -14.28 | 20.09 / 20.81 | 13.53 / 12.66 | 55.3 / 56.5 | 11.05 to 11.63 | 2.055 / 2.063 |
-| slow | 100 | 2.24 / 2.44 | -13.74 / -14.29 | 20.31 / 22.25 | 1.02 / 1.10 | 50.2 / 52.8 | 11.79 to 12.14 | 1.047 |
-| tt | 100 | 1.90 / 2.23 | -14.60 / -15.75 | 24.00 / 27.00 | 1.13 / 1.23 | 31.3 / 36.1 | 12.14 to 12.14 | 1.353 |
-| tt | 200 | 2.14 / 2.27 | -15.43 / -15.81 | 24.54 / 25.81 | 16.75 / 15.70 | 31.7 / 36.4 | 11.77 to 11.77 | 2.687 / 2.701 |
-| slow_lowrc | 100 | 1.64 / 1.98 | -15.24 / -16.62 | 26.11 / 29.09 | 0.99 / 1.08 | 50.2 / 53.0 | 11.79 to 12.14 | 1.047 |
-| fast | 100 | 1.52 / 2.02 | -15.21 / -17.48 | 27.96 / 32.31 | 1.13 / 1.35 | 26.4 / 27.7 | 12.22 to 12.22 | 1.616 |
-| fast | 200 | 1.86 / 2.09 | -16.72 / -17.70 | 28.83 / 31.53 | 17.30 / 16.95 | 26.4 / 27.7 | 11.94 to 11.95 | 3.213 / 3.230 |
+| slow_lowrc | 200 | 2.25 / 2.43 | -14.65 / -15.10 | 26.53 / 27.73 | 14.98 / 13.24 | 35.8 / 37.0 | 10.98 to 12.43 | 2.306 / 2.314 |
+| slow | 200 | 2.83 / 2.99 | -12.62 / -12.89 | 20.45 / 20.97 | 16.03 / 13.88 | 35.8 / 36.8 | 10.98 to 12.43 | 2.287 / 2.296 |
+| slow | 100 | 2.68 / 2.92 | -12.33 / -12.80 | 20.32 / 22.21 | 1.13 / 1.24 | 27.6 / 30.4 | 11.84 to 12.55 | 1.2 |
+
+| row | corner | LO (MHz) | limit | model | model margin | simulation | simulation margin |
+|---|---|---|---|---|---|---|---|
+| il | tt | 100 | max 3.0 | 2.28 | 0.72 | not run |  |
+| il | tt | 200 | max 3.0 | 2.51 | 0.49 | not run |  |
+| il | slow | 100 | max 3.0 | 2.68 | 0.32 | 2.92 | 0.08 |
+| il | slow | 200 | max 3.0 | 2.83 | 0.17 | 2.99 | 0.01 |
+| il | slow_lowrc | 100 | max 3.0 | 1.99 | 1.01 | not run |  |
+| il | slow_lowrc | 200 | max 3.0 | 2.25 | 0.75 | 2.43 | 0.57 |
+| il | fast | 100 | max 3.0 | 1.87 | 1.13 | not run |  |
+| il | fast | 200 | max 3.0 | 2.14 | 0.86 | not run |  |
+| s11 | tt | 100 | max -10.0 | -13.20 | 3.20 | not run |  |
+| s11 | tt | 200 | max -10.0 | -13.79 | 3.79 | not run |  |
+| s11 | slow | 100 | max -10.0 | -12.33 | 2.33 | -12.80 | 2.80 |
+| s11 | slow | 200 | max -10.0 | -12.62 | 2.62 | -12.89 | 2.89 |
+| s11 | slow_lowrc | 100 | max -10.0 | -13.86 | 3.86 | not run |  |
+| s11 | slow_lowrc | 200 | max -10.0 | -14.65 | 4.65 | -15.10 | 5.10 |
+| s11 | fast | 100 | max -10.0 | -14.01 | 4.01 | not run |  |
+| s11 | fast | 200 | max -10.0 | -14.93 | 4.93 | not run |  |
+| bandwidth | tt | 200 | min 20.0 | 24.08 | 4.08 | not run |  |
+| bandwidth | slow | 200 | min 20.0 | 20.45 | 0.45 | 20.97 | 0.97 |
+| bandwidth | slow_lowrc | 200 | min 20.0 | 26.53 | 6.53 | 27.73 | 7.73 |
+| bandwidth | fast | 200 | min 20.0 | 27.03 | 7.03 | not run |  |
+| bandwidth | tt | 200 | max 60.0 | 24.08 | 35.92 | not run |  |
+| bandwidth | slow | 200 | max 60.0 | 20.45 | 39.55 | 20.97 | 39.03 |
+| bandwidth | slow_lowrc | 200 | max 60.0 | 26.53 | 33.47 | 27.73 | 32.27 |
+| bandwidth | fast | 200 | max 60.0 | 27.03 | 32.97 | not run |  |
+| attenuation | tt | 200 | min 12.0 | 17.36 | 5.36 | not run |  |
+| attenuation | slow | 200 | min 12.0 | 16.03 | 4.03 | 13.88 | 1.88 |
+| attenuation | slow_lowrc | 200 | min 12.0 | 14.98 | 2.98 | 13.24 | 1.24 |
+| attenuation | fast | 200 | min 12.0 | 15.66 | 3.66 | not run |  |
+| attenuation_lo100 | tt | 100 | min 12.0 | 1.14 | -10.86 | not run |  |
+| attenuation_lo100 | slow | 100 | min 12.0 | 1.13 | -10.87 | 1.24 | -10.76 |
+| attenuation_lo100 | slow_lowrc | 100 | min 12.0 | 1.09 | -10.91 | not run |  |
+| attenuation_lo100 | fast | 100 | min 12.0 | 1.07 | -10.93 | not run |  |
+
+## Dead time
+
+The floor is the largest tap-spacing excess. The excess adds the loop's static phase error, which lands on the wrap spacing from tap 7 to tap 0, the delay line's cell error and the largest spacing excess that the tap buffers gave over the mismatch samples of the point. The first two are allocations that the clock generator must meet. The cell error is 0.5 % of an eighth of the period. The present delay cell spreads by 1.52 % of its delay at the bottom of its control range at tt (20 mismatch samples of sizing/decks/delay.sp), so its starving devices must grow before the delay line meets its allocation.
+
+| LO (MHz) | loop static phase error (ps) | delay cell error (ps) | tap buffers (ps) | largest excess (ps) |
+|---|---|---|---|---|
+| 100 | 4.00 | 6.25 | 25.35 | 35.60 |
+| 200 | 4.00 | 3.12 | 25.35 | 32.48 |
+
+The nearest point's phase driver at each corner and LO. A gate that barely settles within its pulse at 200 MHz shows a larger gap there than at 100 MHz:
+
+| corner | LO (MHz) | gate rise (ps) | gate fall (ps) | driver rise delay (ps) | driver fall delay (ps) | gap at half the rail (ps) | gap at 0.4 V (ps) | width at half the rail (ps) | edge loss (ps) | tap rise (ps) | tap fall (ps) | vdd_drv power (mW) | vdd tap power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 200 | 251 | 138 | 199 | 204 | 18.3 | -83.4 | 606.2 | -46.9 | 399 | 261 | 3.003 | 0.581 |
+| slow | 200 | 317 | 202 | 279 | 279 | 35.8 | -87.8 | 586.0 | -27.4 | 545 | 432 | 2.287 | 0.452 |
+| slow_lowrc | 200 | 317 | 202 | 279 | 279 | 35.8 | -87.8 | 586.1 | -27.5 | 545 | 432 | 2.306 | 0.452 |
+| fast | 200 | 300 | 134 | 223 | 223 | 44.5 | -50.8 | 580.1 | -14.4 | 340 | 172 | 2.718 | 0.661 |
+| tt | 100 | 251 | 138 | 199 | 205 | 17.6 | -84.3 | 1232.0 | -47.3 | 399 | 261 | 1.532 | 0.290 |
+| slow_lowrc | 100 | 317 | 200 | 279 | 287 | 27.6 | -95.8 | 1221.8 | -26.9 | 545 | 432 | 1.210 | 0.227 |
+| slow | 100 | 317 | 200 | 279 | 287 | 27.6 | -95.8 | 1221.8 | -26.9 | 545 | 432 | 1.191 | 0.227 |
+| fast | 100 | 300 | 133 | 223 | 226 | 41.6 | -53.6 | 1208.0 | -16.9 | 340 | 172 | 1.404 | 0.331 |
+
+## Clock power
+
+clock_power counts the pulse gates, the switch drivers, the switch gates and the short gate wires, all from vdd_drv, over eight phases. The three attempts at the nearest point follow. The third runs the phase drivers on the swing regulator.
+
+| attempt | design | power at fast (mW) | run |
+|---|---|---|---|
+| 1 | sky130_fd_sc_hd chain, one clkinv_16 in the last stage, beside the switch, at full swing | 3.870 | sizing/decks/driver.sp at W = 340 um |
+| 2 | the drawn switch_driver with its kit-cell pulse gate at full swing | 3.578 | sizing/decks/phase.sp at W = 340 um on a 1.95 V rail |
+| 3 | the same phase drivers on the swing regulator | 2.740 | sizing/decks/row.sp at W = 340 um |
+
+## Swing regulator
+
+swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of 200 fingers of 5 um. A beta multiplier with a start-up gives the bias. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by 9.0 um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge.
+
+sizing/decks/regulator.sp loads the regulator with 1400 ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in 100 ns for the power-up, whose settling is the time after which the rail stays within 1 % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin.
+
+| corner | rail (V) | state | loop gain at 1 kHz (dB) | unity (MHz) | phase margin (degrees) | quiescent current (uA) | settling after power-up (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.790 | dropout | -19.2 | no crossing | none | 29.0 | 1381 |
+| slow | 1.594 | dropout | -61.0 | no crossing | none | 27.3 | 809 |
+| slow_lowrc | 1.595 | dropout | -66.0 | no crossing | none | 38.9 | 565 |
+| fast | 1.545 | regulating | 31.6 | 0.64 | 76.8 | 29.9 | 1090 |
+
+Over 40 mismatch samples of the regulator alone, under the same load, the rail lies between 1.401 V (seed 20) and 1.725 V (seed 6) at fast, and between 1.594 V (seed 4) and 1.595 V (seed 6) at slow. The phase drivers' figures below take the nominal rail.
+
+At fast the hand calculation from the operating point puts the first pole, at the pass pfet's gate with the Miller capacitor and the pass pfet's gate-drain capacitance multiplied by the output stage's gain, at 17 kHz, the second, at the rail split by that capacitance, at 83.0 MHz and the zero in the right half plane at 7.3 GHz. With the AC run's low-frequency gain it gives unity at 0.63 MHz and a phase margin of 91.1 degrees, against 0.64 MHz and 76.8 degrees from the AC run. The hand calculation leaves out the pole of the replica's chain of 64 fingers, which the AC run shows at the replica's drain and which takes about 15 degrees at unity. The limits are a ratio of 0.8 to 1.25 on unity and 20 degrees on the margin, which catch a factor of 2 or a swapped sense.
+
+sizing/decks/row.sp runs the chosen point's eight phase drivers on the regulator, each driving its switch's gate, and again on an ideal rail at the regulated mean, so that the difference of the gaps is the ripple's share. The ripple is the rail's fall from where a gate starts to rise to its least value before the next gate starts, the largest of the eight. The gap and the duty are taken at half the rail. The power is the mean from vdd_drv over two periods, the regulator's current included.
+
+| corner | LO (MHz) | rail (V) | ripple (mV) | worst phase | gap (ps) | gap, ideal rail (ps) | ripple's share (ps) | duty (%) | vdd_drv power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 200 | 1.788 | 9.53 | 6 | 19.5 | 19.8 | -0.3 | 12.11 to 12.11 | 3.023 |
+| tt | 100 | 1.794 | 10.84 | 7 | 18.4 | 18.6 | -0.2 | 12.32 to 12.32 | 1.548 |
+| slow | 200 | 1.593 | 4.83 | 6 | 35.5 | 35.6 | -0.1 | 11.01 to 12.45 | 2.298 |
+| slow | 100 | 1.596 | 5.35 | 0 | 28.9 | 29.1 | -0.2 | 11.85 to 12.57 | 1.201 |
+| slow_lowrc | 200 | 1.593 | 4.73 | 6 | 35.5 | 35.6 | -0.1 | 11.01 to 12.45 | 2.317 |
+| slow_lowrc | 100 | 1.597 | 5.22 | 0 | 28.9 | 29.1 | -0.2 | 11.85 to 12.57 | 1.219 |
+| fast | 200 | 1.546 | 10.43 | 7 | 47.1 | 47.2 | -0.1 | 11.56 to 11.56 | 2.740 |
+| fast | 100 | 1.551 | 20.76 | 7 | 41.5 | 43.6 | -2.1 | 12.08 to 12.09 | 1.431 |
+
+The schematic filter's own rail was not compared with the switch row at this point.
 
 ## Phase driver
 
@@ -151,155 +157,155 @@ The pulse gate and the tap buffer were chosen first, on a driver of 2 and 10 fin
 
 | tap buffer | inverter | NOR | gap, fast (ps) | least gap, fast, mismatch (ps) | floor (ps) | gap, slow_lowrc (ps) | vdd_drv power, fast (mW) | tap power, fast (mW) |  |
 |---|---|---|---|---|---|---|---|---|---|
-| clkbuf_4 | inv_4 | nor2_4 | 37.6 | 32.4 | 25.3 | 74.3 | 2.171 | 0.380 |  |
-| clkbuf_4 | inv_8 | nor2_4 | 25.9 | 16.9 | 26.1 | 52.0 | 2.191 | 0.431 |  |
-| clkbuf_4 | inv_12 | nor2_4 | 19.2 | 14.9 | 25.9 | 39.1 | 2.214 | 0.483 |  |
-| clkbuf_4 | inv_16 | nor2_4 | 14.2 | 5.3 | 25.3 | 29.1 | 2.240 | 0.534 |  |
-| clkbuf_8 | inv_4 | nor2_4 | 41.5 | 35.5 | 18.0 | 81.3 | 2.173 | 0.445 |  |
-| clkbuf_8 | inv_8 | nor2_4 | 33.8 | 27.6 | 17.7 | 66.1 | 2.191 | 0.497 |  |
-| clkbuf_8 | inv_12 | nor2_4 | 28.8 | 23.5 | 18.1 | 57.7 | 2.207 | 0.548 |  |
-| clkbuf_8 | inv_16 | nor2_4 | 25.7 | 20.5 | 17.7 | 51.5 | 2.227 | 0.600 |  |
-| clkbuf_16 | inv_4 | nor2_4 | 44.5 | 38.7 | 15.3 | 85.5 | 2.176 | 0.570 |  |
-| clkbuf_16 | inv_8 | nor2_4 | 39.3 | 30.0 | 15.3 | 74.5 | 2.193 | 0.622 |  |
-| clkbuf_16 | inv_12 | nor2_4 | 35.0 | 29.9 | 15.3 | 68.2 | 2.208 | 0.675 |  |
-| clkbuf_16 | inv_16 | nor2_4 | 32.6 | 27.2 | 15.3 | 65.0 | 2.227 | 0.727 |  |
-| clkbuf_4 | inv_4 | nor2_8 | 43.0 | 37.2 | 25.3 | 82.5 | 2.254 | 0.430 |  |
-| clkbuf_4 | inv_8 | nor2_8 | 26.2 | 18.1 | 25.1 | 50.6 | 2.274 | 0.482 |  |
-| clkbuf_4 | inv_12 | nor2_8 | 17.7 | 11.9 | 26.2 | 34.6 | 2.297 | 0.533 |  |
-| clkbuf_4 | inv_16 | nor2_8 | 12.2 | 6.8 | 25.4 | 23.2 | 2.324 | 0.584 |  |
-| clkbuf_8 | inv_4 | nor2_8 | 39.5 | 33.8 | 17.9 | 77.7 | 2.257 | 0.495 |  |
-| clkbuf_8 | inv_8 | nor2_8 | 27.8 | 22.5 | 17.7 | 54.5 | 2.274 | 0.547 |  |
-| clkbuf_8 | inv_12 | nor2_8 | 21.7 | 19.0 | 17.7 | 43.6 | 2.291 | 0.599 | chosen |
-| clkbuf_8 | inv_16 | nor2_8 | 18.4 | 11.6 | 17.7 | 36.2 | 2.311 | 0.651 |  |
-| clkbuf_16 | inv_4 | nor2_8 | 37.9 | 33.2 | 15.4 | 75.6 | 2.260 | 0.621 |  |
-| clkbuf_16 | inv_8 | nor2_8 | 29.9 | 24.7 | 15.4 | 57.1 | 2.281 | 0.674 |  |
-| clkbuf_16 | inv_12 | nor2_8 | 26.1 | 20.3 | 15.4 | 49.3 | 2.297 | 0.726 |  |
-| clkbuf_16 | inv_16 | nor2_8 | 21.8 | 19.4 | 15.5 | 44.4 | 2.311 | 0.778 |  |
+| clkbuf_4 | inv_4 | nor2_4 | 76.5 | 64.7 | 25.6 | 75.4 | 1.702 | 0.371 |  |
+| clkbuf_4 | inv_8 | nor2_4 | 66.0 | 54.8 | 26.0 | 53.1 | 1.715 | 0.418 |  |
+| clkbuf_4 | inv_12 | nor2_4 | 59.4 | 49.4 | 26.0 | 40.3 | 1.727 | 0.465 |  |
+| clkbuf_4 | inv_16 | nor2_4 | 54.4 | 42.8 | 25.3 | 30.3 | 1.739 | 0.512 |  |
+| clkbuf_8 | inv_4 | nor2_4 | 81.4 | 69.8 | 18.0 | 82.4 | 1.705 | 0.436 |  |
+| clkbuf_8 | inv_8 | nor2_4 | 73.6 | 61.2 | 17.7 | 67.2 | 1.719 | 0.483 |  |
+| clkbuf_8 | inv_12 | nor2_4 | 68.8 | 59.7 | 18.3 | 58.9 | 1.731 | 0.531 |  |
+| clkbuf_8 | inv_16 | nor2_4 | 67.3 | 57.2 | 17.6 | 52.7 | 1.744 | 0.578 |  |
+| clkbuf_16 | inv_4 | nor2_4 | 83.0 | 70.5 | 15.3 | 86.6 | 1.707 | 0.561 |  |
+| clkbuf_16 | inv_8 | nor2_4 | 79.0 | 64.6 | 15.3 | 75.6 | 1.722 | 0.609 |  |
+| clkbuf_16 | inv_12 | nor2_4 | 78.3 | 69.7 | 15.4 | 69.4 | 1.737 | 0.657 |  |
+| clkbuf_16 | inv_16 | nor2_4 | 75.1 | 58.2 | 15.4 | 66.1 | 1.748 | 0.705 |  |
+| clkbuf_4 | inv_4 | nor2_8 | 65.2 | 55.2 | 25.3 | 83.2 | 1.768 | 0.417 |  |
+| clkbuf_4 | inv_8 | nor2_8 | 50.2 | 38.0 | 24.8 | 51.3 | 1.781 | 0.464 |  |
+| clkbuf_4 | inv_12 | nor2_8 | 42.5 | 34.5 | 26.2 | 35.4 | 1.794 | 0.511 |  |
+| clkbuf_4 | inv_16 | nor2_8 | 37.3 | 30.2 | 25.2 | 24.0 | 1.805 | 0.558 | chosen |
+| clkbuf_8 | inv_4 | nor2_8 | 62.0 | 51.6 | 17.9 | 78.4 | 1.772 | 0.482 |  |
+| clkbuf_8 | inv_8 | nor2_8 | 51.6 | 43.8 | 17.8 | 55.2 | 1.786 | 0.530 |  |
+| clkbuf_8 | inv_12 | nor2_8 | 47.0 | 41.0 | 17.8 | 44.4 | 1.800 | 0.577 |  |
+| clkbuf_8 | inv_16 | nor2_8 | 44.1 | 33.2 | 17.8 | 37.0 | 1.813 | 0.624 |  |
+| clkbuf_16 | inv_4 | nor2_8 | 60.9 | 52.7 | 15.4 | 76.4 | 1.775 | 0.608 |  |
+| clkbuf_16 | inv_8 | nor2_8 | 52.9 | 44.5 | 15.4 | 57.8 | 1.790 | 0.656 |  |
+| clkbuf_16 | inv_12 | nor2_8 | 48.5 | 42.2 | 15.4 | 50.0 | 1.805 | 0.704 |  |
+| clkbuf_16 | inv_16 | nor2_8 | 48.2 | 40.8 | 15.4 | 45.1 | 1.819 | 0.752 |  |
 
 For each pair of stage sizes at each switch width, the last stage's pfet finger was then chosen on a 0.25 um grid to match the driver's rise and fall delays at slow and at fast behind the chosen pulse gate, at 100 MHz, where every gate settles. The first stage keeps pfet fingers of 2.25 um, so the last stage's pfet alone sets the match. The walls allow a mismatch of 5 % of their mean. A size whose gate never reached a level at some corner is listed with the measure that found no crossing.
 
 | W (um) | stage 1 fingers | stage 2 fingers | pfet fingers, stage 1/2 (um) | rise, slow_lowrc (ps) | fall, slow_lowrc (ps) | driver rise/fall delay, slow_lowrc (ps) | driver rise/fall delay, fast (ps) | gap, fast (ps) | gap, slow_lowrc (ps) | edge loss, slow_lowrc (ps) | vdd_drv power, fast (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 200 | 1 | 6 | 2.25/1.75 | 412 | 264 | 293/274 | 176/165 | 33.9 | 64.3 | 10.3 | 2.080 |
-| 220 | 1 | 6 | 2.25/1.75 | 447 | 295 | 307/278 | 186/171 | 38.1 | 73.7 | 6.4 | 2.234 |
-| 240 | 1 | 6 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 200 | 1 | 6 | 2.25/1.75 | 414 | 264 | 294/282 | 244/223 | 60.3 | 47.3 | 6.3 | 1.584 |
+| 220 | 1 | 6 | 2.25/1.75 | 450 | 293 | 309/287 | 258/227 | 69.8 | 56.1 | 2.2 | 1.666 |
+| 240 | 1 | 6 | 2.25/1.75 | 495 | 335 | 323/291 | 272/230 | 81.0 | 66.8 | -2.4 | 1.737 |
 | 260 | 1 | 6 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 280 | 1 | 6 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 300 | 1 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 320 | 1 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 300 | 1 | 6 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 320 | 1 | 6 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 340 | 1 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 200 | 1 | 8 | 2.25/1.75 | 326 | 212 | 288/286 | 165/168 | 20.0 | 47.7 | 4.9 | 2.156 |
-| 220 | 1 | 8 | 2.25/1.75 | 354 | 230 | 299/292 | 172/174 | 22.5 | 51.6 | 2.0 | 2.317 |
-| 240 | 1 | 8 | 2.25/1.75 | 382 | 250 | 310/298 | 180/179 | 24.9 | 56.8 | -1.4 | 2.478 |
-| 260 | 1 | 8 | 2.25/1.75 | 409 | 271 | 321/302 | 188/185 | 26.5 | 63.2 | -5.1 | 2.634 |
-| 280 | 1 | 8 | 2.25/1.75 | 435 | 296 | 331/305 | 196/191 | 28.3 | 70.7 | -8.8 | 2.787 |
-| 300 | 1 | 8 | 2.25/1.75 | 484 | 341 | 342/307 | 204/196 | 31.2 | 79.3 | -13.0 | 2.937 |
+| 200 | 1 | 8 | 2.25/1.5 | 374 | 213 | 299/275 | 242/224 | 57.2 | 59.1 | 1.1 | 1.644 |
+| 220 | 1 | 8 | 2.25/1.75 | 356 | 231 | 301/301 | 240/245 | 34.5 | 34.9 | -3.5 | 1.790 |
+| 240 | 1 | 8 | 2.25/1.75 | 384 | 250 | 312/307 | 251/250 | 40.2 | 39.6 | -6.6 | 1.890 |
+| 260 | 1 | 8 | 2.25/1.75 | 411 | 271 | 322/311 | 261/254 | 46.4 | 45.5 | -10.7 | 1.981 |
+| 280 | 1 | 8 | 2.25/1.75 | 438 | 294 | 333/315 | 271/257 | 53.6 | 52.5 | -14.3 | 2.064 |
+| 300 | 1 | 8 | 2.25/1.75 | 472 | 326 | 344/317 | 282/259 | 61.7 | 60.6 | -18.5 | 2.139 |
 | 320 | 1 | 8 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 340 | 1 | 8 | 2.25/1.75 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 200 | 1 | 10 | 2.25/1.5 | 314 | 186 | 301/282 | 170/167 | 26.5 | 63.9 | 3.0 | 2.196 |
-| 220 | 1 | 10 | 2.25/1.5 | 340 | 200 | 311/287 | 177/172 | 29.4 | 68.2 | -0.1 | 2.358 |
-| 240 | 1 | 10 | 2.25/1.5 | 367 | 217 | 321/292 | 184/176 | 32.2 | 73.7 | -2.9 | 2.519 |
-| 260 | 1 | 10 | 2.25/1.75 | 346 | 231 | 323/319 | 183/192 | 14.8 | 49.3 | -7.5 | 2.710 |
-| 280 | 1 | 10 | 2.25/1.75 | 368 | 247 | 332/323 | 189/197 | 15.4 | 53.5 | -10.4 | 2.870 |
-| 300 | 1 | 10 | 2.25/1.75 | 390 | 264 | 340/327 | 195/202 | 17.2 | 58.7 | -14.1 | 3.028 |
-| 320 | 1 | 10 | 2.25/1.75 | 410 | 284 | 349/329 | 201/206 | 19.5 | 64.5 | -17.4 | 3.186 |
-| 340 | 1 | 10 | 2.25/1.75 | 437 | 308 | 358/331 | 208/210 | 21.4 | 71.0 | -20.8 | 3.341 |
-| 200 | 1 | 12 | 2.25/1.5 | 281 | 171 | 310/297 | 171/176 | 18.8 | 58.2 | -0.0 | 2.257 |
-| 220 | 1 | 12 | 2.25/1.5 | 302 | 183 | 319/303 | 178/180 | 20.9 | 61.1 | -2.7 | 2.420 |
-| 240 | 1 | 12 | 2.25/1.5 | 323 | 196 | 328/308 | 184/185 | 22.9 | 64.8 | -5.3 | 2.584 |
-| 260 | 1 | 12 | 2.25/1.5 | 345 | 209 | 337/312 | 190/190 | 23.8 | 69.2 | -8.9 | 2.745 |
-| 280 | 1 | 12 | 2.25/1.5 | 366 | 224 | 345/316 | 196/194 | 24.9 | 74.0 | -11.4 | 2.905 |
-| 300 | 1 | 12 | 2.25/1.5 | 386 | 239 | 354/319 | 202/198 | 27.1 | 79.7 | -14.8 | 3.064 |
-| 320 | 1 | 12 | 2.25/1.5 | 407 | 257 | 362/321 | 208/202 | 29.8 | 85.9 | -17.9 | 3.221 |
-| 340 | 1 | 12 | 2.25/1.5 | 436 | 282 | 371/322 | 214/206 | 32.2 | 92.8 | -21.3 | 3.377 |
-| 200 | 1 | 14 | 2.25/1.5 | 260 | 164 | 324/313 | 176/186 | 13.4 | 55.5 | -2.0 | 2.319 |
-| 220 | 1 | 14 | 2.25/1.5 | 278 | 174 | 332/319 | 181/190 | 14.9 | 57.7 | -4.8 | 2.482 |
-| 240 | 1 | 14 | 2.25/1.5 | 296 | 184 | 340/324 | 187/194 | 16.2 | 60.5 | -7.2 | 2.646 |
-| 260 | 1 | 14 | 2.25/1.5 | 314 | 196 | 347/328 | 192/199 | 16.5 | 63.8 | -10.3 | 2.809 |
-| 280 | 1 | 14 | 2.25/1.5 | 332 | 208 | 355/332 | 197/204 | 17.0 | 67.5 | -12.8 | 2.970 |
-| 300 | 1 | 14 | 2.25/1.5 | 350 | 220 | 363/336 | 203/208 | 18.5 | 71.9 | -16.2 | 3.131 |
-| 320 | 1 | 14 | 2.25/1.5 | 367 | 233 | 370/338 | 208/211 | 20.5 | 76.5 | -19.0 | 3.292 |
-| 340 | 1 | 14 | 2.25/1.5 | 385 | 248 | 378/340 | 213/215 | 22.1 | 81.7 | -21.6 | 3.452 |
-| 200 | 2 | 6 | 2.25/2.0 | 356 | 248 | 237/239 | 143/135 | 34.1 | 48.3 | 8.7 | 2.145 |
-| 220 | 2 | 6 | 2.25/2.0 | 389 | 272 | 249/248 | 152/142 | 35.8 | 51.8 | 5.1 | 2.304 |
-| 240 | 2 | 6 | 2.25/2.0 | 422 | 296 | 261/254 | 161/150 | 38.0 | 57.0 | 1.1 | 2.460 |
-| 260 | 2 | 6 | 2.25/2.0 | 455 | 323 | 274/260 | 170/157 | 40.1 | 64.0 | -3.3 | 2.611 |
-| 280 | 2 | 6 | 2.25/2.0 | 484 | 355 | 286/264 | 179/163 | 42.3 | 72.4 | -8.1 | 2.756 |
+| 200 | 1 | 10 | 2.25/1.5 | 316 | 186 | 302/290 | 236/241 | 34.1 | 47.7 | -3.9 | 1.717 |
+| 220 | 1 | 10 | 2.25/1.5 | 342 | 201 | 312/296 | 246/246 | 38.6 | 51.8 | -6.0 | 1.827 |
+| 240 | 1 | 10 | 2.25/1.5 | 368 | 217 | 323/300 | 256/251 | 44.3 | 56.8 | -9.9 | 1.930 |
+| 260 | 1 | 10 | 2.25/1.5 | 394 | 234 | 333/304 | 266/254 | 50.3 | 62.7 | -12.6 | 2.026 |
+| 280 | 1 | 10 | 2.25/1.5 | 419 | 253 | 343/308 | 275/257 | 57.1 | 69.5 | -16.7 | 2.114 |
+| 300 | 1 | 10 | 2.25/1.5 | 447 | 276 | 353/310 | 285/259 | 64.8 | 77.2 | -20.2 | 2.194 |
+| 320 | 1 | 10 | 2.25/1.5 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 340 | 1 | 10 | 2.25/1.5 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 200 | 1 | 12 | 2.25/1.25 | 322 | 170 | 317/283 | 247/241 | 45.2 | 69.0 | -5.6 | 1.736 |
+| 220 | 1 | 12 | 2.25/1.25 | 348 | 184 | 327/288 | 257/245 | 50.6 | 74.3 | -7.8 | 1.844 |
+| 240 | 1 | 12 | 2.25/1.5 | 324 | 196 | 330/316 | 255/269 | 24.7 | 48.2 | -12.4 | 2.002 |
+| 260 | 1 | 12 | 2.25/1.5 | 346 | 210 | 338/321 | 263/273 | 28.6 | 52.2 | -15.7 | 2.110 |
+| 280 | 1 | 12 | 2.25/1.5 | 367 | 223 | 347/325 | 271/277 | 33.1 | 56.8 | -18.8 | 2.213 |
+| 300 | 1 | 12 | 2.25/1.5 | 388 | 239 | 356/328 | 279/280 | 38.3 | 62.0 | -22.2 | 2.309 |
+| 320 | 1 | 12 | 2.25/1.5 | 409 | 256 | 364/330 | 287/283 | 43.8 | 67.8 | -25.3 | 2.399 |
+| 340 | 1 | 12 | 2.25/1.5 | 434 | 276 | 372/333 | 296/285 | 49.9 | 74.2 | -28.4 | 2.482 |
+| 200 | 1 | 14 | 2.25/1.25 | 294 | 162 | 327/298 | 250/258 | 30.6 | 63.8 | -7.9 | 1.786 |
+| 220 | 1 | 14 | 2.25/1.25 | 316 | 173 | 336/303 | 258/263 | 34.6 | 67.9 | -10.8 | 1.901 |
+| 240 | 1 | 14 | 2.25/1.25 | 338 | 184 | 345/307 | 267/267 | 39.4 | 72.7 | -14.0 | 2.012 |
+| 260 | 1 | 14 | 2.25/1.25 | 360 | 197 | 354/311 | 275/270 | 44.3 | 78.0 | -16.5 | 2.116 |
+| 280 | 1 | 14 | 2.25/1.25 | 381 | 210 | 363/314 | 284/273 | 49.9 | 83.9 | -20.0 | 2.215 |
+| 300 | 1 | 14 | 2.25/1.25 | 403 | 226 | 372/316 | 292/275 | 56.2 | 90.3 | -22.9 | 2.306 |
+| 320 | 1 | 14 | 2.25/1.25 | 429 | 246 | 381/318 | 301/277 | 62.7 | 97.2 | -26.4 | 2.390 |
+| 340 | 1 | 14 | 2.25/1.25 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
+| 200 | 2 | 6 | 2.25/2.0 | 357 | 249 | 238/248 | 202/183 | 64.4 | 27.6 | 5.6 | 1.663 |
+| 220 | 2 | 6 | 2.25/2.0 | 391 | 273 | 250/257 | 214/190 | 69.3 | 30.5 | 2.0 | 1.761 |
+| 240 | 2 | 6 | 2.25/2.0 | 424 | 297 | 263/265 | 226/195 | 76.2 | 35.0 | -2.0 | 1.850 |
+| 260 | 2 | 6 | 2.25/2.0 | 457 | 322 | 275/271 | 238/200 | 83.7 | 41.2 | -6.3 | 1.931 |
+| 280 | 2 | 6 | 2.25/2.0 | 487 | 351 | 287/275 | 251/203 | 92.3 | 48.9 | -11.2 | 2.002 |
 | 300 | 2 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 320 | 2 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 340 | 2 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 200 | 2 | 8 | 2.25/2.0 | 277 | 194 | 224/230 | 129/128 | 27.0 | 44.1 | 3.9 | 2.221 |
-| 220 | 2 | 8 | 2.25/2.0 | 301 | 211 | 233/240 | 136/134 | 28.0 | 44.1 | 0.7 | 2.384 |
-| 240 | 2 | 8 | 2.25/2.0 | 326 | 228 | 242/248 | 143/141 | 29.1 | 44.8 | -2.1 | 2.547 |
-| 260 | 2 | 8 | 2.25/2.0 | 351 | 246 | 251/255 | 149/146 | 30.1 | 46.5 | -5.5 | 2.707 |
-| 280 | 2 | 8 | 2.25/2.0 | 376 | 264 | 261/262 | 156/152 | 30.9 | 49.0 | -8.9 | 2.865 |
-| 300 | 2 | 8 | 2.25/2.0 | 401 | 283 | 270/267 | 163/157 | 32.0 | 52.6 | -12.5 | 3.022 |
-| 320 | 2 | 8 | 2.25/2.0 | 425 | 302 | 279/272 | 170/162 | 33.5 | 57.1 | -16.5 | 3.177 |
-| 340 | 2 | 8 | 2.25/2.0 | 448 | 323 | 289/276 | 176/168 | 35.4 | 62.5 | -20.5 | 3.330 |
-| 200 | 2 | 10 | 2.25/2.0 | 232 | 164 | 222/229 | 124/129 | 21.7 | 43.6 | 0.3 | 2.291 |
-| 220 | 2 | 10 | 2.25/2.0 | 251 | 178 | 230/238 | 130/134 | 22.3 | 42.6 | -2.5 | 2.455 |
-| 240 | 2 | 10 | 2.25/2.0 | 271 | 191 | 237/246 | 135/139 | 23.1 | 42.0 | -5.0 | 2.620 |
-| 260 | 2 | 10 | 2.25/2.0 | 290 | 205 | 245/253 | 140/144 | 23.6 | 42.0 | -7.6 | 2.782 |
-| 280 | 2 | 10 | 2.25/2.0 | 310 | 219 | 252/260 | 146/148 | 23.9 | 42.3 | -10.6 | 2.944 |
-| 300 | 2 | 10 | 2.25/2.0 | 330 | 233 | 260/267 | 151/153 | 24.5 | 43.3 | -13.1 | 3.105 |
-| 320 | 2 | 10 | 2.25/2.0 | 350 | 247 | 267/272 | 157/158 | 25.4 | 44.8 | -16.5 | 3.267 |
-| 340 | 2 | 10 | 2.25/2.0 | 369 | 262 | 275/277 | 162/162 | 26.5 | 46.9 | -19.8 | 3.427 |
-| 200 | 2 | 12 | 2.25/1.75 | 226 | 145 | 229/223 | 127/126 | 27.2 | 56.3 | -2.0 | 2.330 |
-| 220 | 2 | 12 | 2.25/1.75 | 244 | 156 | 236/231 | 132/131 | 28.2 | 56.2 | -3.9 | 2.495 |
-| 240 | 2 | 12 | 2.25/1.75 | 263 | 167 | 243/237 | 137/135 | 29.4 | 56.4 | -6.4 | 2.659 |
-| 260 | 2 | 12 | 2.25/1.75 | 282 | 179 | 250/244 | 143/139 | 30.4 | 57.0 | -9.1 | 2.822 |
-| 280 | 2 | 12 | 2.25/1.75 | 300 | 190 | 258/250 | 148/143 | 31.1 | 58.0 | -11.1 | 2.984 |
-| 300 | 2 | 12 | 2.25/1.75 | 319 | 202 | 265/255 | 153/147 | 32.1 | 59.5 | -14.0 | 3.146 |
-| 320 | 2 | 12 | 2.25/1.75 | 338 | 214 | 272/260 | 158/151 | 33.4 | 61.5 | -17.4 | 3.308 |
-| 340 | 2 | 12 | 2.25/1.75 | 357 | 226 | 279/265 | 163/155 | 35.0 | 64.0 | -20.0 | 3.469 |
-| 200 | 2 | 14 | 2.25/1.75 | 204 | 135 | 233/229 | 127/130 | 23.2 | 54.8 | -3.7 | 2.395 |
-| 220 | 2 | 14 | 2.25/1.75 | 220 | 143 | 240/236 | 132/134 | 23.9 | 54.4 | -5.2 | 2.559 |
-| 240 | 2 | 14 | 2.25/1.75 | 236 | 153 | 246/242 | 136/139 | 24.8 | 54.2 | -8.2 | 2.724 |
-| 260 | 2 | 14 | 2.25/1.75 | 252 | 162 | 252/249 | 141/142 | 25.4 | 54.3 | -10.4 | 2.887 |
-| 280 | 2 | 14 | 2.25/1.75 | 267 | 172 | 259/255 | 145/146 | 25.7 | 54.6 | -12.4 | 3.050 |
-| 300 | 2 | 14 | 2.25/1.75 | 283 | 182 | 265/260 | 150/149 | 26.4 | 55.3 | -15.0 | 3.213 |
-| 320 | 2 | 14 | 2.25/1.75 | 299 | 192 | 271/265 | 154/153 | 27.4 | 56.3 | -18.2 | 3.376 |
-| 340 | 2 | 14 | 2.25/1.75 | 315 | 202 | 277/270 | 158/157 | 28.5 | 57.6 | -20.4 | 3.540 |
-| 200 | 3 | 6 | 2.25/2.0 | 354 | 245 | 224/221 | 136/123 | 42.1 | 59.1 | 9.0 | 2.182 |
-| 220 | 3 | 6 | 2.25/2.0 | 387 | 268 | 236/230 | 145/131 | 44.0 | 62.3 | 5.3 | 2.342 |
-| 240 | 3 | 6 | 2.25/2.0 | 420 | 292 | 248/237 | 154/138 | 46.3 | 67.1 | 1.3 | 2.498 |
-| 260 | 3 | 6 | 2.25/2.0 | 453 | 317 | 260/243 | 163/145 | 48.2 | 73.6 | -3.1 | 2.648 |
-| 280 | 3 | 6 | 2.25/2.0 | 481 | 347 | 273/247 | 172/151 | 50.0 | 81.7 | -7.9 | 2.793 |
+| 200 | 2 | 8 | 2.25/2.0 | 278 | 195 | 225/239 | 184/181 | 47.9 | 24.3 | -1.0 | 1.746 |
+| 220 | 2 | 8 | 2.25/2.0 | 303 | 212 | 234/248 | 193/188 | 49.7 | 23.8 | -3.5 | 1.861 |
+| 240 | 2 | 8 | 2.25/2.0 | 327 | 229 | 244/257 | 202/194 | 52.7 | 24.0 | -6.6 | 1.973 |
+| 260 | 2 | 8 | 2.25/2.0 | 352 | 247 | 253/265 | 211/200 | 55.8 | 25.1 | -9.7 | 2.079 |
+| 280 | 2 | 8 | 2.25/2.0 | 377 | 265 | 262/272 | 220/205 | 59.5 | 27.1 | -13.0 | 2.179 |
+| 300 | 2 | 8 | 2.25/2.0 | 402 | 283 | 272/278 | 229/210 | 64.3 | 30.1 | -17.0 | 2.273 |
+| 320 | 2 | 8 | 2.25/2.0 | 427 | 302 | 281/283 | 238/214 | 69.1 | 33.9 | -20.8 | 2.360 |
+| 340 | 2 | 8 | 2.25/2.0 | 451 | 322 | 290/287 | 247/217 | 75.0 | 38.7 | -24.9 | 2.439 |
+| 200 | 2 | 10 | 2.25/1.75 | 260 | 164 | 229/228 | 184/177 | 52.3 | 38.6 | -4.2 | 1.783 |
+| 220 | 2 | 10 | 2.25/1.75 | 283 | 177 | 237/236 | 193/183 | 54.3 | 38.9 | -7.0 | 1.901 |
+| 240 | 2 | 10 | 2.25/1.75 | 305 | 191 | 246/243 | 201/189 | 57.4 | 39.6 | -9.3 | 2.017 |
+| 260 | 2 | 10 | 2.25/1.75 | 328 | 205 | 254/250 | 209/194 | 60.4 | 41.0 | -12.3 | 2.128 |
+| 280 | 2 | 10 | 2.25/1.75 | 351 | 219 | 263/257 | 218/198 | 63.9 | 43.0 | -15.2 | 2.234 |
+| 300 | 2 | 10 | 2.25/1.75 | 374 | 234 | 271/262 | 226/202 | 68.5 | 45.7 | -18.8 | 2.334 |
+| 320 | 2 | 10 | 2.25/1.75 | 397 | 249 | 280/267 | 234/206 | 72.7 | 49.1 | -21.9 | 2.429 |
+| 340 | 2 | 10 | 2.25/1.75 | 419 | 265 | 288/271 | 243/209 | 77.9 | 53.2 | -25.7 | 2.516 |
+| 200 | 2 | 12 | 2.25/1.75 | 227 | 146 | 230/231 | 181/184 | 42.4 | 36.7 | -7.6 | 1.836 |
+| 220 | 2 | 12 | 2.25/1.75 | 246 | 157 | 237/239 | 188/189 | 43.5 | 36.3 | -10.5 | 1.957 |
+| 240 | 2 | 12 | 2.25/1.75 | 264 | 168 | 245/246 | 195/194 | 45.7 | 36.2 | -12.1 | 2.078 |
+| 260 | 2 | 12 | 2.25/1.75 | 283 | 180 | 252/253 | 202/199 | 47.5 | 36.4 | -15.1 | 2.196 |
+| 280 | 2 | 12 | 2.25/1.75 | 302 | 191 | 259/259 | 209/204 | 49.5 | 37.1 | -17.5 | 2.311 |
+| 300 | 2 | 12 | 2.25/1.75 | 321 | 203 | 266/265 | 216/208 | 52.4 | 38.1 | -20.4 | 2.424 |
+| 320 | 2 | 12 | 2.25/1.75 | 339 | 215 | 273/270 | 223/212 | 54.9 | 39.7 | -23.1 | 2.532 |
+| 340 | 2 | 12 | 2.25/1.75 | 358 | 227 | 280/275 | 230/216 | 58.2 | 41.7 | -26.4 | 2.636 |
+| 200 | 2 | 14 | 2.25/1.5 | 230 | 133 | 238/226 | 187/182 | 50.1 | 50.3 | -9.9 | 1.858 |
+| 220 | 2 | 14 | 2.25/1.5 | 249 | 142 | 245/232 | 194/187 | 51.8 | 50.8 | -12.2 | 1.979 |
+| 240 | 2 | 14 | 2.25/1.75 | 237 | 154 | 248/251 | 193/202 | 36.6 | 34.1 | -15.3 | 2.131 |
+| 260 | 2 | 14 | 2.25/1.75 | 252 | 163 | 254/257 | 199/207 | 37.6 | 33.8 | -17.2 | 2.252 |
+| 280 | 2 | 14 | 2.25/1.75 | 269 | 173 | 260/263 | 205/211 | 38.8 | 33.9 | -19.5 | 2.372 |
+| 300 | 2 | 14 | 2.25/1.75 | 285 | 183 | 266/269 | 211/215 | 40.8 | 34.2 | -22.2 | 2.490 |
+| 320 | 2 | 14 | 2.25/1.75 | 301 | 193 | 273/274 | 217/219 | 42.3 | 34.8 | -24.4 | 2.605 |
+| 340 | 2 | 14 | 2.25/1.75 | 317 | 202 | 279/279 | 223/223 | 44.5 | 35.8 | -27.5 | 2.718 |
+| 200 | 3 | 6 | 2.25/2.25 | 317 | 246 | 214/239 | 183/171 | 63.1 | 15.9 | 5.1 | 1.720 |
+| 220 | 3 | 6 | 2.25/2.0 | 389 | 269 | 237/240 | 207/172 | 85.8 | 37.5 | 2.7 | 1.789 |
+| 240 | 3 | 6 | 2.25/2.0 | 422 | 293 | 250/248 | 219/178 | 92.3 | 41.5 | -1.0 | 1.878 |
+| 260 | 3 | 6 | 2.25/2.0 | 455 | 318 | 262/255 | 231/182 | 99.9 | 47.1 | -5.6 | 1.958 |
+| 280 | 3 | 6 | 2.25/2.0 | 486 | 344 | 274/259 | 243/185 | 108.1 | 54.3 | -10.4 | 2.028 |
 | 300 | 3 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 320 | 3 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
 | 340 | 3 | 6 | 2.25/2.0 | rise_s found no crossing at slow, 200 MHz |  |  |  |  |  |  |  |
-| 200 | 3 | 8 | 2.25/2.0 | 272 | 189 | 206/206 | 120/113 | 36.6 | 56.7 | 3.8 | 2.260 |
-| 220 | 3 | 8 | 2.25/2.0 | 297 | 206 | 215/215 | 126/119 | 38.0 | 56.3 | 1.4 | 2.423 |
-| 240 | 3 | 8 | 2.25/2.0 | 322 | 224 | 224/224 | 133/124 | 39.3 | 56.7 | -1.9 | 2.586 |
-| 260 | 3 | 8 | 2.25/2.0 | 347 | 241 | 234/232 | 140/130 | 40.0 | 58.0 | -5.2 | 2.746 |
-| 280 | 3 | 8 | 2.25/2.0 | 372 | 259 | 243/239 | 147/136 | 40.5 | 60.2 | -8.4 | 2.904 |
-| 300 | 3 | 8 | 2.25/2.0 | 397 | 277 | 252/245 | 153/141 | 41.8 | 63.2 | -12.3 | 3.061 |
-| 320 | 3 | 8 | 2.25/2.0 | 422 | 295 | 261/249 | 160/147 | 43.6 | 67.3 | -16.0 | 3.216 |
-| 340 | 3 | 8 | 2.25/2.0 | 446 | 315 | 271/254 | 167/152 | 45.2 | 72.3 | -20.1 | 3.369 |
-| 200 | 3 | 10 | 2.25/2.0 | 225 | 157 | 200/199 | 112/110 | 32.7 | 57.7 | 0.3 | 2.331 |
-| 220 | 3 | 10 | 2.25/2.0 | 245 | 171 | 207/207 | 118/115 | 33.6 | 56.4 | -2.2 | 2.496 |
-| 240 | 3 | 10 | 2.25/2.0 | 265 | 185 | 215/216 | 123/119 | 34.7 | 55.6 | -4.3 | 2.660 |
-| 260 | 3 | 10 | 2.25/2.0 | 285 | 198 | 222/223 | 129/124 | 35.2 | 55.2 | -7.1 | 2.823 |
-| 280 | 3 | 10 | 2.25/2.0 | 304 | 212 | 229/230 | 134/128 | 35.2 | 55.2 | -10.2 | 2.984 |
-| 300 | 3 | 10 | 2.25/2.0 | 324 | 226 | 237/237 | 139/133 | 35.8 | 55.7 | -12.9 | 3.145 |
-| 320 | 3 | 10 | 2.25/2.0 | 344 | 240 | 244/243 | 145/138 | 37.0 | 56.8 | -16.0 | 3.307 |
-| 340 | 3 | 10 | 2.25/2.0 | 364 | 254 | 252/249 | 150/142 | 38.1 | 58.4 | -19.1 | 3.468 |
-| 200 | 3 | 12 | 2.25/2.0 | 196 | 138 | 199/197 | 109/110 | 29.5 | 58.7 | -2.5 | 2.402 |
-| 220 | 3 | 12 | 2.25/2.0 | 212 | 149 | 205/205 | 114/114 | 30.2 | 57.3 | -4.6 | 2.567 |
-| 240 | 3 | 12 | 2.25/2.0 | 228 | 160 | 212/212 | 118/118 | 31.1 | 56.1 | -6.2 | 2.731 |
-| 260 | 3 | 12 | 2.25/2.0 | 244 | 171 | 218/219 | 123/122 | 31.3 | 55.1 | -8.7 | 2.894 |
-| 280 | 3 | 12 | 2.25/2.0 | 261 | 183 | 224/226 | 127/126 | 31.1 | 54.3 | -11.4 | 3.057 |
-| 300 | 3 | 12 | 2.25/2.0 | 277 | 194 | 230/233 | 132/130 | 31.6 | 53.8 | -14.1 | 3.220 |
-| 320 | 3 | 12 | 2.25/2.0 | 294 | 205 | 237/239 | 136/134 | 32.4 | 53.7 | -16.3 | 3.383 |
-| 340 | 3 | 12 | 2.25/2.0 | 310 | 217 | 243/245 | 141/138 | 33.2 | 53.9 | -19.2 | 3.546 |
-| 200 | 3 | 14 | 2.25/2.0 | 176 | 125 | 202/199 | 109/112 | 27.0 | 59.3 | -4.2 | 2.471 |
-| 220 | 3 | 14 | 2.25/2.0 | 189 | 135 | 207/206 | 113/116 | 27.5 | 57.8 | -6.6 | 2.636 |
-| 240 | 3 | 14 | 2.25/2.0 | 203 | 144 | 213/213 | 117/119 | 28.2 | 56.5 | -8.3 | 2.801 |
-| 260 | 3 | 14 | 2.25/2.0 | 217 | 154 | 218/219 | 120/122 | 28.1 | 55.4 | -9.5 | 2.965 |
-| 280 | 3 | 14 | 2.25/2.0 | 231 | 163 | 223/225 | 124/126 | 27.8 | 54.3 | -12.7 | 3.127 |
-| 300 | 3 | 14 | 2.25/2.0 | 245 | 173 | 229/232 | 128/130 | 28.0 | 53.5 | -15.0 | 3.291 |
-| 320 | 3 | 14 | 2.25/2.0 | 259 | 182 | 234/237 | 132/133 | 28.8 | 52.8 | -16.7 | 3.455 |
-| 340 | 3 | 14 | 2.25/2.0 | 273 | 192 | 240/243 | 136/137 | 29.4 | 52.3 | -19.3 | 3.619 |
+| 200 | 3 | 8 | 2.25/2.0 | 273 | 190 | 207/215 | 173/157 | 67.4 | 33.6 | 0.2 | 1.776 |
+| 220 | 3 | 8 | 2.25/2.0 | 298 | 207 | 216/224 | 182/164 | 69.3 | 32.7 | -2.6 | 1.891 |
+| 240 | 3 | 8 | 2.25/2.0 | 324 | 225 | 226/233 | 191/171 | 72.0 | 32.5 | -5.1 | 2.003 |
+| 260 | 3 | 8 | 2.25/2.0 | 349 | 242 | 235/242 | 200/176 | 75.1 | 33.2 | -8.5 | 2.109 |
+| 280 | 3 | 8 | 2.25/2.0 | 374 | 260 | 244/249 | 210/182 | 78.5 | 34.6 | -12.2 | 2.209 |
+| 300 | 3 | 8 | 2.25/2.0 | 399 | 278 | 253/256 | 219/186 | 83.1 | 37.0 | -15.7 | 2.303 |
+| 320 | 3 | 8 | 2.25/2.0 | 424 | 296 | 263/261 | 228/190 | 87.9 | 40.3 | -19.7 | 2.389 |
+| 340 | 3 | 8 | 2.25/2.0 | 449 | 315 | 272/266 | 237/194 | 93.3 | 44.5 | -23.8 | 2.469 |
+| 200 | 3 | 10 | 2.25/2.0 | 226 | 158 | 201/207 | 163/156 | 59.3 | 34.9 | -5.0 | 1.837 |
+| 220 | 3 | 10 | 2.25/2.0 | 246 | 172 | 208/216 | 171/162 | 60.2 | 33.3 | -6.7 | 1.958 |
+| 240 | 3 | 10 | 2.25/2.0 | 266 | 185 | 216/224 | 178/168 | 61.7 | 32.0 | -9.2 | 2.077 |
+| 260 | 3 | 10 | 2.25/2.0 | 286 | 199 | 223/232 | 185/173 | 63.2 | 31.0 | -11.1 | 2.194 |
+| 280 | 3 | 10 | 2.25/2.0 | 306 | 213 | 231/240 | 192/178 | 64.8 | 30.6 | -14.4 | 2.308 |
+| 300 | 3 | 10 | 2.25/2.0 | 326 | 227 | 238/247 | 200/183 | 67.1 | 30.5 | -17.5 | 2.419 |
+| 320 | 3 | 10 | 2.25/2.0 | 346 | 241 | 246/254 | 207/188 | 69.4 | 31.0 | -20.3 | 2.525 |
+| 340 | 3 | 10 | 2.25/2.0 | 366 | 255 | 253/260 | 214/193 | 72.1 | 32.0 | -23.8 | 2.626 |
+| 200 | 3 | 12 | 2.25/2.0 | 196 | 138 | 200/206 | 159/158 | 52.9 | 36.0 | -8.3 | 1.892 |
+| 220 | 3 | 12 | 2.25/2.0 | 213 | 150 | 207/213 | 165/163 | 53.4 | 34.2 | -10.1 | 2.014 |
+| 240 | 3 | 12 | 2.25/2.0 | 229 | 161 | 213/221 | 171/169 | 54.3 | 32.7 | -12.0 | 2.137 |
+| 260 | 3 | 12 | 2.25/2.0 | 245 | 172 | 219/228 | 177/173 | 55.2 | 31.2 | -13.7 | 2.258 |
+| 280 | 3 | 12 | 2.25/2.0 | 262 | 183 | 225/235 | 184/178 | 55.9 | 30.0 | -16.9 | 2.378 |
+| 300 | 3 | 12 | 2.25/2.0 | 278 | 195 | 232/242 | 190/183 | 57.3 | 29.1 | -19.0 | 2.496 |
+| 320 | 3 | 12 | 2.25/2.0 | 295 | 206 | 238/249 | 196/188 | 58.5 | 28.5 | -21.7 | 2.611 |
+| 340 | 3 | 12 | 2.25/2.0 | 312 | 218 | 244/255 | 202/192 | 60.0 | 28.2 | -24.4 | 2.724 |
+| 200 | 3 | 14 | 2.25/2.0 | 176 | 126 | 203/207 | 158/162 | 47.7 | 36.5 | -11.2 | 1.945 |
+| 220 | 3 | 14 | 2.25/2.0 | 190 | 135 | 208/214 | 164/167 | 47.7 | 34.8 | -13.6 | 2.068 |
+| 240 | 3 | 14 | 2.25/2.0 | 204 | 145 | 214/221 | 169/172 | 48.3 | 33.2 | -13.6 | 2.192 |
+| 260 | 3 | 14 | 2.25/2.0 | 218 | 154 | 219/228 | 174/176 | 48.8 | 31.6 | -16.5 | 2.315 |
+| 280 | 3 | 14 | 2.25/2.0 | 232 | 164 | 225/234 | 179/181 | 49.2 | 30.2 | -18.4 | 2.437 |
+| 300 | 3 | 14 | 2.25/2.0 | 246 | 173 | 230/241 | 185/185 | 50.1 | 29.0 | -20.8 | 2.558 |
+| 320 | 3 | 14 | 2.25/2.0 | 260 | 183 | 235/247 | 190/190 | 50.7 | 27.9 | -22.9 | 2.678 |
+| 340 | 3 | 14 | 2.25/2.0 | 274 | 193 | 241/253 | 195/194 | 51.4 | 27.1 | -25.4 | 2.796 |
 
 ## Devices
 
@@ -307,10 +313,10 @@ The decks in sizing/decks measure each figure at each corner. The MiM unit is th
 
 | corner | Ron W (ohm um) | gate energy (fJ/um) | res_high_po sheet (ohm/sq) | resistor unit (ohm) | MiM stack (fF/um2) | MiM unit, extracted (pF) |
 |---|---|---|---|---|---|---|
-| tt | 757 | 4.12 | 324 | 185.9 | 4.040 | 3.787 |
-| slow | 1121 | 3.16 | 385 | 216.9 | 4.533 | 4.231 |
-| slow_lowrc | 1121 | 3.16 | 288 | 164.3 | 3.573 | 3.367 |
-| fast | 417 | 4.97 | 269 | 157.1 | 3.573 | 3.367 |
+| tt | 760 | 4.12 | 324 | 185.9 | 4.040 | 3.787 |
+| slow | 1125 | 3.16 | 385 | 216.9 | 4.533 | 4.231 |
+| slow_lowrc | 1125 | 3.16 | 288 | 164.3 | 3.573 | 3.367 |
+| fast | 504 | 4.97 | 269 | 157.1 | 3.573 | 3.367 |
 
 ## Recombiner weights
 
