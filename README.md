@@ -37,7 +37,7 @@ These are the schematic's figures from that command. A load of 3 fF on a cell's 
 
 ## Swing regulator
 
-swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.45 V and every edge draws less charge from vdd_drv. At tt it lowers the rail a little, and at slow and slow_lowrc it runs in dropout at full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. docs/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
+swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.55 V and every edge draws less charge from vdd_drv. At tt, slow and slow_lowrc it runs in dropout, within 10 mV of full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. docs/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
 
     tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
 
