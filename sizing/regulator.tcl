@@ -285,10 +285,8 @@ proc regulator::hand_agreement {figures} {
     }
     set hand [dict get $figures hand]
     set misses {}
-    set ratio [expr {[dict get $hand unity_hz] / [dict get $figures unity_hz]}]
-    if {$ratio < 0.8 || $ratio > 1.25} {
-        lappend misses "unity ratio [format %.2f $ratio] of the hand calculation against the AC run (limit 0.8 to 1.25)"
-    }
+    lappend misses {*}[study::ratio_miss [expr {[dict get $hand unity_hz] / [dict get $figures unity_hz]}] 0.8 1.25 \
+        "unity ratio %s of the hand calculation against the AC run"]
     set difference [expr {abs([dict get $hand phase_margin_deg] - [dict get $figures phase_margin_deg])}]
     if {$difference > 20.0} {
         lappend misses "phase margin differs by [format %.1f $difference] degrees from the AC run (limit 20)"
@@ -330,23 +328,15 @@ proc regulator::extremes {samples} {
     if {![llength $samples]} {
         error "regulator: no samples to take the extremes of"
     }
-    lassign [lindex $samples 0] seed value
-    set result [dict create least $value least_seed $seed greatest $value greatest_seed $seed]
-    foreach sample [lrange $samples 1 end] {
+    set values [dict create]
+    foreach sample $samples {
         lassign $sample seed value
-        if {![string is double -strict $value]} {
-            error "regulator: sample $seed gave '$value', which is no number"
-        }
-        if {$value < [dict get $result least]} {
-            dict set result least $value
-            dict set result least_seed $seed
-        }
-        if {$value > [dict get $result greatest]} {
-            dict set result greatest $value
-            dict set result greatest_seed $seed
-        }
+        dict set values $seed $value
     }
-    return $result
+    set least [model::worst $values min]
+    set greatest [model::worst $values max]
+    return [dict create least [dict get $values $least] least_seed $least \
+        greatest [dict get $values $greatest] greatest_seed $greatest]
 }
 
 # Rail levels and the regulator's own current at each corner, for the phase decks
@@ -364,13 +354,7 @@ proc regulator::levels {characterised} {
 # two gaps is the ripple's share.
 proc regulator::row {spec root point entry context floors} {
     variable periods
-    set width [dict get $point width_um]
-    set geometry [dict get $context geometry]
-    set common [dict create tap_edge $driver::tap_edge \
-        tap_wire_ff [format %.2f [driver::tap_wire_ff $context $width]] \
-        gate_wire_ff [format %.2f [driver::gate_wire_ff $context $width]] \
-        switch_units [expr {int(round($width / [dict get $geometry switch_width_um]))}] \
-        periods $periods tap_buffer [dict get $point tap_buffer]]
+    set common [dict create switch_units [dict get $point switch_units] periods $periods]
     set expected {rail_mean gap_ps duty_low_pct duty_high_pct power_mw rail_power_mw}
     set cases {}
     foreach name [dict keys [dict get $spec corners]] {
@@ -383,11 +367,9 @@ proc regulator::row {spec root point entry context floors} {
     set jobs {}
     foreach case $cases {
         lassign $case name flo
-        set load [expr {[dict get [study::phase_figures $entry $name $flo] power_mw] / [dict get [spec::corner $spec $name] vdd]}]
-        set spacing [expr {$name in {slow slow_lowrc} ? [dict get $floors $flo total] : 0.0}]
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks row.sp] \
-            [dict merge $common [dict create flo $flo spacing_ps [format %.2f $spacing] regulated 1 rail_v 0 \
-                load_ma [format %.4f $load]]] $expected [file join $root build sizing row regulated $name-$flo]]
+            [dict merge $common [study::tap_params $point $context $floors $name $flo] [dict create flo $flo regulated 1 rail_v 0 \
+                load_ma [study::load_ma $spec $entry $name $flo]]] $expected [file join $root build sizing row regulated $name-$flo]]
     }
     study::log "simulating the switch row on its regulator, [llength $jobs] runs"
     set regulated [deck::run_many $jobs $study::workers]
@@ -396,9 +378,8 @@ proc regulator::row {spec root point entry context floors} {
     set jobs {}
     foreach case $cases figures $regulated {
         lassign $case name flo
-        set spacing [expr {$name in {slow slow_lowrc} ? [dict get $floors $flo total] : 0.0}]
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks row.sp] \
-            [dict merge $common [dict create flo $flo spacing_ps [format %.2f $spacing] regulated 0 \
+            [dict merge $common [study::tap_params $point $context $floors $name $flo] [dict create flo $flo regulated 0 \
                 rail_v [format %.4f [dict get $figures rail_mean]] load_ma 0]] $expected \
             [file join $root build sizing row ideal $name-$flo]]
     }
@@ -426,11 +407,8 @@ proc regulator::quiescent_agreement {deck_mw row_mw} {
     if {$deck_mw <= 0 || $row_mw <= 0} {
         return [list "a quiescent power of $deck_mw mW against $row_mw mW cannot be compared"]
     }
-    set ratio [expr {double($row_mw) / $deck_mw}]
-    if {$ratio < 0.8 || $ratio > 1.25} {
-        return [list "the idle regulator draws [format %.2f $ratio] times its quiescent power (limit 0.8 to 1.25)"]
-    }
-    return {}
+    return [study::ratio_miss [expr {double($row_mw) / $deck_mw}] 0.8 1.25 \
+        "the idle regulator draws %s times its quiescent power"]
 }
 
 # Ripple of the schematic filter's own rail at one corner and LO, from the
@@ -449,10 +427,7 @@ proc regulator::ripple_agreement {row_mv filter_mv} {
     if {$row_mv <= 0 || $filter_mv <= 0} {
         return [list "a ripple of $row_mv mV against $filter_mv mV cannot be compared"]
     }
-    set ratio [expr {double($filter_mv) / $row_mv}]
-    if {$ratio < 0.67 || $ratio > 1.5} {
-        return [list "the filter's ripple is [format %.2f $ratio] times the switch row's (limit 0.67 to 1.5)"]
-    }
-    return {}
+    return [study::ratio_miss [expr {double($filter_mv) / $row_mv}] 0.67 1.5 \
+        "the filter's ripple is %s times the switch row's"]
 }
 

@@ -48,8 +48,6 @@ proc study::geometry {root} {
         driver_width [dict get $floorplan driver_slot_um]]]
 }
 
-# Check that the drawn driver core fits its slot in the switch row and is
-# no taller than the switch core it sits against
 # Check that the ringed regulator fits its slot at the end of the switch row
 # and the row's height, and return its width and height
 proc study::check_regulator_cell {path geometry} {
@@ -67,6 +65,8 @@ proc study::check_regulator_cell {path geometry} {
     return [list $width $height]
 }
 
+# Check that the drawn driver core fits its slot in the switch row and is
+# no taller than the switch core it sits against
 proc study::check_driver_core {root geometry} {
     lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
     if {$x1 - $x0 > [dict get $geometry driver_width] + 1e-6} {
@@ -346,15 +346,11 @@ proc study::check_point {spec root point devices entry context floors route runs
     set jobs {}
     set keys {}
     foreach {name flo} $runs {
-        set spacing [expr {$name in {slow slow_lowrc} ? [dict get $floors $flo total] : 0.0}]
-        set params [dict create flo $flo switch_units [dict get $point switch_units] \
+        set params [dict merge [dict create flo $flo switch_units [dict get $point switch_units] \
             mim_units [dict get $point units] rin_parallel [dict get $point res_parallel] \
-            res_width $res_width res_length $res_length wire_ohm $wire_ohm \
-            tap_edge $driver::tap_edge spacing_ps [format %.2f $spacing] \
-            tap_wire_ff [format %.2f [driver::tap_wire_ff $context [dict get $point width_um]]] \
-            gate_wire_ff [format %.2f [driver::gate_wire_ff $context [dict get $point width_um]]] \
-            tap_buffer [dict get $point tap_buffer] step 4e6 tones 6 amp 0.01 settle 150e-9 \
-            load_ma [format %.4f [expr {[dict get [study::phase_figures $entry $name $flo] power_mw] / [dict get [spec::corner $spec $name] vdd]}]]]
+            res_width $res_width res_length $res_length wire_ohm $wire_ohm] \
+            [study::tap_params $point $context $floors $name $flo] \
+            [dict create step 4e6 tones 6 amp 0.01 settle 150e-9 load_ma [study::load_ma $spec $entry $name $flo]]]
         lappend jobs [list [spec::corner $spec $name] [file join $root sizing decks filter.sp] $params \
             {il_db s11_db bw_mhz atten_db gap_ps duty_low_pct duty_high_pct power_mw} \
             [file join $root build sizing filter $tag [dict get $point width_um]_[dict get $point units]_[dict get $point res_parallel] \
@@ -372,6 +368,32 @@ proc study::check_point {spec root point devices entry context floors route runs
         study::log "filter at $name, [expr {int($flo / 1e6)}] MHz: model [study::format_dict $modelled]; simulation [study::format_dict $simulated]"
     }
     return $results
+}
+
+# Bench taps of the switch row at a corner and LO: edges, tap and gate
+# wires, the tap buffer, and tap 0 late by the spacing excess at slow and
+# slow_lowrc
+proc study::tap_params {point context floors name flo} {
+    set spacing [expr {$name in {slow slow_lowrc} ? [dict get $floors $flo total] : 0.0}]
+    return [dict create tap_edge $driver::tap_edge spacing_ps [format %.2f $spacing] \
+        tap_wire_ff [format %.2f [driver::tap_wire_ff $context [dict get $point width_um]]] \
+        gate_wire_ff [format %.2f [driver::gate_wire_ff $context [dict get $point width_um]]] \
+        tap_buffer [dict get $point tap_buffer]]
+}
+
+# Mean current of the eight phase drivers from the phase deck, which loads
+# the regulator's rail at the operating point of a filter or row run
+proc study::load_ma {spec entry name flo} {
+    set power [dict get [study::phase_figures $entry $name $flo] power_mw]
+    return [format %.4f [expr {$power / [dict get [spec::corner $spec $name] vdd]}]]
+}
+
+# A miss where a ratio lies outside low to high, its text holding %s for the ratio
+proc study::ratio_miss {ratio low high text} {
+    if {$ratio < $low || $ratio > $high} {
+        return [list "[format $text [format %.2f $ratio]] (limit $low to $high)"]
+    }
+    return {}
 }
 
 # Disagreements over every check
@@ -398,15 +420,11 @@ proc study::agreement {modelled simulated driver flo} {
             lappend misses "$figure differs by [format %.2f $difference] dB (limit $limit)"
         }
     }
-    set ratio [expr {[dict get $simulated bw_mhz] / [dict get $modelled bw_mhz]}]
-    if {$ratio < 0.75 || $ratio > 1.33} {
-        lappend misses "bw_mhz ratio [format %.2f $ratio] (limit 0.75 to 1.33)"
-    }
+    lappend misses {*}[study::ratio_miss [expr {[dict get $simulated bw_mhz] / [dict get $modelled bw_mhz]}] 0.75 1.33 \
+        "bw_mhz ratio %s"]
     if {$flo == 200e6} {
-        set ratio [expr {[dict get $simulated power_mw] / [dict get $driver power_mw]}]
-        if {$ratio < 0.8 || $ratio > 1.25} {
-            lappend misses "power_mw ratio [format %.2f $ratio] against the phase deck (limit 0.8 to 1.25)"
-        }
+        lappend misses {*}[study::ratio_miss [expr {[dict get $simulated power_mw] / [dict get $driver power_mw]}] 0.8 1.25 \
+            "power_mw ratio %s against the phase deck"]
         set difference [expr {abs([dict get $simulated gap_ps] - [dict get $driver gap_ps])}]
         if {$difference > 10.0} {
             lappend misses "gap_ps differs by [format %.1f $difference] ps from the phase deck (limit 10 ps)"

@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases regulator]
 set scratch [file join $root build tests regulator]
 file mkdir $scratch
-foreach part {spec deck regulator} {
+foreach part {spec deck model area driver study regulator} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root tests lib.tcl]
@@ -114,6 +114,12 @@ fails "a gate that never rises" "does not rise" {
     regulator::ripple [lmap row [ripple_rows $drops] {lreplace $row 17 17 0.0}] 0
 }
 fails "no rows after the window opens" "too few rows" {regulator::ripple [ripple_rows $drops] 1}
+
+puts "ratio limits"
+record "a ratio inside its limits is no miss" [expr {[study::ratio_miss 1.0 0.8 1.25 "x %s"] eq ""}]
+record "a ratio just past the upper limit names itself and the limits" \
+    [expr {[study::ratio_miss 1.26 0.8 1.25 "power ratio %s"] eq {{power ratio 1.26 (limit 0.8 to 1.25)}}}]
+record "a ratio just under the lower limit is a miss" [expr {[llength [study::ratio_miss 0.79 0.8 1.25 "x %s"]] == 1}]
 
 puts "ripple against the filter"
 record "equal ripples agree" [expr {[llength [regulator::ripple_agreement 10.0 10.0]] == 0}]
