@@ -32,7 +32,7 @@ swing_regulator:
 	$(MAGIC) layout/leaf/swing_regulator_draw.tcl </dev/null >build/log/swing_regulator_draw.txt 2>&1; \
 	grep 'swing_regulator_draw:' build/log/swing_regulator_draw.txt; grep -q 'swing_regulator_draw: wrote' build/log/swing_regulator_draw.txt
 
-# sizing study, which writes params/ and docs/sizing.md
+# sizing study, which writes params/ and doc/sizing.md
 sizing: all
 	tclsh sizing/sizing.tcl study
 

@@ -208,7 +208,6 @@ proc deck::prepare {corner path params folder} {
 # clean build.
 proc deck::key {text init} {
     variable root
-    package require sha1
     set parts [list $text $init]
     foreach {all path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
         if {[string first $root [file normalize $path]] == 0} {
@@ -220,7 +219,19 @@ proc deck::key {text init} {
             close $handle
         }
     }
-    return [sha1::sha1 -hex [join $parts "\n"]]
+    return [deck::digest [join $parts "\n"]]
+}
+
+# SHA-1 of a text, from coreutils' sha1sum, which is many times faster than
+# tcllib's sha1 on the kit-sized decks of a study
+proc deck::digest {text} {
+    if {[catch {exec sha1sum << $text} output]} {
+        error "deck: sha1sum failed: $output"
+    }
+    if {![regexp {^([0-9a-f]{40})\s} $output -> digest]} {
+        error "deck: sha1sum printed no digest: $output"
+    }
+    return $digest
 }
 
 # True where a folder holds a run of this key that ended cleanly
@@ -269,7 +280,12 @@ proc deck::command {folder} {
 # Run one deck at one corner with parameters, in its own folder, and read its figures
 proc deck::run {corner path params expected folder} {
     if {![deck::prepare $corner $path $params $folder]} {
-        exec {*}[deck::command $folder]
+        if {[catch {exec {*}[deck::command $folder]} message]} {
+            if {![file isdirectory $folder]} {
+                error "deck: the run folder $folder was removed while ngspice ran"
+            }
+            error "deck: [file tail $path] at [dict get $corner name] could not run: $message"
+        }
     }
     return [deck::collect $corner $path $expected $folder]
 }

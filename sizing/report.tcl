@@ -277,7 +277,7 @@ proc report::design_section {} {
 "The phase drivers run from the rail of swing_regulator, a linear regulator from vdd_drv drawn by the project, netlist/swing_regulator.spice. It holds the on-resistance of a replica of the switch's fingers against a resistor, so at fast, where the switches are far stronger than the walls need, it lowers the gates' high level and every edge draws less charge from vdd_drv. At slow and slow_lowrc it runs in dropout at full swing. Every figure of the phase driver below is taken on the regulated rail of its corner, and the gate's levels are shares of that rail."] "\n"]
 }
 
-# docs/sizing.md, written from the study
+# doc/sizing.md, written from the study
 proc report::write_doc {root spec study} {
     dict with study {}
     set corners [dict get $entry corners]
@@ -363,7 +363,7 @@ $attempt_table \
 "" \
 [report::closing_sections $gates $gate $candidates $devices] \
 ""] "\n"]
-    report::write_file [file join $root docs sizing.md] $text
+    report::write_file [file join $root doc sizing.md] $text
 }
 
 # The rail's spread over the regulator's own mismatch
@@ -488,7 +488,39 @@ proc report::empty_sentences {gates gate floors rows} {
     return $text
 }
 
-# docs/sizing.md when no point clears the walls but the clock power
+# The point that the filter's parameter file holds, and which study wrote it.
+# A study on the swing regulator writes the rail of each corner, so a file
+# without one comes from a study that ran the phase drivers at full swing.
+proc report::held_point {path} {
+    if {![file readable $path]} {
+        error "report: $path cannot be read"
+    }
+    set reader [interp create -safe]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        error "report: $path cannot be read as parameters: $message"
+    }
+    set held [dict create]
+    foreach name {switch_width_um switch_units mim_units rin_series rin_parallel pulse_inverter pulse_nor
+            driver_first_fingers driver_last_fingers} {
+        if {![$reader eval [list info exists $name]]} {
+            interp delete $reader
+            error "report: $path sets no $name"
+        }
+        dict set held $name [$reader eval [list set $name]]
+    }
+    set regulated [$reader eval {array exists swing_rail_v}]
+    interp delete $reader
+    dict with held {}
+    set study [expr {$regulated ? "an earlier study with the phase drivers on the swing regulator"
+        : "the study that ran the phase drivers at full swing, before the swing regulator, because the file holds no regulated rail"}]
+    return "params/npath_filter.tcl holds the point of $study: W = $switch_width_um um in $switch_units units, $mim_units MiM units a path, r_in of $rin_series rows of $rin_parallel units, [report::cell $pulse_inverter] and [report::cell $pulse_nor] as pulse gate and a switch driver of $driver_first_fingers and $driver_last_fingers fingers. The filter tile is built at that point until a study chooses another."
+}
+
+# doc/sizing.md when no point clears the walls but the clock power
 proc report::write_empty {root spec study} {
     dict with study {}
     set corners [dict get $entry corners]
@@ -502,7 +534,7 @@ proc report::write_empty {root spec study} {
 "" \
 "## Result" \
 "" \
-"No point clears every wall but the clock power, so the window is empty and no point is chosen. params/npath_filter.tcl and params/clock_budget.tcl are not written, and the filter must not be laid out until the design changes." \
+"No point clears every wall but the clock power, so the window is empty and this study chooses no point. It leaves params/npath_filter.tcl and params/clock_budget.tcl as they were. [report::held_point [file join $root params npath_filter.tcl]]" \
 "" \
 [report::empty_sentences $gates $gate $floors $rows] \
 "" \
@@ -550,7 +582,7 @@ $attempt_table \
 "" \
 [report::closing_sections $gates $gate $candidates $devices] \
 ""] "\n"]
-    report::write_file [file join $root docs sizing.md] $text
+    report::write_file [file join $root doc sizing.md] $text
 }
 
 # How the scan took the second simulation's error at the walls' corners

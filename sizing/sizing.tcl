@@ -28,14 +28,18 @@ proc command_deck {arguments} {
         dict set params $name $value
     }
     set corner [spec::corner [spec::read $limits] $corner_name]
-    set folder [file join $root build sizing deck [file rootname [file tail $path]] $corner_name]
+
+    # key the folder by the settings, so that runs of other settings at once keep their own
+    set settings [lsort -stride 2 -index 0 $params]
+    set name [expr {[dict size $params] ? [string range [deck::digest $settings] 0 15] : "default"}]
+    set folder [file join $root build sizing deck [file rootname [file tail $path]] $corner_name $name]
     set figures [deck::run $corner $path $params [lrange $arguments [expr {$split + 1}] end] $folder]
     dict for {name value} $figures {
         puts "$name = $value"
     }
 }
 
-# Run the whole study and write the parameter files and docs/sizing.md
+# Run the whole study and write the parameter files and doc/sizing.md
 proc command_study {} {
     global limits root env
     set spec [spec::read $limits]
@@ -100,7 +104,7 @@ proc command_study {} {
         set choice [expr {$best ne "" ? $best : $nearest}]
         if {$choice eq ""} {
             study::write_empty $spec $root $devices $rows $gates $gate $floors $candidates $context $route
-            error "no point clears every wall but the clock power; docs/sizing.md gives the walls of every point and the nearest one"
+            error "no point clears every wall but the clock power; doc/sizing.md gives the walls of every point and the nearest one"
         }
         lassign $choice point values margins entry
         set width [dict get $point width_um]
@@ -166,7 +170,7 @@ proc command_study {} {
     if {[llength $misses]} {
         error "model and simulation disagree: [join $misses {; }]"
     }
-    study::log "wrote params/npath_filter.tcl, params/clock_budget.tcl and docs/sizing.md"
+    study::log "wrote params/npath_filter.tcl, params/clock_budget.tcl and doc/sizing.md"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -550,7 +550,7 @@ proc study::mismatch_range {spec root point entry context} {
 
 # An empty window: simulate the point nearest it at the walls' corners, with
 # a driver of its sizes, and the three attempts on clock_power there, and
-# write docs/sizing.md without parameter files
+# write doc/sizing.md without parameter files
 proc study::write_empty {spec root devices rows gates gate floors candidates context route} {
     set near [study::nearest $rows]
     lassign $near point values margins entry

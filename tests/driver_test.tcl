@@ -221,6 +221,21 @@ after 1100
 write_include 2
 deck::run [spec::corner $spec tt] $kept_deck {width 2} ron_w $kept
 record "a changed project include runs again" [expr {[file mtime [file join $kept run.txt]] != $stamp}]
+set stamp [file mtime [file join $kept run.txt]]
+after 1100
+set handle [open $kept_deck w]
+puts -nonewline $handle [string map {"Vdrain drain 0 0.01" "Vdrain drain 0 0.02"} $deck_text]
+close $handle
+deck::run [spec::corner $spec tt] $kept_deck {width 2} ron_w $kept
+record "a changed deck runs again" [expr {[file mtime [file join $kept run.txt]] != $stamp}]
+
+puts "run digest"
+record "the digest of abc is SHA-1's" [expr {[deck::digest abc] eq "a9993e364706816aba3e25717850c26c9cd0d89d"}]
+record "a longer text has another digest" [expr {[deck::digest abcd] ne [deck::digest abc]}]
+set saved_path $env(PATH)
+set env(PATH) [file join $root build tests driver nowhere]
+fails "a machine without sha1sum stops the run" "sha1sum failed" {deck::digest abc}
+set env(PATH) $saved_path
 
 puts "power split by hand"
 # Hold the rail at tt's full supply with no regulator current, where the

@@ -125,7 +125,7 @@ fails "a file that is no GDS" "KLayout cannot read" {area::gds_box [file join $c
 puts "reports"
 set out [file join $root build tests sizing report]
 file delete -force $out
-file mkdir [file join $out docs] [file join $out params] [file join $out netlist]
+file mkdir [file join $out doc] [file join $out params] [file join $out netlist]
 file copy [file join $root netlist swing_regulator.spice] [file join $out netlist]
 set driver::levels {tt {rail 1.675 quiescent_ma 0.033} fast {rail 1.464 quiescent_ma 0.033}}
 set device {ron_w 1121.0 gate_energy_fj 3.16 sheet_ohm 385.0 unit_ohm 216.9 density_ff_um2 4.53 unit_pf 4.23}
@@ -175,7 +175,7 @@ report::write_doc $out $spec [dict create point $point values $values margins [l
     gate $point matched {} candidates [list $entry] chain $chain \
     row $regulated regulator $regulator filter_ripple 10.0 regulator_spread {fast {least 1.41 least_seed 3 greatest 1.52 greatest_seed 9} slow {least 1.55 least_seed 4 greatest 1.593 greatest_seed 1}} context $context cell_spread 0.016 best $row samples {} \
     corrections {atten_db 0.9 il_db 0.3} rounds 2 core_width 4.8 regulator_cell {150.0 22.0}]
-set handle [open [file join $out docs sizing.md]]
+set handle [open [file join $out doc sizing.md]]
 set doc [read $handle]
 close $handle
 record "report gives the chosen point, the margins and the attempts" \
@@ -193,7 +193,9 @@ record "a corner the second simulation did not run is marked" [string match "*| 
 
 set empty [file join $root build tests sizing empty]
 file delete -force $empty
-file mkdir [file join $empty docs]
+file mkdir [file join $empty doc] [file join $empty params]
+set held_params [file join $empty params npath_filter.tcl]
+file copy [file join $cases held_full_swing.tcl] $held_params
 set skewed_values [dict replace $values match 0.12]
 set skewed_row [list $point $skewed_values [study::walls $spec $skewed_values] $entry]
 report::write_empty $empty $spec [dict create point $point values $skewed_values margins [lindex $skewed_row 2] entry $entry \
@@ -202,13 +204,24 @@ report::write_empty $empty $spec [dict create point $point values $skewed_values
         floor 11.25 gap_slow 30.0 power 1.9 tap_power 0.5]] gate $point candidates [list $entry] cell_spread 0.016 \
     chain $chain row $regulated regulator $regulator regulator_spread {fast {least 1.41 least_seed 3 greatest 1.52 greatest_seed 9} slow {least 1.55 least_seed 4 greatest 1.593 greatest_seed 1}} context $context \
     misses {} simulated {{attenuation 11.5 dB at slow_lowrc}}]
-set handle [open [file join $empty docs sizing.md]]
+set handle [open [file join $empty doc sizing.md]]
 set doc [read $handle]
 close $handle
 record "an empty window's report names the nearest point, the misses and the regulated attempt" \
     [expr {[string match "*## Nearest point*It misses *driver_match*" $doc] && [string match "*misses attenuation 11.5 dB at slow_lowrc*" $doc]
         && [string match "*| 3 | * swing regulator | 2.280 |*" $doc] && [string match "*delays differ by 12 to 12 %*" $doc]
         && [string match "*was not compared with the switch row*" $doc]}]
+record "an empty window's report names the held point and its study" \
+    [string match "*holds the point of the study that ran the phase drivers at full swing*W = 300 um in 15 units, 13 MiM units a path, r_in of 2 rows of 16 units, inv_12 and nor2_8 as pulse gate and a switch driver of 2 and 14 fingers. The filter tile is built at that point until a study chooses another.*" $doc]
+record "the parameter file was left as it was" [expr {[exec cmp $held_params [file join $cases held_full_swing.tcl]] eq ""}]
+set handle [open $held_params a]
+puts $handle "set swing_rail_v(fast) 1.545"
+close $handle
+record "a parameter file with a regulated rail comes from a study on the regulator" \
+    [string match "*an earlier study with the phase drivers on the swing regulator:*" [report::held_point $held_params]]
+fails "a missing parameter file" "cannot be read" {report::held_point [file join $cases missing.tcl]}
+fails "a garbled parameter file" "cannot be read as parameters" {report::held_point [file join $cases garbled_params.tcl]}
+fails "a parameter file without the switch width" "sets no switch_width_um" {report::held_point [file join $cases no_width_params.tcl]}
 
 puts "recombiner weights"
 lassign [model::weights [expr {1.0 + sqrt(2.0)}] 0.0015] low high error

@@ -1,0 +1,3 @@
+# Filter parameters
+
+set switch_width_um {300

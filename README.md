@@ -37,7 +37,7 @@ These are the schematic's figures from that command. A load of 3 fF on a cell's 
 
 ## Swing regulator
 
-swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.55 V and every edge draws less charge from vdd_drv. At tt, slow and slow_lowrc it runs in dropout, within 10 mV of full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. docs/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
+swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.55 V and every edge draws less charge from vdd_drv. At tt, slow and slow_lowrc it runs in dropout, within 10 mV of full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. doc/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
 
     tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
 
@@ -72,7 +72,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 sizing/sizing.tcl sizes the filter and its phase drivers against the walls of the specification: attenuation at slow_lowrc, bandwidth, insertion loss and input match at every corner, clock-driver power at fast, tile area, and the dead time between the phases. Its decks in sizing/decks measure the kit's devices at every corner. sizing/decks/phase.sp simulates two neighbouring phase drivers beside their switches, with each tap fed through the tap buffer cell from vdd, for every candidate pulse gate, driver and switch width, and over mismatch at fast. Every phase driver runs from the swing regulator's rail, at the level that sizing/decks/regulator.sp gives at each corner, and the chosen point's switch row runs on the regulator itself in sizing/decks/row.sp. The scan combines these with the N-path model, chooses the point, and checks it with the schematic filter driven by its eight phase drivers in sizing/decks/filter.sp.
 
-`make sizing` runs the study, eight simulations at a time. Its length from a clean build with the swing regulator is not measured, because the run that wrote docs/sizing.md was restarted from its kept runs as the regulator changed, and the study before the regulator took about 90 minutes on six cores. It writes docs/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
+`make sizing` runs the study, eight simulations at a time. Its length from a clean build with the swing regulator is not measured, because the run that wrote doc/sizing.md was restarted from its kept runs as the regulator changed, and the study before the regulator took about 90 minutes on six cores. It writes doc/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
 
     tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 gate_v=1.6 -- ron_w
 
@@ -88,7 +88,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 | netgen | LVS inside sign-off |
 | ngspice | benches |
 | tclsh, make | build and tests |
-| tcllib | the sha1 digest with which the sizing runner keeps finished runs |
+| sha1sum, from coreutils | the digest with which the sizing runner keeps finished runs |
 | signoff | the project's sign-off |
 
 `signoff` is the sign-off tool that the project needs. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
