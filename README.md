@@ -2,7 +2,7 @@
 
 festoon-path is a SKY130 library of layout primitives drawn in Magic, and the two blocks built from them: an 8-path passive bandpass filter and the 8-phase DLL clock generator that drives it. The filter is a tunable channel filter for an RF front end, on chip in place of a SAW part. Its centre frequency follows the clock from 100 MHz to 200 MHz.
 
-The plan is the architecture document in the shared folder that stands beside this repository. docs/review.md lists the faults found in the plan's review and the test or run that covers each.
+The plan is the architecture document in the shared folder that stands beside this repository. doc/design_review.rst lists every finding of the plan's reviews with its failing case, its severity, its fix and the test or run that covers it.
 
 ## Cells
 
