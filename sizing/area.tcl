@@ -57,14 +57,18 @@ proc area::mag_box {path} {
     return [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
 }
 
-# Side of the MiM unit's capacitors, from its schematic
+# Side of the MiM unit's tile, the width of its upper capacitor, which sets
+# the array pitch. The node's exit shortens the capacitor along y, so its
+# length may be less than the side but never more.
 proc area::unit_side {schematic} {
     set text [area::slurp $schematic]
-    if {![regexp -nocase {cap_mim_m3_1\s+W=([0-9.]+)\s+L=([0-9.]+)} $text -> width length]} {
-        error "area: $schematic has no cap_mim_m3_1 with W and L"
+    if {![regexp -nocase -line {cap_mim_m3_2\M(.*)$} $text -> parameters]
+        || ![regexp -nocase {\mW=([0-9.]+)} $parameters -> width]
+        || ![regexp -nocase {\mL=([0-9.]+)} $parameters -> length]} {
+        error "area: $schematic has no cap_mim_m3_2 with W and L"
     }
-    if {$width != $length} {
-        error "area: the MiM unit in $schematic is not square"
+    if {$length > $width} {
+        error "area: the upper MiM capacitor in $schematic is longer than wide, so it does not fit the square tile that its width sets"
     }
     return $width
 }

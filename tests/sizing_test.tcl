@@ -94,7 +94,12 @@ fails "unknown bound" "min or max" {model::worst {a 1.0} mean}
 puts "rule pitch"
 fails "deck without the MiM rules" "has no rule" {area::rules [file join $cases garbled_limits.toml]}
 fails "missing deck file" "cannot be read" {area::rules [file join $cases missing.drc]}
-fails "schematic without a MiM" "has no cap_mim_m3_1" {area::unit_side [file join $cases ngspice_error.sp]}
+record "unit side is the upper capacitor's width in the unit's schematic" \
+    [near [area::unit_side [file join $root netlist mim_unit.spice]] 30.0]
+record "unit side read from W and L in either order" [near [area::unit_side [file join $cases mim_small.spice]] 20.0]
+fails "upper capacitor longer than wide" "longer than wide" {area::unit_side [file join $cases mim_long.spice]}
+fails "schematic without the upper capacitor" "has no cap_mim_m3_2" {area::unit_side [file join $cases mim_lower_only.spice]}
+fails "schematic without a MiM" "has no cap_mim_m3_2" {area::unit_side [file join $cases ngspice_error.sp]}
 
 puts "regulator cell in the switch row"
 # Write a GDS of one box of a given size, as a ringed cell stands in it

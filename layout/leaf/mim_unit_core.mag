@@ -1,37 +1,61 @@
 magic
 tech sky130A
-timestamp 1797881002
+timestamp 1797971972
 << checkpaint >>
 rect -630 -630 3778 3778
+<< metal2 >>
+rect 140 104 280 122
+rect 140 76 160 104
+rect 188 76 280 104
+rect 140 62 280 76
+<< via2 >>
+rect 160 76 188 104
 << metal3 >>
-rect 0 0 3148 3148
+rect 0 150 3148 3148
+rect 0 30 30 150
+rect 70 106 194 110
+rect 70 74 76 106
+rect 108 104 194 106
+rect 108 76 160 104
+rect 188 76 194 104
+rect 108 74 194 76
+rect 70 70 194 74
+rect 234 30 3148 150
+rect 0 0 3148 30
+<< via3 >>
+rect 76 74 108 106
 << mimcap >>
 rect 74 3024 3074 3074
-rect 74 124 124 3024
-rect 3024 124 3074 3024
-rect 74 74 3074 124
+rect 74 294 124 3024
+rect 3024 294 3074 3024
+rect 74 244 3074 294
 << mimcapcontact >>
-rect 124 124 3024 3024
+rect 124 294 3024 3024
 << metal4 >>
 rect 60 3024 3088 3088
-rect 60 124 124 3024
-rect 3024 124 3088 3024
-rect 60 60 3088 124
+rect 60 294 124 3024
+rect 3024 294 3088 3024
+rect 60 106 3088 294
+rect 60 74 76 106
+rect 108 74 3088 106
+rect 60 60 3088 74
 << mimcap2 >>
 rect 74 3034 3074 3074
-rect 74 114 114 3034
-rect 3034 114 3074 3034
-rect 74 74 3074 114
+rect 74 154 114 3034
+rect 3034 154 3074 3034
+rect 74 114 3074 154
 << mimcap2contact >>
-rect 114 114 3034 3034
+rect 114 154 3034 3034
 << metal5 >>
 rect 0 3034 3148 3148
-rect 0 114 114 3034
-rect 3034 114 3148 3034
-rect 0 0 3148 114
+rect 0 154 114 3034
+rect 3034 154 3148 3034
+rect 0 0 3148 154
 << labels >>
 rlabel metal4 1000 1000 2000 2000 0 top
 port 1 nsew
-rlabel metal3 0 0 3148 50 0 vss
+rlabel metal2 140 62 280 122 0 top
+port 1 nsew
+rlabel metal3 0 0 3148 30 0 vss
 port 2 nsew
 << end >>

@@ -13,7 +13,7 @@ The plan is the architecture document in the shared folder that stands beside th
 | res_unit | leaf | a, b, vss | drawn, one res_high_po of 5.73 by 2 um inside a ring |
 | delay_cell | leaf | in, out, vctrl, vdd, vss | drawn, two inverters starved on the pull-down by vctrl, each loaded by a 2.2 um MiM, inside a ring |
 | switch_driver | leaf | in, out, vdd_drv, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate from vdd_drv, inside a ring. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
-| mim_unit | leaf | top, vss | drawn, a 30 um cap_mim_m3_1 under a 30 um cap_mim_m3_2 inside a ring |
+| mim_unit | leaf | top, vss | drawn, a cap_mim_m3_1 of 30 by 28.3 um under a cap_mim_m3_2 of 30 by 29.6 um inside a ring |
 | swing_regulator | leaf | vdd_drv, rail, sense, vss | drawn at the sizes of params/npath_filter.tcl, the linear regulator that feeds the phase drivers' rail, inside a ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
@@ -45,7 +45,7 @@ The switch driver and the phase driver keep their supply port vdd_drv, which the
 
 ## Layout
 
-The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
+The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The node top leaves the core downward near its lower-left corner, through a metal3 island in a hole of the vss plate that joins the metal4 plate by via3 and a metal2 pad by via2. The filter lands via1 on that pad, which spans x 1.4 to 2.8 um and y 0.62 to 1.22 um of the tile. Magic allows no via3 under cap2m, so both capacitors give up their lower edge to the exit, and the schematic gives each one's W along x and L along y, as Magic extracts them. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
 
 The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um inside its ring, under the row's height of 22.89 um. The rail capacitor's 20 units lie in one row along the lower edge, over the vss rail. The band above them holds, from the left, the pass pfet in one row of 200 fingers with the MiM Miller capacitor over it, the mirror pfets, the bias nfets, and the clamp with the cascode, and the 64 replica fingers fill the corner right of the capacitor row. The two resistors lie along the strip in a lane over the band. The ports rail and vdd_drv are labelled on metal2 straps over the pass pfet, sense on metal1 at the right edge and vss on the metal1 rail along the lower edge. layout/leaf/swing_regulator_draw.tcl draws the core from the reference resistor's length, the pass pfet's fingers and the rail capacitor's units in params/npath_filter.tcl and the other sizes in netlist/swing_regulator.spice, so run `make swing_regulator` when they change. The sizing study checks that the ringed cell fits its slot of 240 um at the end of the switch row and the row's height.
 
