@@ -8,10 +8,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 
 LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/delay_cell.gds build/gds/switch_driver.gds build/gds/mim_unit.gds build/gds/swing_regulator.gds
 LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
+BLOCK_GDS = build/gds/switch_row.gds
+BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all test tests checks ring-check signoff sizing switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check signoff sizing switch_driver swing_regulator clean
 
-all: $(LEAF_GDS)
+all: $(LEAF_GDS) $(BLOCK_GDS)
+
+blocks: $(BLOCK_GDS)
 
 # leaves
 $(LEAF_GDS) &: $(LEAF_SOURCES)
@@ -19,6 +23,13 @@ $(LEAF_GDS) &: $(LEAF_SOURCES)
 	$(MAGIC) layout/tile/leaves.tcl </dev/null >build/log/leaves.txt 2>&1 || { grep 'leaves:' build/log/leaves.txt; exit 1; }
 	@grep 'leaves:' build/log/leaves.txt
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# blocks tiled from the leaves
+$(BLOCK_GDS) &: $(BLOCK_SOURCES)
+	@mkdir -p build/log
+	$(MAGIC) layout/tile/blocks.tcl </dev/null >build/log/blocks.txt 2>&1 || { grep 'blocks:' build/log/blocks.txt; exit 1; }
+	@grep 'blocks:' build/log/blocks.txt
+	@for gds in $(BLOCK_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
 
 # switch driver core and schematic at the sizes of params/npath_filter.tcl
 switch_driver:

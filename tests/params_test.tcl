@@ -63,6 +63,18 @@ record "phase_driver's inverter is $pulse_inverter" [expr {[cell $text Xinverter
 record "phase_driver's NOR is $pulse_nor" [expr {[cell $text Xnor] eq $pulse_nor}]
 record "an instance without a kit cell is an error" [catch {cell $text Xdriver}]
 
+puts "switch row parameters"
+set handle [open [file join $root netlist switch_row.spice]]
+set text [read $handle]
+close $handle
+for {set phase 0} {$phase < 8} {incr phase} {
+    record "switch_row's phase $phase has $pulse_inverter and $pulse_nor" \
+        [expr {[cell $text Xinverter$phase] eq $pulse_inverter && [cell $text Xnor$phase] eq $pulse_nor}]
+    lassign [sizes $text XM$phase] width length
+    record "switch_row's switch $phase is $switch_width_um um at L = $switch_length_um um" \
+        [expr {$width * [fingers $text XM$phase] == $switch_width_um && $length == $switch_length_um}]
+}
+
 puts "regulator parameters"
 set handle [open [file join $root netlist swing_regulator.spice]]
 set text [read $handle]
