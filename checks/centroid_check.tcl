@@ -1,7 +1,8 @@
 # Common-centroid check
 
 # Checks an array of units, each named u_p<path>_r<row>_c<column>, in a
-# Magic .mag file, or an order table of path numbers, one line a row.
+# Magic .mag file, or an order table of path numbers, one line a row, with
+# its gap and channel directives.
 # Every path must have its centroid at the array's centre within the
 # tolerance, the same number of units, and the same number of edge sides,
 # the sides of its units that face no other unit.
@@ -32,19 +33,66 @@ proc centroid::from_layout {text} {
     return $units
 }
 
-# Unit centres by path from an order table, one pitch a unit
+# Fraction of a pitch written like 3/5, from a directive line
+proc centroid::fraction {text line} {
+    if {![regexp {^0*([1-9][0-9]*)/0*([1-9][0-9]*)$} $text -> numerator denominator]} {
+        error "garbled directive '$line': '$text' is no positive fraction like 3/5"
+    }
+    return [expr {double($numerator) / $denominator}]
+}
+
+# Unit centres by path from an order table, one pitch a unit. The
+# directives gap ROW FRACTION and channel COLUMN FRACTION open a gap above
+# row ROW and a channel before column COLUMN, each a fraction of a pitch.
 proc centroid::from_table {text} {
-    set units {}
-    set r 0
+    set rows {}
+    set places [dict create gap {-1 0.0} channel {-1 0.0}]
+    set given {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set c 0
-        foreach word $line {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {$name in {gap channel}} {
+            if {[llength $words] != 3 || ![regexp {^[0-9]+$} [lindex $words 1]]} {
+                error "garbled directive '$line': write $name [expr {$name eq "gap" ? "ROW" : "COLUMN"}] FRACTION"
+            }
+            if {$name in $given} {
+                error "second $name directive '$line'"
+            }
+            lappend given $name
+            scan [lindex $words 1] %d index
+            dict set places $name [list $index [centroid::fraction [lindex $words 2] $line] $line]
+            continue
+        }
+        foreach word $words {
             if {![string is integer -strict $word] || $word < 0} {
                 error "'$word' is no path number"
             }
-            lappend units [list $word [expr {double($c)}] [expr {-double($r)}] 1.0 1.0]
+        }
+        lappend rows $words
+    }
+
+    # check the gap and the channel lie inside the array
+    set columns [tcl::mathfunc::max 0 {*}[lmap row $rows {llength $row}]]
+    lassign [dict get $places gap] gap_row gap gap_line
+    lassign [dict get $places channel] channel_column channel channel_line
+    if {"gap" in $given && ($gap_row < 1 || $gap_row >= [llength $rows])} {
+        error "directive '$gap_line' opens no gap between the [llength $rows] rows"
+    }
+    if {"channel" in $given && ($channel_column < 1 || $channel_column >= $columns)} {
+        error "directive '$channel_line' opens no channel between the $columns columns"
+    }
+
+    # place the units
+    set units {}
+    set r 0
+    foreach row $rows {
+        set c 0
+        foreach path $row {
+            set x [expr {$c + ($channel_column >= 0 && $c >= $channel_column ? $channel : 0.0)}]
+            set y [expr {-($r + ($gap_row >= 0 && $r >= $gap_row ? $gap : 0.0))}]
+            lappend units [list $path $x $y 1.0 1.0]
             incr c
         }
         incr r

@@ -38,47 +38,82 @@ load tiler_pair_ringed
 record "pair inside a ring is clean in Magic's full rules" [expr {[drc_count] == 0}]
 fails "mirror about a wrong axis" "axis is x or y" {festoon::mirror nfet_switch_core 0 0 z}
 
-# filter order with the split and the dummy ring
-set rows [festoon::read_order [file join $root layout tile npath_order.txt]]
+# 3/5 of a pitch, the filter's gap, on the 0.005 um grid
+record "3/5 of a pitch is 18.89 um" [near [festoon::pitch_fraction 3/5 31.48] 18.89 1e-9]
+
+# filter order, which has no gap or channel directive
+lassign [festoon::read_order [file join $root layout tile npath_order.txt]] rows shape
+record "filter order reads without gap or channel" \
+    [expr {[llength $rows] == 8 && [dict get $shape gap_row] == -1 && [dict get $shape channel_column] == -1}]
+
+# array of 4 rows of 26 with its gap, channel and dummy ring
+lassign [festoon::read_order [file join $root tests cases centroid table_gap_channel.txt]] rows shape
+lassign [festoon::bbox mim_unit_core] u0 v0 u1 v1
+set pitch [expr {$u1 - $u0}]
+set gap_row [dict get $shape gap_row]
+set channel_column [dict get $shape channel_column]
+set gap [festoon::pitch_fraction [dict get $shape gap] $pitch]
+set channel [festoon::pitch_fraction [dict get $shape channel] $pitch]
+puts "        gap of [dict get $shape gap] pitch above row $gap_row, $gap um, channel of [dict get $shape channel] pitch before column $channel_column, [format %.3f $channel] um"
+record "gap and channel of the table on the 0.005 um grid" [expr {[near $gap 31.48 1e-9] && [near $channel 10.495 1e-9]}]
+set orientations {}
+foreach row $rows {
+    lappend orientations [expr {[llength $orientations] < $gap_row ? "N" : "FS"}]
+}
+load tiler_array
+set box [festoon::array mim_unit_core $rows 0 0 $gap_row $gap $channel_column $channel $orientations]
+lassign $box a0 b0 a1 b1
+record "array box holds 26 by 4 units, the channel and the gap" \
+    [expr {[near [expr {$a1 - $a0}] [expr {26 * $pitch + $channel}]] && [near [expr {$b1 - $b0}] [expr {4 * $pitch + $gap}]]}]
 set geometry [study::geometry $root]
 set floorplan $study::floorplan
-set split [area::row_height $geometry $floorplan]
-load tiler_array
-set box [festoon::array mim_unit_core $rows 0 0 4 $split]
-lassign $box a0 b0 a1 b1
-record "array box holds 12 by 8 units and the split" \
-    [expr {[near [expr {$a1 - $a0}] [expr {12 * 31.48}]] && [near [expr {$b1 - $b0}] [expr {8 * 31.48 + $split}]]}]
 set enclosure [dict get $geometry enclosure]
 set spacing [expr {2 * $enclosure + [dict get $geometry plates]}]
 festoon::dummy_ring $box [dict get $floorplan dummy_um] $spacing [expr {$spacing / 2.0}] $enclosure
 
-# compare the built array with the sizing study's area model
-set ring [expr {[dict get $floorplan clearance_um] + [dict get $geometry tap_width]}]
-# Leave the regulator's slot out, which makes the switch row longer than
-# this small array.
-set model [area::tile {width_um 160 units 12} $geometry [dict replace $floorplan regulator_slot_um 0.0] 8]
+# Compare only the dummy ring's border with the sizing study's area model,
+# because the model knows no channel and takes the switch row's height for
+# the gap.
+set border [area::dummy_ring_width $geometry $floorplan]
 lassign [festoon::bbox tiler_array] c0 d0 c1 d1
-puts "        built [format %.2f [expr {$c1 - $c0}]] by [format %.2f [expr {$d1 - $d0}]] um, model [format %.2f [expr {[dict get $model width_um] - 2 * $ring}]] by [format %.2f [expr {[dict get $model height_um] - 2 * $ring}]] um"
-record "area model gives the built array with its dummy ring" \
-    [expr {[near [expr {$c1 - $c0}] [expr {[dict get $model width_um] - 2 * $ring}] 0.01]
-        && [near [expr {$d1 - $d0}] [expr {[dict get $model height_um] - 2 * $ring}] 0.01]}]
+puts "        built [format %.2f [expr {$c1 - $c0}]] by [format %.2f [expr {$d1 - $d0}]] um, array [format %.2f [expr {$a1 - $a0}]] by [format %.2f [expr {$b1 - $b0}]] um and a border of [format %.2f $border] um from the area model"
+record "area model's dummy border gives the built array with its dummy ring" \
+    [expr {[near [expr {$c1 - $c0}] [expr {$a1 - $a0 + 2 * $border}] 0.01] && [near [expr {$d1 - $d0}] [expr {$b1 - $b0 + 2 * $border}] 0.01]}]
 load tiler_array
 record "array with its dummy ring is clean in Magic's full rules" [expr {[drc_count] == 0}]
 set children [cellname list childinst tiler_array]
-record "array holds 96 units and 4 plate ties" \
-    [expr {[llength [lsearch -all $children u_p*]] == 96 && [llength [lsearch -all $children mim_tie*]] == 4}]
+record "array holds 104 units and 4 plate ties" \
+    [expr {[llength [lsearch -all $children u_p*]] == 104 && [llength [lsearch -all $children mim_tie*]] == 4}]
 set here [pwd]
 cd $run
 save tiler_array
 cd $here
+
+# read the rows' orientations back from the saved layout
+set handle [open [file join $run tiler_array.mag]]
+set text [read $handle]
+close $handle
+set found {}
+for {set r 0} {$r < 4} {incr r} {
+    set pattern [format {\nuse mim_unit_core +u_p\d+_r%d_c\d+[^\n]*\n(?:timestamp[^\n]*\n)?transform (-?\d+ -?\d+) -?\d+ (-?\d+ -?\d+)} $r]
+    set matrices [lsort -unique [lmap {all first second} [regexp -all -inline $pattern $text] {concat $first $second}]]
+    lappend found [string map {{1 0 0 1} N {1 0 0 -1} FS} [join $matrices /]]
+}
+puts "        orientations by row: $found"
+record "rows above the gap as drawn and rows under it flipped about x" [expr {$found eq {N N FS FS}}]
 set status [catch {exec tclsh [file join $root checks centroid_check.tcl] [file join $run tiler_array.mag]} output]
 puts "        $output"
-record "centroid check passes on the built array" [expr {!$status && [string match "*PASS*" $output]}]
+record "centroid check passes on the built array in microns" \
+    [expr {!$status && [string match "*PASS: 8 paths of 13 units, 15 edge sides each*" $output]}]
 
 # bad order tables
 fails "missing order table" "cannot be read" {festoon::read_order [file join $root tests cases centroid missing.txt]}
 fails "garbled order table" "no path number" {festoon::read_order [file join $root tests cases centroid table_garbled.txt]}
 fails "ragged order table" "differ in length" {festoon::read_order [file join $root tests cases tilers ragged.txt]}
+fails "garbled directive" "garbled directive 'gap 2 3/0'" {festoon::read_order [file join $root tests cases centroid table_gap_garbled.txt]}
+fails "gap below the last row" "lies outside its 4 rows" {festoon::read_order [file join $root tests cases centroid table_gap_outside.txt]}
+fails "orientation other than N or FS" "orientation is N or FS" {festoon::array mim_unit_core {{0 1}} 0 0 -1 0.0 -1 0.0 {FN}}
+fails "orientations for fewer rows" "1 orientations for 2 rows" {festoon::array mim_unit_core {{0 1} {1 0}} 0 0 -1 0.0 -1 0.0 {N}}
 
 if {![finish]} { exit 1 }
 quit -noprompt

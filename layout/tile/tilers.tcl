@@ -24,7 +24,11 @@ proc festoon::pair {cell x y} {
     festoon::mirror $cell [expr {$x + $x1 - $x0}] $y y
 }
 
-# Read an order table: one line a row, top row first, one path number a unit
+# Read an order table: one line a row, top row first, one path number a
+# unit. The directives gap ROW FRACTION and channel COLUMN FRACTION open a gap
+# above row ROW and a channel before column COLUMN, each a fraction of a pitch
+# like 3/5. Returns the rows and the geometry, a dict of gap_row, gap,
+# channel_column and channel, with -1 and 0/1 for what the table leaves out.
 proc festoon::read_order {path} {
     if {![file readable $path]} {
         error "array: order table $path cannot be read"
@@ -33,15 +37,33 @@ proc festoon::read_order {path} {
     set text [read $handle]
     close $handle
     set rows {}
+    set geometry [dict create gap_row -1 gap 0/1 channel_column -1 channel 0/1]
+    set given {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        foreach word $line {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {$name in {gap channel}} {
+            lassign $words - index fraction
+            if {[llength $words] != 3 || ![regexp {^[0-9]+$} $index] || ![regexp {^0*[1-9][0-9]*/0*[1-9][0-9]*$} $fraction]} {
+                error "array: garbled directive '$line' in $path"
+            }
+            if {$name in $given} {
+                error "array: second $name directive '$line' in $path"
+            }
+            lappend given $name
+            scan $index %d index
+            dict set geometry [expr {$name eq "gap" ? "gap_row" : "channel_column"}] $index
+            dict set geometry $name $fraction
+            continue
+        }
+        foreach word $words {
             if {![string is integer -strict $word] || $word < 0} {
                 error "array: '$word' in $path is no path number"
             }
         }
-        lappend rows $line
+        lappend rows $words
     }
     if {[llength $rows] == 0} {
         error "array: order table $path holds no row"
@@ -52,19 +74,49 @@ proc festoon::read_order {path} {
             error "array: the rows of $path differ in length"
         }
     }
-    return $rows
+
+    # check the gap and the channel lie inside the array
+    if {"gap" in $given && ([dict get $geometry gap_row] < 1 || [dict get $geometry gap_row] >= [llength $rows])} {
+        error "array: the gap of $path lies outside its [llength $rows] rows"
+    }
+    if {"channel" in $given && ([dict get $geometry channel_column] < 1 || [dict get $geometry channel_column] >= $columns)} {
+        error "array: the channel of $path lies outside its $columns columns"
+    }
+    return [list $rows $geometry]
+}
+
+# Length of a fraction of a pitch like 3/5, in microns on the 0.005 um grid
+proc festoon::pitch_fraction {fraction pitch} {
+    lassign [split $fraction /] numerator denominator
+    scan $numerator %d numerator
+    scan $denominator %d denominator
+    return [format %.3f [expr {round($pitch * $numerator / $denominator / 0.005) * 0.005}]]
 }
 
 # Place a leaf core in rows and columns from an order table, abutting at its
 # own size, into the edit cell from x y (lower left). Instances are named
 # u_p<path>_r<row>_c<column>, row 0 at the top. A gap of split_gap um opens
-# above row split_row, for the switch row. Returns the array's box.
-proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0}} {
+# above row split_row, for the switch row, and a channel of channel_width um
+# before column channel_column. Orientations gives each row as N, as drawn,
+# or FS, flipped about x, and holds N for every row when it is empty.
+# Returns the array's box.
+proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0} {channel_column -1} {channel_width 0.0} {orientations {}}} {
     lassign [festoon::bbox $cell] x0 y0 x1 y1
     set pitch_x [expr {$x1 - $x0}]
     set pitch_y [expr {$y1 - $y0}]
     set count [llength $rows]
+    if {[llength $orientations] == 0} {
+        set orientations [lrepeat $count N]
+    }
+    if {[llength $orientations] != $count} {
+        error "array: [llength $orientations] orientations for $count rows"
+    }
     for {set r 0} {$r < $count} {incr r} {
+        switch -- [lindex $orientations $r] {
+            N { set flip "" }
+            FS { set flip v }
+            default { error "array: row $r's orientation is N or FS, not [lindex $orientations $r]" }
+        }
         set from_bottom [expr {$count - 1 - $r}]
         set y_row [expr {$y + $from_bottom * $pitch_y}]
         if {$split_row >= 0 && $r < $split_row} {
@@ -72,12 +124,16 @@ proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0}} {
         }
         set c 0
         foreach path [lindex $rows $r] {
-            festoon::place $cell [expr {$x + $c * $pitch_x}] $y_row
+            set x_unit [expr {$x + $c * $pitch_x}]
+            if {$channel_column >= 0 && $c >= $channel_column} {
+                set x_unit [expr {$x_unit + $channel_width}]
+            }
+            festoon::place $cell $x_unit $y_row $flip
             identify u_p${path}_r${r}_c${c}
             incr c
         }
     }
-    set width [expr {[llength [lindex $rows 0]] * $pitch_x}]
+    set width [expr {[llength [lindex $rows 0]] * $pitch_x + ($channel_column >= 0 ? $channel_width : 0.0)}]
     set height [expr {$count * $pitch_y + ($split_row >= 0 ? $split_gap : 0.0)}]
     return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
 }
