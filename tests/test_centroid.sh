@@ -20,7 +20,7 @@ expect() {
 }
 
 echo "centroid check"
-expect "filter order" pass layout/tile/npath_order.txt "8 paths of 12 units"
+expect "filter order" pass layout/tile/npath_order.txt "8 paths of 13 units, 15 edge sides each"
 expect "balanced layout" pass $cases/balanced.mag "2 paths"
 expect "offset at the tolerance" pass $cases/shifted_at_tolerance.mag "within 0.0100"
 expect "offset just past the tolerance" fail $cases/shifted_past_tolerance.mag "0.0150 um from the centre"

@@ -41,10 +41,10 @@ fails "mirror about a wrong axis" "axis is x or y" {festoon::mirror nfet_switch_
 # 3/5 of a pitch, the filter's gap, on the 0.005 um grid
 record "3/5 of a pitch is 18.89 um" [near [festoon::pitch_fraction 3/5 31.48] 18.89 1e-9]
 
-# filter order, which has no gap or channel directive
+# filter order, with a gap of a pitch above row 2 and a channel before column 13
 lassign [festoon::read_order [file join $root layout tile npath_order.txt]] rows shape
-record "filter order reads without gap or channel" \
-    [expr {[llength $rows] == 8 && [dict get $shape gap_row] == -1 && [dict get $shape channel_column] == -1}]
+record "filter order reads with its gap and channel" \
+    [expr {[llength $rows] == 4 && [dict get $shape gap_row] == 2 && [dict get $shape channel_column] == 13}]
 
 # array of 4 rows of 26 with its gap, channel and dummy ring
 lassign [festoon::read_order [file join $root tests cases centroid table_gap_channel.txt]] rows shape
@@ -112,7 +112,7 @@ fails "garbled order table" "no path number" {festoon::read_order [file join $ro
 fails "ragged order table" "differ in length" {festoon::read_order [file join $root tests cases tilers ragged.txt]}
 fails "garbled directive" "garbled directive 'gap 2 3/0'" {festoon::read_order [file join $root tests cases centroid table_gap_garbled.txt]}
 fails "gap below the last row" "lies outside its 4 rows" {festoon::read_order [file join $root tests cases centroid table_gap_outside.txt]}
-fails "orientation other than N or FS" "orientation is N or FS" {festoon::array mim_unit_core {{0 1}} 0 0 -1 0.0 -1 0.0 {FN}}
+fails "orientation other than N, FN, S or FS" "orientation is N, FN, S or FS" {festoon::array mim_unit_core {{0 1}} 0 0 -1 0.0 -1 0.0 {E}}
 fails "orientations for fewer rows" "1 orientations for 2 rows" {festoon::array mim_unit_core {{0 1} {1 0}} 0 0 -1 0.0 -1 0.0 {N}}
 
 if {![finish]} { exit 1 }

@@ -98,7 +98,8 @@ proc festoon::pitch_fraction {fraction pitch} {
 # u_p<path>_r<row>_c<column>, row 0 at the top. A gap of split_gap um opens
 # above row split_row, for the switch row, and a channel of channel_width um
 # before column channel_column. Orientations gives each row as N, as drawn,
-# or FS, flipped about x, and holds N for every row when it is empty.
+# FS, flipped about x, FN, flipped about y, or S, turned by 180 degrees, and
+# holds N for every row when it is empty.
 # Returns the array's box.
 proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0} {channel_column -1} {channel_width 0.0} {orientations {}}} {
     lassign [festoon::bbox $cell] x0 y0 x1 y1
@@ -115,7 +116,9 @@ proc festoon::array {cell rows x y {split_row -1} {split_gap 0.0} {channel_colum
         switch -- [lindex $orientations $r] {
             N { set flip "" }
             FS { set flip v }
-            default { error "array: row $r's orientation is N or FS, not [lindex $orientations $r]" }
+            FN { set flip h }
+            S { set flip 180 }
+            default { error "array: row $r's orientation is N, FN, S or FS, not [lindex $orientations $r]" }
         }
         set from_bottom [expr {$count - 1 - $r}]
         set y_row [expr {$y + $from_bottom * $pitch_y}]

@@ -54,13 +54,11 @@ The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um
 | festoon::mirror | cell x y axis | places a cell flipped about x or y |
 | festoon::pair | cell x y | places two cells side by side, the second mirrored |
 | festoon::read_order | path | reads an order table, and the gap and channel of its directives |
-| festoon::array | cell rows x y split_row gap channel_column channel orientations | places a core in rows and columns from an order table, with a gap for the switch row, a channel, and each row as drawn (N) or flipped about x (FS) |
+| festoon::array | cell rows x y split_row gap channel_column channel orientations | places a core in rows and columns from an order table, with a gap for the switch row, a channel, and each row as drawn (N), flipped about x (FS) or y (FN), or turned by 180 degrees (S) |
 | festoon::dummy_ring | box strip spacing inset enclosure | draws narrow MiM strips with both plates on vss around an array |
 | festoon::ring | core cell clearance | draws a closed ring of tap strips around a cell |
 
-layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 12 units in 8 rows of 12, split above row 4, counting from 0 at the top, for the switch row. layout/tile/centroid_order.tcl writes it. Every path has its centroid at the array's centre, the same number of sides on the array's edge and along the split, and as many units above the split as under it.
-
-Given a gap and a channel as fractions of a pitch, as in `tclsh layout/tile/centroid_order.tcl 4 26 8 2 1 1/1 13 1/3`, the generator instead gives every path the same sums of x and y with the real gap and channel and the same number of open sides. It writes the lines `gap ROW FRACTION` and `channel COLUMN FRACTION` under the table's title, and checks/centroid_check.tcl and festoon::read_order place the units by them. In 4 rows of 26 with the gap above row 2, a path of 13 units can have its centroid exactly at the centre only with a gap of 1/3 or 1 pitch, among gaps up to two pitches, so the generator finds no order for a gap of 3/5.
+layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 13 units in 4 rows of 26, written by `tclsh layout/tile/centroid_order.tcl 4 26 8 2 1 1/1 13 1/3`. The switch row takes a gap of one pitch above row 2, counting from 0 at the top, and a channel of a third of a pitch opens before column 13. With 13 units a path no order is point-symmetric, so the generator gives every path the same sums of x and y with the real gap and channel, and the same number of open sides. It writes the lines `gap ROW FRACTION` and `channel COLUMN FRACTION` under the table's title, and checks/centroid_check.tcl and festoon::read_order place the units by them. In 4 rows of 26 with the gap above row 2, a path of 13 units can have its centroid exactly at the centre only with a gap of 1/3 or 1 pitch, among gaps up to two pitches, so the row takes a whole pitch. Without a gap fraction the generator keeps every path as many units above the split as under it, as the earlier 8 by 12 order did.
 
 ## Checks
 
