@@ -12,7 +12,7 @@ The phase drivers run from the rail of swing_regulator, a linear regulator from 
 
 ## Result
 
-No point clears every wall but the clock power, so the window is empty and no point is chosen. params/npath_filter.tcl and params/clock_budget.tcl are not written, and the filter must not be laid out until the design changes.
+No point clears every wall but the clock power, so the window is empty and this study chooses no point. It leaves params/npath_filter.tcl and params/clock_budget.tcl as they were. params/npath_filter.tcl holds the point of the study that ran the phase drivers at full swing, before the swing regulator, because the file holds no regulated rail: W = 300 um in 15 units, 13 MiM units a path, r_in of 2 rows of 16 units, inv_12 and nor2_8 as pulse gate and a switch driver of 2 and 14 fingers. The filter tile is built at that point until a study chooses another.
 
 The dead time closes it. The floor of 35.6 ps, the largest tap-spacing excess, admits as pulse gate clkbuf_4 with inv_16, whose gap on the reference driver is 37.3 ps at fast and 24.0 ps at slow_lowrc. On the drivers whose rise and fall delays match within 5 %, the largest gap is 35 to 77 ps, at 200 MHz, where a large switch's gate barely settles within its pulse, and the attenuation at slow_lowrc reaches at most 15.40 dB in the model. The points that keep the attenuation all have drivers whose delays differ by 5 to 15 %, which shortens the gap.
 
