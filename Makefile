@@ -8,10 +8,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 
 LEAF_GDS = build/gds/tap_strip.gds build/gds/nfet_switch.gds build/gds/res_unit.gds build/gds/delay_cell.gds build/gds/switch_driver.gds build/gds/mim_unit.gds build/gds/swing_regulator.gds
 LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/leaves.tcl
-BLOCK_GDS = build/gds/switch_row.gds
+BLOCK_GDS = build/gds/switch_row.gds build/gds/npath_filter.gds
 BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all blocks test tests checks ring-check signoff sizing switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check centroid-check signoff sizing switch_driver swing_regulator clean
 
 all: $(LEAF_GDS) $(BLOCK_GDS)
 
@@ -25,11 +25,11 @@ $(LEAF_GDS) &: $(LEAF_SOURCES)
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
 
 # blocks tiled from the leaves
-$(BLOCK_GDS) &: $(BLOCK_SOURCES)
+build/gds/%.gds: $(BLOCK_SOURCES)
 	@mkdir -p build/log
-	$(MAGIC) layout/tile/blocks.tcl </dev/null >build/log/blocks.txt 2>&1 || { grep 'blocks:' build/log/blocks.txt; exit 1; }
-	@grep 'blocks:' build/log/blocks.txt
-	@for gds in $(BLOCK_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+	BLOCK=$* $(MAGIC) layout/tile/blocks.tcl </dev/null >build/log/blocks_$*.txt 2>&1 || { grep 'blocks:' build/log/blocks_$*.txt; exit 1; }
+	@grep 'blocks:' build/log/blocks_$*.txt
+	@test -s $@ || { echo "missing $@"; exit 1; }
 
 # switch driver core and schematic at the sizes of params/npath_filter.tcl
 switch_driver:
@@ -65,10 +65,14 @@ checks: all
 ring-check: all
 	bash checks/ring_check.sh
 
+# common-centroid order of the filter's MiM array as built
+centroid-check: all
+	tclsh checks/centroid_check.tcl build/mag/npath_filter_body.mag
+
 signoff: all
 	signoff run signoff/festoon.toml
 
-test: tests checks ring-check signoff
+test: tests checks ring-check centroid-check signoff
 
 clean:
 	rm -rf build

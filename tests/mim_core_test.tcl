@@ -40,17 +40,17 @@ select area metal2
 lassign [select bbox] p0 q0 p1 q1
 select clear
 puts "        exit pad on metal2 from $p0 $q0 to $p1 $q1"
-record "exit pad lies within x 0.5 to 3.5 um and y 0.3 to 1.5 um" \
-    [expr {$p0 >= 0.5 && $p1 <= 3.5 && $q0 >= 0.3 && $q1 <= 1.5}]
-record "exit pad is at least 1.0 by 0.5 um" [expr {$p1 - $p0 >= 1.0 - 1e-6 && $q1 - $q0 >= 0.5 - 1e-6}]
+record "exit pad lies within x 6.0 to 12.0 um and y 0.3 to 1.5 um" \
+    [expr {$p0 >= 6.0 && $p1 <= 12.0 && $q0 >= 0.3 && $q1 <= 1.5}]
+record "exit pad is at least 5.0 by 0.5 um" [expr {$p1 - $p0 >= 5.0 - 1e-6 && $q1 - $q0 >= 0.5 - 1e-6}]
 box values ${p0}um ${q0}um ${p1}um ${q1}um
 select area labels
 set labels [lindex [what -list] 1]
 select clear
 record "exit pad carries the port top" [expr {[lsearch $labels {top metal2 *}] >= 0}]
 
-# take the node from the pad and vss from the plate's lower edge
-lassign [net_at metal2 [expr {($p0 + $p1) / 2}] [expr {($q0 + $q1) / 2}]] layers labels
+# take the node from the pad's end, clear of its via2, and vss from the plate's lower edge
+lassign [net_at metal2 [expr {$p0 + 0.1}] [expr {($q0 + $q1) / 2}]] layers labels
 record "exit pad reaches the metal4 plate and its port label" \
     [expr {"metal4" in $layers && "via3" in $layers && "via2" in $layers && [lsearch $labels {top metal4 *}] >= 0}]
 lassign [net_at metal3 20.0 0.1] layers labels bbox

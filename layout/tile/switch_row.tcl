@@ -18,7 +18,6 @@ namespace eval festoon {
     variable track_width 0.3
     variable regulator_y 1.2
     variable regulator_gap 4.4
-    variable landing 0.8
 }
 
 # Paint a contact over a box and its two metals around it
@@ -191,7 +190,6 @@ proc festoon::switch_row_core {cell params height} {
     variable track_width
     variable regulator_y
     variable regulator_gap
-    variable landing
 
     set units [dict get $params units]
     set inverter [dict get $params inverter]
@@ -294,11 +292,11 @@ proc festoon::switch_row_core {cell params height} {
 
         # source: the switch's strip and the lower landing on metal2, the plate on metal3
         set right_x [expr {$switch_x + $switch_width}]
+        # Keep the landings' lower 0.7 um free of via2, where the filter lands via1.
         festoon::paint_box metal2 $switch_x 0 $right_x [expr {$switch_y + 0.9}]
-        festoon::paint_box via2 [expr {$switch_x + 0.4}] 0.36 [expr {$right_x - 0.4}] 0.64
-        set top_landing [expr {$height - $landing + 0.1}]
-        festoon::paint_box metal2 $switch_x $top_landing $right_x $height
-        festoon::paint_box via2 [expr {$switch_x + 0.4}] [expr {$height - 0.64}] [expr {$right_x - 0.4}] [expr {$height - 0.36}]
+        festoon::paint_box via2 [expr {$switch_x + 0.4}] 0.9 [expr {$right_x - 0.4}] 1.5
+        festoon::paint_box metal2 $switch_x [expr {$height - 1.6}] $right_x $height
+        festoon::paint_box via2 [expr {$switch_x + 0.4}] [expr {$height - 1.5}] [expr {$right_x - 0.4}] [expr {$height - 0.9}]
         festoon::paint_box metal3 [expr {$switch_x + 0.3}] 0.3 [expr {$right_x - 0.3}] [expr {$height - 0.3}]
         dict set places $phase source [list $switch_x $right_x]
 

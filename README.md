@@ -45,7 +45,7 @@ The switch driver and the phase driver keep their supply port vdd_drv, which the
 
 ## Layout
 
-The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The node top leaves the core downward near its lower-left corner, through a metal3 island in a hole of the vss plate that joins the metal4 plate by via3 and a metal2 pad by via2. The filter lands via1 on that pad, which spans x 1.4 to 2.8 um and y 0.62 to 1.22 um of the tile. Magic allows no via3 under cap2m, so both capacitors give up their lower edge to the exit, and the schematic gives each one's W along x and L along y, as Magic extracts them. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
+The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The node top leaves the core downward along its lower edge, through a metal3 island in a hole of the vss plate that joins the metal4 plate by via3 and a metal2 pad by via2. The island runs along the lower edge, with about a dozen via3 cuts in its left half and as many via2 cuts in its right half, so that the exit adds well under an ohm to its unit. The filter lands via1 on the pad, which spans x 6.2 to 11.94 um and y 0.62 to 1.22 um of the tile. Magic allows no via3 under cap2m, so both capacitors give up their lower edge to the exit, and the schematic gives each one's W along x and L along y, as Magic extracts them. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
 
 The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um inside its ring, under the row's height of 22.89 um. The rail capacitor's 20 units lie in one row along the lower edge, over the vss rail. The band above them holds, from the left, the pass pfet in one row of 200 fingers with the MiM Miller capacitor over it, the mirror pfets, the bias nfets, and the clamp with the cascode, and the 64 replica fingers fill the corner right of the capacitor row. The two resistors lie along the strip in a lane over the band. The ports rail and vdd_drv are labelled on metal2 straps over the pass pfet, sense on metal1 at the right edge and vss on the metal1 rail along the lower edge. layout/leaf/swing_regulator_draw.tcl draws the core from the reference resistor's length, the pass pfet's fingers and the rail capacitor's units in params/npath_filter.tcl and the other sizes in netlist/swing_regulator.spice, so run `make swing_regulator` when they change. The sizing study checks that the ringed cell fits its slot of 240 um at the end of the switch row and the row's height.
 
@@ -73,7 +73,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 sizing/sizing.tcl sizes the filter and its phase drivers against the walls of the specification: attenuation at slow_lowrc, bandwidth, insertion loss and input match at every corner, clock-driver power at fast, tile area, and the dead time between the phases. Its decks in sizing/decks measure the kit's devices at every corner. sizing/decks/phase.sp simulates two neighbouring phase drivers beside their switches, with each tap fed through the tap buffer cell from vdd, for every candidate pulse gate, driver and switch width, and over mismatch at fast. Every phase driver runs from the swing regulator's rail, at the level that sizing/decks/regulator.sp gives at each corner, and the chosen point's switch row runs on the regulator itself in sizing/decks/row.sp. The scan combines these with the N-path model, chooses the point, and checks it with the schematic filter driven by its eight phase drivers in sizing/decks/filter.sp.
 
-`make sizing` runs the study, eight simulations at a time. Its length from a clean build with the swing regulator is not measured, because the run that wrote doc/sizing.md was restarted from its kept runs as the regulator changed, and the study before the regulator took about 90 minutes on six cores. It writes doc/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
+`make sizing` runs the study, eight simulations at a time. On a clean clone of commit d343c5b on an eight-core machine, the first run took 52 min 44 s, and a repeat straight after it took 2 min 10 s, in which every one of its 2606 runs was kept and none simulated. Each kept run costs one sha1sum of its deck, settings and included project files, and most of the repeat goes into the study's own scans. It writes doc/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
 
     tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 gate_v=1.6 -- ron_w
 
