@@ -11,7 +11,7 @@ LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/le
 BLOCK_GDS = build/gds/switch_row.gds build/gds/npath_filter.gds
 BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all blocks test tests checks ring-check centroid-check signoff sizing switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check centroid-check wiring wiring-test signoff sizing switch_driver swing_regulator clean
 
 all: $(LEAF_GDS) $(BLOCK_GDS)
 
@@ -69,10 +69,19 @@ ring-check: all
 centroid-check: all
 	tclsh checks/centroid_check.tcl build/mag/npath_filter_body.mag
 
+# wiring of the filter's paths and its tap and gate wires, from the netlist
+# that `signoff run signoff/festoon.toml --only drawn` extracts with resistance
+wiring:
+	tclsh checks/filter_wiring.tcl --report doc/wiring.md build/signoff/festoon/netlists/npath_filter.spice
+
+# the wiring check on the extracted filter, after signoff has extracted it
+wiring-test:
+	tclsh tests/filter_wiring_netlist_test.tcl
+
 signoff: all
 	signoff run signoff/festoon.toml
 
-test: tests checks ring-check centroid-check signoff
+test: tests checks ring-check centroid-check signoff wiring-test
 
 clean:
 	rm -rf build

@@ -40,11 +40,11 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R7. The array with a ring of whole dummy units did not fit 0.15 mm2. 400 pF with such a ring came to 144,000 um2 before the switches, the trunk, r_in and the guard ring.
      - serious
      - The dummy ring is narrow MiM strips, the study closes an area budget from the rule pitch before layout, and every path keeps under 100 units.
-     - The sizing study's area wall takes the rule pitch from the kit's KLayout deck (cap2m.2b and cap2m.3). tests/sizing_test.tcl covers the rule reading and tests/driver_test.tcl a case just past the area wall. tests/tilers_test.tcl builds a 96-unit array with its ring of 2 um dummy strips clean in Magic's full rules, and the centroid check passes on it. The filter tile is not laid out yet.
+     - The sizing study's area wall takes the rule pitch from the kit's KLayout deck (cap2m.2b and cap2m.3). tests/sizing_test.tcl covers the rule reading and tests/driver_test.tcl a case just past the area wall. The filter tile holds 13 units a path, 104 in all, inside a frame of 2 um dummy strips, and its area, 147,130 um2 in ``signoff run``, meets the area row. ``make centroid-check`` passes on the built array.
    * - R8. The bandwidth at slow fell under 20 MHz, and the wiring resistance was not budgeted. One more ohm in the switch path cost 0.7 dB of attenuation at slow_lowrc.
      - serious
      - C is set from the slow-corner bandwidth with the routing capacitance counted, and the switch path has a budget of 0.7 ohm of wiring, read from the rc-extracted netlist at slow_lowrc.
-     - The sizing study sets the units a path against the bandwidth at slow, with the extracted unit's plate capacitance and a route allowance a unit, and the model and the second simulation carry the 0.7 ohm budget in every switch path (doc/sizing.md). The reading from the filter's extraction is not built yet.
+     - The sizing study sets the units a path against the bandwidth at slow, with the extracted unit's plate capacitance and a route allowance a unit, and the model and the second simulation carry the 0.7 ohm budget in every switch path (doc/sizing.md). ``make wiring`` reads each path's wiring from the filter's extraction into doc/wiring.md.
    * - R9. CI could not fit 60 minutes. About 140 bench runs at 3 minutes each came to 210 minutes on two cores.
      - serious
      - The clock, lock and jitter benches run on the clock generator loaded by the extracted switch row, 40 Monte Carlo samples serve two rows, the noise bench runs at tt with bench pulses, and each bench is budgeted by count.
@@ -56,7 +56,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - S2. The last driver stages could not sit beside the switches, because the switches lie inside the filter's closed ring and the filter had no vdd_drv port.
      - serious
      - The filter holds a phase driver against each switch and has a vdd_drv port.
-     - The switch driver leaf is drawn at the height of the switch core, and the sizing study's area wall counts a driver beside every switch. switch_row and npath_filter are not laid out yet.
+     - switch_row places each phase driver against its switch, and npath_filter places switch_row in its array's gap and has the port vdd_drv, which feeds the swing regulator at the row's end. Both pass drc, lvs and pex in ``signoff run`` (``make blocks`` builds them).
    * - R10. The gap is the difference of two unlike delays, so it moves with corner and mismatch. A gap of 10 ps at fast becomes 20 to 30 ps at slow, and a delay mismatch of 1 to 2 % gives a gap sigma of 4 to 8 ps.
      - serious
      - The phase driver is sized for equal rise and fall delay at half supply into the switch, the dead time comes from one deliberate element, and the study carries it as a range.
@@ -68,7 +68,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R12. Ideal bench taps hide the tap wires' unequal loads. Tap wires of 35 to 240 um load a real tap buffer with 6 to 42 fF, and about 25 ps of extra spacing gives 12.8 % duty at 200 MHz.
      - serious
      - Every tap wire has the same length and load, the switches stand in a folded order, the tap budget is set at the filter's pins under that load, and each bench tap drives its pin through the tap buffer cell from vdd.
-     - The sizing study feeds every tap through the tap buffer cell from vdd into a wire of one length, and params/clock_budget.tcl gives the tap edges at the pins under that load. The drawn tap wires of switch_row and the bench taps are not built yet.
+     - The sizing study feeds every tap through the tap buffer cell from vdd into a wire of one length, and params/clock_budget.tcl gives the tap edges at the pins under that load. switch_row stands its switches in the order 0, 7, 1, 6, 2, 5, 3, 4 and gives every tap the same drawn length, riser, track and drops together. tests/switch_row_test.tcl checks the order and the equal lengths, and doc/wiring.md gives each tap wire's extracted capacitance. The bench taps are not built yet.
    * - R13. The dead-time floor was set for 200 MHz alone. At 100 MHz, 13 ps from the loop and 12.5 ps of cell error give a pulse of 12.65 %, which fails duty and lock_from_reset.
      - serious
      - The floor covers the wrap spacing at both LOs. Tap 0 comes from a delay cell through the same buffer as the others, the line has a dummy cell at each end, the detector's load is repeated on every tap, and the pump's currents are matched.
@@ -76,7 +76,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R14. Clock path benches on the whole extracted front end break the CI budget. The eight lock runs alone would take 2 to 4 core-hours.
      - serious
      - switch_row is its own cell inside the filter, the clock, lock and jitter benches run on the clock generator driving it, lock runs are budgeted in periods, and the probed nets are labelled in the top cell.
-     - Not covered yet. The sizing study's phase deck runs two phases of the switch row alone, in 3.9 s of one core at slow_lowrc, timed once with ``tclsh sizing/sizing.tcl deck``. switch_row and its benches are not built yet.
+     - switch_row is its own cell, signed off inside its own ring, and its core is placed in npath_filter. Both label the switch gates gate[0..7] in their top cell for probes. The benches that run on switch_row are not built yet, and the README gives the time of one extracted run of each.
    * - R15. A low rail starves the pulse gate's high-threshold pfets at fast. With the whole phase driver on a 1.2 V rail at fast and 200 MHz, the duty is 6.6 % with a 295 ps gap.
      - serious
      - The pulse gate and the driver's first stage stay on vdd_drv at full swing, and only the last stage of switch_driver runs on the regulated rail, with its own supply port.

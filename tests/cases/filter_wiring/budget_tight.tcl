@@ -1,0 +1,4 @@
+# Filter wiring test budget
+
+set tap_wire_ff 25.0
+set gate_wire_ff 10.0

@@ -15,6 +15,8 @@ The plan is the architecture document in the shared folder that stands beside th
 | switch_driver | leaf | in, out, vdd_drv, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate from vdd_drv, inside a ring. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
 | mim_unit | leaf | top, vss | drawn, a cap_mim_m3_1 of 30 by 28.3 um under a cap_mim_m3_2 of 30 by 29.6 um inside a ring |
 | swing_regulator | leaf | vdd_drv, rail, sense, vss | drawn at the sizes of params/npath_filter.tcl, the linear regulator that feeds the phase drivers' rail, inside a ring |
+| switch_row | tile | tap[0..7], gate[0..7], d[0..7], s[0..7], vdd_drv, vss | built by layout/tile/switch_row.tcl, the eight switches with their phase drivers, the tap wires and the swing regulator, inside a ring |
+| npath_filter | block | rf_in, rf_out, tap[0..7], bb[0..7], vdd_drv, vss | built by layout/tile/npath_filter.tcl, the MiM array, switch_row's core, r_in and the rf_out trunk, inside one ring |
 
 A leaf is drawn as a core in layout/leaf/. The ring generator in layout/tile/ring.tcl places the core inside a closed ring of tap strips, and the ringed cell is the one that is signed off. The tap strip is signed off alone. The schematics in netlist/ are written apart from the layout.
 
@@ -60,6 +62,49 @@ The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um
 
 layout/tile/npath_order.txt is the filter's common-centroid order for eight paths of 13 units in 4 rows of 26, written by `tclsh layout/tile/centroid_order.tcl 4 26 8 2 1 1/1 13 1/3`. The switch row takes a gap of one pitch above row 2, counting from 0 at the top, and a channel of a third of a pitch opens before column 13. With 13 units a path no order is point-symmetric, so the generator gives every path the same sums of x and y with the real gap and channel, and the same number of open sides. It writes the lines `gap ROW FRACTION` and `channel COLUMN FRACTION` under the table's title, and checks/centroid_check.tcl and festoon::read_order place the units by them. In 4 rows of 26 with the gap above row 2, a path of 13 units can have its centroid exactly at the centre only with a gap of 1/3 or 1 pitch, among gaps up to two pitches, so the row takes a whole pitch. Without a gap fraction the generator keeps every path as many units above the split as under it, as the earlier 8 by 12 order did.
 
+## Switch row
+
+switch_row is the filter's row of switches, drawn as a core that the filter places in its array's gap and signed off alone inside a ring. From the left it holds eight phase blocks and the swing regulator. Each block is a switch_driver core against 15 nfet_switch cores, with the pulse gate above the driver: the kit's nor2_8 and inv_12, placed upside down so that their power rail joins the driver's, between the kit's tap cells. More tap cells along each switch tie the substrate within 15 um of every finger. The switches stand in the order 0, 7, 1, 6, 2, 5, 3, 4, so that the two inputs of every tap are at most two blocks apart. The taps rise on metal2 between the fourth and the fifth block and run on their own metal4 tracks to their inputs. Each track runs on past its farthest input until every tap has the same drawn length, 265.1 um with its riser and drops. Each switch's source is a metal3 plate that reaches metal2 landings along the row's lower and upper edges, and its drain columns rise to a metal4 plate, d[k], where the filter lands its trunk. The regulated rail runs along the cells' power rail to the regulator's rail strap, and the regulator's sense joins the rail from its right end along the row's lower edge. The regulator's vdd_drv leaves on metal4 at the row's right end.
+
+| port | layer | where |
+|---|---|---|
+| tap[k] | metal2 | risers at the lower edge between the fourth and the fifth block |
+| gate[k] | metal1 | the wire from the driver to the switch's gate strip |
+| d[k] | metal4 | plate over the switch |
+| s[k] | metal2 | landings along the lower and upper edges of the switch |
+| vdd_drv | metal4 | right end, above the regulator |
+| vss | metal1 | the cells' ground rail at the left end |
+
+The core is 736.85 by 18.89 um, and the ringed cell 16,889 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 55478d3.
+
+## Filter tile
+
+npath_filter places the MiM array of layout/tile/npath_order.txt, four rows of 26 units, with the switch row's core in the gap of one pitch between rows 1 and 2 and a channel of 10.495 um before column 13. The upper rows stand as drawn and mirrored, the lower rows turned and flipped, so that every unit's node exit faces the gap. Under each half of the array, eight metal2 tracks, one a path, run the array's length. A metal1 jog joins each unit's exit to its path's track, and metal1 feeders join each track to its switch's source landings in the row. r_in stands left of the row: two legs of two rows of eight res_unit cores, joined by metal2 buses and metal3 straps. The rf_out trunk is metal5 over the whole gap, with metal4 beside the row, from r_in's output to the last switch, and via4 lands it on every drain plate. It rises up the channel to the top edge on metal4 and metal5. A frame of 2 um dummy MiM strips, both plates on vss, surrounds the array, with vss plates on metal3 and metal5 that join the array's and a plate tie at each corner, and one ring of tap strips surrounds the whole.
+
+| port | layer | where |
+|---|---|---|
+| rf_in | metal2 | left edge |
+| rf_out | metal5 | top edge, above the channel |
+| tap[k] | metal2 | lower edge, below the taps' entry into the row |
+| bb[k] | metal2 | path k's track under the lower half |
+| vdd_drv | metal2 | right edge |
+| vss | metal1 | left edge, and the ring |
+
+The gates gate[0..7] are labelled in the top cell for probes. The tile measures 845.28 by 173.76 um, 147,130 um2 in the figures of the same run, against the 150,000 um2 of the area row. `make blocks` builds switch_row and npath_filter from params/npath_filter.tcl and the order table, one Magic session each, because Magic leaves the poly resistors' implant out of a cell that an earlier GDS write of the same session has written. `make centroid-check` runs the centroid check on the built array. tests/faults/missing_mim.patch removes one unit of path 3, which lvs catches.
+
+The extracted tile misses the plan's budgets for its wiring (doc/wiring.md, from the same run). Each path adds 1.97 to 3.09 ohm to its switch's on-resistance, against a budget of 0.7 ohm. Half of it lies in the bank tracks under the array, which must reach units spread over the array's whole length for the common centroid, and a third in the contacts of the switch's fingers. The tap wires carry 94 to 103 fF against the study's 46.6 fF, because they also run 70 um under the lower half of the array from the tap pins, and the gate wires 40 fF against 9.1 fF.
+
+## Bench timing
+
+One transient run of each extracted block was timed at slow_lowrc and 200 MHz, on netlists from `signoff run signoff/festoon.toml --only drawn` at commit 55478d3, with ngspice 45 on one thread and its KLU solver, a largest step of 20 ps, and each tap pin fed through a clkbuf_8 from an ideal square wave. The filter carried one tone of 50 mV at f_LO from a 50 ohm source into a 50 ohm load. The switch row alone drove its gates with its drains on 25 ohm and a 45 pF bank on each source.
+
+| netlist | resistors | simulated | time points | core-seconds | of which the operating point and the first 0.1 ns |
+|---|---|---|---|---|---|
+| npath_filter | 62,970 | 10 ns | 598 | 114.8 | 66.1 |
+| switch_row | 60,989 | 10 ns | 598 | 105.1 | 76.4 |
+
+ngspice's own solver took about 5 s a time point on the same switch row, 15 times KLU's. Even with KLU, a bench of two periods costs over 100 s of one core, four times the 25 s that the plan allows a run. The supplies hold most of the resistors: in the filter's netlist vss holds 25,209 and the regulated rail 8,734, against 13,261 for the banks, 4,645 for rf_out and 3,792 for the gates. The benches can be shortened by starting every run at steady state with .ic and measuring over one period, by signing off on a project extraction that keeps resistance on rf_out, the banks, the gates and the taps and takes the supplies as wires with their capacitance (signoff's `extracted` setting), and by reading several figures from each run. The commands were run by hand from decks outside the repository, so these figures stand until the benches of the filter time themselves.
+
 ## Checks
 
 | check | judges |
@@ -67,6 +112,7 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 | checks/ring_check.tcl | a closed ring of substrate tap around every device of a cell; `make ring-check` runs it on every signed-off cell but the tap strip |
 | checks/centroid_check.tcl | an array layout or an order table with its gap and channel: each path's centroid within 0.01 um of the centre, equal units and equal edge sides |
 | checks/deviceless_lvs.tcl | stands in for signoff's lvs on a cell without devices, the tap strip |
+| checks/filter_wiring.tcl | the filter's wiring from rf_out through each switch to its bank, and its tap and gate wires, from the extracted netlist; `make wiring` writes doc/wiring.md with them |
 | checks/resistor_size.sh | the resistance of the drawn res_unit against its schematic at tt, within 1 %, because signoff's lvs does not compare resistor bodies |
 
 ## Sizing
@@ -100,6 +146,9 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 |---|---|
 | `make` | builds every layout and netlist from source into build/ |
 | `make test` | runs the project's tests and then `signoff run signoff/festoon.toml` whole |
+| `make blocks` | builds switch_row and npath_filter |
+| `make centroid-check` | checks the common-centroid order of the filter's array as built |
+| `make wiring` | reads the extracted filter's wiring into doc/wiring.md, after `make test` or `signoff run` |
 | `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
 | `make sizing` | runs the sizing study, eight simulations at a time |
 
