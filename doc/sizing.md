@@ -14,16 +14,16 @@ The phase drivers run from the rail of swing_regulator, a linear regulator from 
 
 No point clears every wall but the clock power, so the window is empty and this study chooses no point. It leaves params/npath_filter.tcl and params/clock_budget.tcl as they were. params/npath_filter.tcl holds the point of the study that ran the phase drivers at full swing, before the swing regulator, because the file holds no regulated rail: W = 300 um in 15 units, 13 MiM units a path, r_in of 2 rows of 16 units, inv_12 and nor2_8 as pulse gate and a switch driver of 2 and 14 fingers. The filter tile is built at that point until a study chooses another.
 
-The dead time closes it. The floor of 35.6 ps, the largest tap-spacing excess, admits as pulse gate clkbuf_4 with inv_16, whose gap on the reference driver is 37.3 ps at fast and 24.0 ps at slow_lowrc. On the drivers whose rise and fall delays match within 5 %, the largest gap is 35 to 77 ps, at 200 MHz, where a large switch's gate barely settles within its pulse, and the attenuation at slow_lowrc reaches at most 15.40 dB in the model. The points that keep the attenuation all have drivers whose delays differ by 5 to 15 %, which shortens the gap.
+The dead time closes it. The floor of 35.6 ps, the largest tap-spacing excess, admits as pulse gate clkbuf_4 with inv_16, whose gap on the reference driver is 37.3 ps at fast and 24.0 ps at slow_lowrc. On the drivers whose rise and fall delays match within 5 %, the largest gap is 35 to 77 ps, at 200 MHz, where a large switch's gate barely settles within its pulse, and the attenuation at slow_lowrc reaches at most 15.27 dB in the model. The points that keep the attenuation all have drivers whose delays differ by 5 to 15 %, which shortens the gap.
 
 The map gives, for each switch width and driver, the walls that close the point that misses the fewest. "gate does not settle" marks a driver whose gate never crossed a measured level at some corner with any pfet of the grid.
 
 | W (um) by driver fingers | 1/6 | 1/8 | 1/10 | 1/12 | 1/14 | 2/6 | 2/8 | 2/10 | 2/12 | 2/14 | 3/6 | 3/8 | 3/10 | 3/12 | 3/14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 200 | attenuation, dead_time, duty | attenuation, dead_time, duty | attenuation, clock_power, dead_time | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, dead_time, duty, driver_match | clock_power, dead_time, driver_match | attenuation, clock_power, dead_time, duty | clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty | clock_power, dead_time |
+| 200 | attenuation, dead_time, duty | attenuation, dead_time, duty | attenuation, clock_power, dead_time | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, dead_time, duty, driver_match | clock_power, dead_time, driver_match | attenuation, clock_power, dead_time, duty | attenuation, clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty | clock_power, dead_time |
 | 220 | attenuation, dead_time, duty, driver_match | clock_power, dead_time | attenuation, clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, driver_match | clock_power, dead_time, duty | clock_power, dead_time | attenuation, clock_power, dead_time, duty | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
 | 240 | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
-| 260 | gate does not settle | clock_power, dead_time | clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
+| 260 | gate does not settle | clock_power, dead_time | attenuation, clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time |
 | 280 | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time, duty, driver_match | attenuation, clock_power, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time | clock_power, dead_time | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time |
 | 300 | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match |
 | 320 | gate does not settle | gate does not settle | gate does not settle | clock_power, dead_time, duty | attenuation, clock_power, duty, driver_match | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty | clock_power, dead_time | gate does not settle | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match | clock_power, dead_time, duty, driver_match |
@@ -40,7 +40,7 @@ The point nearest the window misses the fewest walls, then has the best attenuat
 | r_in | 2 rows in series, each of 13 res_high_po units |
 | pulse gate | inv_16 on tap k and nor2_8, taps through clkbuf_4 |
 | switch driver | 2 and 14 fingers, nfet fingers of 1.0 um, pfet fingers of 2.25 um in the first stage and 1.75 um in the last, rise and fall delays 3.0 % apart |
-| attenuation at slow_lowrc, model | 14.98 dB |
+| attenuation at slow_lowrc, model | 14.85 dB |
 | vdd_drv power at fast | 2.718 mW |
 | dead time | 9.0 ps at tt and 100 MHz over 40 mismatch samples (seed 36), to 44.5 ps at fast |
 
@@ -48,43 +48,43 @@ sizing/decks/filter.sp simulates the schematic filter at this point with its eig
 
 | corner | LO (MHz) | IL (dB) | S11 (dB) | BW (MHz) | attenuation (dB) | gap (ps) | duty (%) | vdd_drv power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| slow_lowrc | 200 | 2.25 / 2.43 | -14.65 / -15.10 | 26.53 / 27.73 | 14.98 / 13.24 | 35.8 / 37.0 | 10.98 to 12.43 | 2.306 / 2.314 |
-| slow | 200 | 2.83 / 2.99 | -12.62 / -12.89 | 20.45 / 20.97 | 16.03 / 13.88 | 35.8 / 36.8 | 10.98 to 12.43 | 2.287 / 2.296 |
-| slow | 100 | 2.68 / 2.92 | -12.33 / -12.80 | 20.32 / 22.21 | 1.13 / 1.24 | 27.6 / 30.4 | 11.84 to 12.55 | 1.2 |
+| slow_lowrc | 200 | 2.24 / 2.43 | -14.63 / -15.10 | 27.41 / 28.74 | 14.85 / 13.17 | 35.8 / 37.0 | 10.98 to 12.43 | 2.306 / 2.314 |
+| slow | 200 | 2.82 / 2.99 | -12.62 / -12.89 | 21.14 / 21.72 | 15.94 / 13.83 | 35.8 / 36.8 | 10.98 to 12.43 | 2.287 / 2.295 |
+| slow | 100 | 2.66 / 2.92 | -12.30 / -12.80 | 20.98 / 23.01 | 1.13 / 1.24 | 27.6 / 30.5 | 11.84 to 12.55 | 1.2 |
 
 | row | corner | LO (MHz) | limit | model | model margin | simulation | simulation margin |
 |---|---|---|---|---|---|---|---|
-| il | tt | 100 | max 3.0 | 2.28 | 0.72 | not run |  |
+| il | tt | 100 | max 3.0 | 2.26 | 0.74 | not run |  |
 | il | tt | 200 | max 3.0 | 2.51 | 0.49 | not run |  |
-| il | slow | 100 | max 3.0 | 2.68 | 0.32 | 2.92 | 0.08 |
-| il | slow | 200 | max 3.0 | 2.83 | 0.17 | 2.99 | 0.01 |
-| il | slow_lowrc | 100 | max 3.0 | 1.99 | 1.01 | not run |  |
-| il | slow_lowrc | 200 | max 3.0 | 2.25 | 0.75 | 2.43 | 0.57 |
-| il | fast | 100 | max 3.0 | 1.87 | 1.13 | not run |  |
+| il | slow | 100 | max 3.0 | 2.66 | 0.34 | 2.92 | 0.08 |
+| il | slow | 200 | max 3.0 | 2.82 | 0.18 | 2.99 | 0.01 |
+| il | slow_lowrc | 100 | max 3.0 | 1.97 | 1.03 | not run |  |
+| il | slow_lowrc | 200 | max 3.0 | 2.24 | 0.76 | 2.43 | 0.57 |
+| il | fast | 100 | max 3.0 | 1.84 | 1.16 | not run |  |
 | il | fast | 200 | max 3.0 | 2.14 | 0.86 | not run |  |
-| s11 | tt | 100 | max -10.0 | -13.20 | 3.20 | not run |  |
-| s11 | tt | 200 | max -10.0 | -13.79 | 3.79 | not run |  |
-| s11 | slow | 100 | max -10.0 | -12.33 | 2.33 | -12.80 | 2.80 |
+| s11 | tt | 100 | max -10.0 | -13.15 | 3.15 | not run |  |
+| s11 | tt | 200 | max -10.0 | -13.77 | 3.77 | not run |  |
+| s11 | slow | 100 | max -10.0 | -12.30 | 2.30 | -12.80 | 2.80 |
 | s11 | slow | 200 | max -10.0 | -12.62 | 2.62 | -12.89 | 2.89 |
-| s11 | slow_lowrc | 100 | max -10.0 | -13.86 | 3.86 | not run |  |
-| s11 | slow_lowrc | 200 | max -10.0 | -14.65 | 4.65 | -15.10 | 5.10 |
-| s11 | fast | 100 | max -10.0 | -14.01 | 4.01 | not run |  |
-| s11 | fast | 200 | max -10.0 | -14.93 | 4.93 | not run |  |
-| bandwidth | tt | 200 | min 20.0 | 24.08 | 4.08 | not run |  |
-| bandwidth | slow | 200 | min 20.0 | 20.45 | 0.45 | 20.97 | 0.97 |
-| bandwidth | slow_lowrc | 200 | min 20.0 | 26.53 | 6.53 | 27.73 | 7.73 |
-| bandwidth | fast | 200 | min 20.0 | 27.03 | 7.03 | not run |  |
-| bandwidth | tt | 200 | max 60.0 | 24.08 | 35.92 | not run |  |
-| bandwidth | slow | 200 | max 60.0 | 20.45 | 39.55 | 20.97 | 39.03 |
-| bandwidth | slow_lowrc | 200 | max 60.0 | 26.53 | 33.47 | 27.73 | 32.27 |
-| bandwidth | fast | 200 | max 60.0 | 27.03 | 32.97 | not run |  |
-| attenuation | tt | 200 | min 12.0 | 17.36 | 5.36 | not run |  |
-| attenuation | slow | 200 | min 12.0 | 16.03 | 4.03 | 13.88 | 1.88 |
-| attenuation | slow_lowrc | 200 | min 12.0 | 14.98 | 2.98 | 13.24 | 1.24 |
-| attenuation | fast | 200 | min 12.0 | 15.66 | 3.66 | not run |  |
+| s11 | slow_lowrc | 100 | max -10.0 | -13.79 | 3.79 | not run |  |
+| s11 | slow_lowrc | 200 | max -10.0 | -14.63 | 4.63 | -15.10 | 5.10 |
+| s11 | fast | 100 | max -10.0 | -13.93 | 3.93 | not run |  |
+| s11 | fast | 200 | max -10.0 | -14.90 | 4.90 | not run |  |
+| bandwidth | tt | 200 | min 20.0 | 24.88 | 4.88 | not run |  |
+| bandwidth | slow | 200 | min 20.0 | 21.14 | 1.14 | 21.72 | 1.72 |
+| bandwidth | slow_lowrc | 200 | min 20.0 | 27.41 | 7.41 | 28.74 | 8.74 |
+| bandwidth | fast | 200 | min 20.0 | 27.92 | 7.92 | not run |  |
+| bandwidth | tt | 200 | max 60.0 | 24.88 | 35.12 | not run |  |
+| bandwidth | slow | 200 | max 60.0 | 21.14 | 38.86 | 21.72 | 38.28 |
+| bandwidth | slow_lowrc | 200 | max 60.0 | 27.41 | 32.59 | 28.74 | 31.26 |
+| bandwidth | fast | 200 | max 60.0 | 27.92 | 32.08 | not run |  |
+| attenuation | tt | 200 | min 12.0 | 17.20 | 5.20 | not run |  |
+| attenuation | slow | 200 | min 12.0 | 15.94 | 3.94 | 13.83 | 1.83 |
+| attenuation | slow_lowrc | 200 | min 12.0 | 14.85 | 2.85 | 13.17 | 1.17 |
+| attenuation | fast | 200 | min 12.0 | 15.51 | 3.51 | not run |  |
 | attenuation_lo100 | tt | 100 | min 12.0 | 1.14 | -10.86 | not run |  |
 | attenuation_lo100 | slow | 100 | min 12.0 | 1.13 | -10.87 | 1.24 | -10.76 |
-| attenuation_lo100 | slow_lowrc | 100 | min 12.0 | 1.09 | -10.91 | not run |  |
+| attenuation_lo100 | slow_lowrc | 100 | min 12.0 | 1.08 | -10.92 | not run |  |
 | attenuation_lo100 | fast | 100 | min 12.0 | 1.07 | -10.93 | not run |  |
 
 ## Dead time
@@ -313,10 +313,10 @@ The decks in sizing/decks measure each figure at each corner. The MiM unit is th
 
 | corner | Ron W (ohm um) | gate energy (fJ/um) | res_high_po sheet (ohm/sq) | resistor unit (ohm) | MiM stack (fF/um2) | MiM unit, extracted (pF) |
 |---|---|---|---|---|---|---|
-| tt | 760 | 4.12 | 324 | 185.9 | 4.040 | 3.787 |
-| slow | 1125 | 3.16 | 385 | 216.9 | 4.533 | 4.231 |
-| slow_lowrc | 1125 | 3.16 | 288 | 164.3 | 3.573 | 3.367 |
-| fast | 504 | 4.97 | 269 | 157.1 | 3.573 | 3.367 |
+| tt | 760 | 4.12 | 324 | 185.9 | 4.040 | 3.663 |
+| slow | 1125 | 3.16 | 385 | 216.9 | 4.533 | 4.091 |
+| slow_lowrc | 1125 | 3.16 | 288 | 164.3 | 3.573 | 3.257 |
+| fast | 504 | 4.97 | 269 | 157.1 | 3.573 | 3.257 |
 
 ## Recombiner weights
 
