@@ -7,21 +7,9 @@ file delete -force $scratch
 file mkdir $scratch
 source [file join $root checks filter_wiring.tcl]
 source [file join $root tests lib.tcl]
+source [file join $root tests filter_wiring_lib.tcl]
 set filter_netlist [file join $root build signoff festoon netlists npath_filter.spice]
 
-# Exit status and output of the check run as a command
-proc check {name arguments} {
-    global root scratch
-    set command [list [info nameofexecutable] [file join $root checks filter_wiring.tcl] --run [file join $scratch $name] {*}$arguments]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return [list -1 $output]
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
-}
 
 puts "filter"
 if {![file readable $filter_netlist]} {

@@ -7,6 +7,7 @@ file delete -force $scratch
 file mkdir $scratch
 source [file join $root checks filter_wiring.tcl]
 source [file join $root tests lib.tcl]
+source [file join $root tests filter_wiring_lib.tcl]
 
 # Settings of the case files for a parameter file and a budget file
 proc case_settings {params {budget budget.tcl}} {
@@ -23,19 +24,6 @@ proc measured {name settings {folder ""}} {
     return [wiring::measure [file join $cases $name.spice] $settings [file join $scratch $folder]]
 }
 
-# Exit status and output of the check run as a command
-proc check {name arguments} {
-    global root scratch
-    set command [list [info nameofexecutable] [file join $root checks filter_wiring.tcl] --run [file join $scratch $name] {*}$arguments]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return [list -1 $output]
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
-}
 
 # Arguments that run the check on a case netlist with the case settings
 proc case_arguments {netlist params {budget budget.tcl}} {

@@ -8,15 +8,8 @@ units microns
 snap internal
 units microns
 source [file join $root tests lib.tcl]
+source [file join $root tests magic_lib.tcl]
 
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    return [drc list count total]
-}
 
 # Select the net of a layer at a point of the core, and return its layers,
 # labels and box

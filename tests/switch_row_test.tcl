@@ -7,6 +7,7 @@ source [file join $root layout tile ring.tcl]
 source [file join $root layout tile tilers.tcl]
 source [file join $root layout tile switch_row.tcl]
 source [file join $root tests lib.tcl]
+source [file join $root tests magic_lib.tcl]
 source [file join $root params npath_filter.tcl]
 units microns
 snap internal
@@ -19,11 +20,7 @@ set params [dict create units $switch_units inverter $pulse_inverter nor $pulse_
 puts "row core"
 lassign [festoon::switch_row_core test_row $params 18.89] places block entry regulator right
 load test_row
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-record "the core is clean in Magic's full rules" [expr {[drc list count total] == 0}]
+record "the core is clean in Magic's full rules" [expr {[drc_count] == 0}]
 
 # read the ports in their order
 set ports {}
