@@ -96,14 +96,14 @@ The extracted tile misses the plan's budgets for its wiring (doc/wiring.md, from
 
 ## Bench timing
 
-One transient run of each extracted block was timed at slow_lowrc and 200 MHz, on netlists from `signoff run signoff/festoon.toml --only drawn` at commit 55478d3, with ngspice 45 on one thread and its KLU solver, a largest step of 20 ps, and each tap pin fed through a clkbuf_8 from an ideal square wave. The filter carried one tone of 50 mV at f_LO from a 50 ohm source into a 50 ohm load. The switch row alone drove its gates with its drains on 25 ohm and a 45 pF bank on each source.
+One transient run of each extracted block was timed at slow_lowrc and 200 MHz, on netlists from `signoff run signoff/festoon.toml --only drawn` at commit 55478d3, with ngspice 45 on one thread and its KLU solver, a largest step of 20 ps, each tap pin fed through a clkbuf_8 from an ideal square wave, and every bank started at 0 V with .ic. The filter carried one tone of 50 mV at f_LO from a 50 ohm source into a 50 ohm load. The switch row alone drove its gates with its drains on 25 ohm and a 45 pF bank on each source.
 
-| netlist | resistors | simulated | time points | core-seconds | of which the operating point and the first 0.1 ns |
-|---|---|---|---|---|---|
-| npath_filter | 62,970 | 10 ns | 598 | 114.8 | 66.1 |
-| switch_row | 60,989 | 10 ns | 598 | 105.1 | 76.4 |
+| netlist | resistors | simulated | time points | core-seconds |
+|---|---|---|---|---|
+| npath_filter | 62,970 | 10 ns | 598 | 108.5 |
+| switch_row | 60,989 | 10 ns | 598 | 95.3 |
 
-ngspice's own solver took about 5 s a time point on the same switch row, 15 times KLU's. Even with KLU, a bench of two periods costs over 100 s of one core, four times the 25 s that the plan allows a run. The supplies hold most of the resistors: in the filter's netlist vss holds 25,209 and the regulated rail 8,734, against 13,261 for the banks, 4,645 for rf_out and 3,792 for the gates. The benches can be shortened by starting every run at steady state with .ic and measuring over one period, by signing off on a project extraction that keeps resistance on rf_out, the banks, the gates and the taps and takes the supplies as wires with their capacitance (signoff's `extracted` setting), and by reading several figures from each run. The commands were run by hand from decks outside the repository, so these figures stand until the benches of the filter time themselves.
+A run of the filter over 0.1 ns took 62.4 core-seconds, so most of a short run goes before the first time step. ngspice's own accounting of that run gives 56 s to expanding the subcircuits and their parameters, most of it the kit's models of about 2,000 devices, and 22 s to parsing. The time steps themselves cost about 0.09 s each, most of it in factoring a matrix of 19,500 equations. Without KLU, ngspice's own solver took about 5 s a time point on the switch row. A bench of two periods therefore costs about 100 s of one core, four times the 25 s that the plan allows a run, and the 40 mismatch samples of a row cannot fit CI's 60 minutes on 2 cores this way. The benches can be shortened by writing the extracted netlist flat into the bench's deck, which halved the expansion in one trial, by starting every run at steady state with .ic and measuring over one period, and by reading several figures from each run. The decks were run by hand outside the repository, so these figures stand until the benches of the filter time themselves.
 
 ## Checks
 
