@@ -30,14 +30,20 @@ proc wiring::net {node} {
     return [string range $node 0 [expr {$cut - 1}]]
 }
 
-# Values of the lines `set NAME VALUE` in a Tcl settings file
-proc wiring::read_settings {path names} {
+# Text of a file, or a clear error naming what it should hold
+proc wiring::slurp {path what} {
     if {![file readable $path]} {
-        error "settings file $path cannot be read"
+        error "$what $path cannot be read"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Values of the lines `set NAME VALUE` in a Tcl settings file
+proc wiring::read_settings {path names} {
+    set text [wiring::slurp $path "settings file"]
     set values [dict create]
     foreach {all name value} [regexp -all -inline -line {^\s*set\s+(\S+)\s+(\S+)\s*$} $text] {
         dict set values $name $value
@@ -58,12 +64,7 @@ proc wiring::read_settings {path names} {
 
 # Ron W at a corner from the device table of the sizing study's report
 proc wiring::read_ron_w {path corner} {
-    if {![file readable $path]} {
-        error "sizing report $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [wiring::slurp $path "sizing report"]
     set column -1
     foreach line [split $text "\n"] {
         if {[string index $line 0] ne "|"} {
@@ -120,12 +121,7 @@ proc wiring::device {words number} {
 # Resistor lines by net, capacitance by net and device lines of an
 # extracted netlist
 proc wiring::read_netlist {path} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [wiring::slurp $path "netlist"]
 
     # join continuation lines
     set lines {}

@@ -40,13 +40,6 @@ proc festoon::placed_pad {pad pitch x y orientation} {
     error "filter: no orientation $orientation"
 }
 
-# Fill a box with contacts between two metals, keeping the cuts' area inside
-proc festoon::via_fill {contact below above x0 y0 x1 y1 {inset 0.1}} {
-    festoon::paint_box $below $x0 $y0 $x1 $y1
-    festoon::paint_box $above $x0 $y0 $x1 $y1
-    festoon::paint_box $contact [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-}
-
 # Spans of x free of every lane in a list, within x0 x1, at least width wide
 proc festoon::free_spans {x0 x1 lanes margin width} {
     set spans [list [list $x0 $x1]]
@@ -75,10 +68,9 @@ proc festoon::npath_filter_body {cell params} {
     variable array_orientations
     variable track_gap
     variable lane_margin
-    variable via4_size
 
     lassign [dict get $params order] rows shape
-    lassign [dict get $params row] places block entry regulator right
+    lassign [dict get $params row] places - - regulator right
     set row_height [dict get $params row_height]
     lassign [festoon::bbox mim_unit_core] u0 v0 u1 v1
     set pitch [expr {$u1 - $u0}]

@@ -33,20 +33,6 @@ proc festoon::erase_box {layer x0 y0 x1 y1} {
     erase $layer
 }
 
-# Stack contacts from one metal up to another over one box
-proc festoon::stack {from to x0 y0 x1 y1} {
-    set layers {locali metal1 metal2 metal3 metal4 metal5}
-    set cuts {viali via1 via2 via3 via4}
-    set first [lsearch -exact $layers $from]
-    set last [lsearch -exact $layers $to]
-    if {$first < 0 || $last <= $first} {
-        error "stack: no stack from $from to $to"
-    }
-    for {set i $first} {$i < $last} {incr i} {
-        festoon::contact [lindex $cuts $i] [lindex $layers $i] [lindex $layers [expr {$i + 1}]] $x0 $y0 $x1 $y1
-    }
-}
-
 # Load a cell and clear it, so that a saved copy on the search path adds nothing
 proc festoon::fresh {cell} {
     load $cell
