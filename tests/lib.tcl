@@ -2,6 +2,7 @@
 
 set passed 0
 set failed 0
+set misses 0
 
 # Record one case
 proc record {name ok} {
@@ -12,6 +13,18 @@ proc record {name ok} {
     } else {
         incr failed
         puts "  FAIL  $name"
+    }
+}
+
+# Record a case that is known to fail, as a listed miss that does not fail the run
+proc miss {name ok} {
+    global passed misses
+    if {$ok} {
+        incr passed
+        puts "  pass  $name (listed as a miss; take it off the list)"
+    } else {
+        incr misses
+        puts "  MISS  $name"
     }
 }
 
@@ -26,7 +39,10 @@ proc near {a b {tolerance 0.003}} { expr {abs($a - $b) <= $tolerance} }
 
 # Print the closing line; true when every case passed
 proc finish {} {
-    global passed failed
+    global passed failed misses
+    if {$misses > 0} {
+        puts "$misses listed misses"
+    }
     puts "$passed passed, $failed failed"
     return [expr {$failed == 0}]
 }

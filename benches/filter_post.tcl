@@ -1,0 +1,125 @@
+# Filter bench figures
+
+# Reads the runs that benches/filter.sp or benches/centre.sp wrote in a run
+# folder and prints their figures as name = value:
+#   tclsh benches/filter_post.tcl [folder]
+# The folder defaults to $SIGNOFF_DIR.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval filter {}
+
+# Phasors of one run's columns over the window at each of its tones
+proc filter::tone_phasors {path flo offsets window} {
+    set table [measure::read_table $path]
+    set columns {}
+    foreach name {v(src) v(rf_in) v(rf_out) i(bsource)} {
+        lappend columns [measure::column $table $name]
+    }
+    lassign $window start stop
+    lassign [measure::window [measure::column $table time] $columns $start $stop] times columns
+    lassign $columns source input output
+
+    # take the current into rf_in, against ngspice's sense for the source
+    set current {}
+    foreach value [lindex $columns 3] {
+        lappend current [expr {-$value}]
+    }
+
+    set tones [dict create]
+    foreach offset $offsets {
+        set frequency [expr {$flo + $offset}]
+        dict set tones $offset [dict create \
+            source [measure::phasor $times $source $frequency] \
+            input [measure::phasor $times $input $frequency] \
+            current [measure::phasor $times $current $frequency] \
+            output [measure::phasor $times $output $frequency]]
+    }
+    return $tones
+}
+
+# Every figure of a run folder, as a list of names and values
+proc filter::figures {folder} {
+    set plan [measure::read_plan [file join $folder filter_plan.txt]]
+    set flo [measure::plan_value $plan flo]
+    if {$flo <= 0} {
+        error "the plan's flo is not positive: $flo"
+    }
+
+    # gather the tones of every run
+    set window [measure::plan_value $plan window]
+    if {[llength $window] != 2} {
+        error "the plan's window is not two times: $window"
+    }
+    set tones [dict create]
+    foreach run {together alone} {
+        if {![dict exists $plan tones_$run]} {
+            continue
+        }
+        set offsets [dict get $plan tones_$run]
+        measure::within_budget $plan points_$run
+        set found [tone_phasors [file join $folder filter_$run.txt] $flo $offsets $window]
+        dict for {offset phasors} $found {
+            if {[dict exists $tones $offset]} {
+                error "the tone at offset $offset Hz is in two runs"
+            }
+            dict set tones $offset $phasors
+        }
+    }
+    if {![dict exists $tones 0]} {
+        error "no run carries the tone at f_LO"
+    }
+
+    # figures at f_LO
+    set centre [dict get $tones 0]
+    set figures [list \
+        il_db [measure::insertion_loss_db [dict get $centre output] [dict get $centre source]] \
+        s11_db [measure::reflection_db [dict get $centre input] [dict get $centre current]] \
+        gain_db [measure::gain_db [dict get $centre output] [dict get $centre source]]]
+
+    # attenuation at f_LO + 100 MHz
+    set far 1e8
+    foreach offset [dict keys $tones] {
+        if {$offset == 1e8} {
+            set far $offset
+        }
+    }
+    if {[dict exists $tones $far]} {
+        set tone [dict get $tones $far]
+        set centre_gain [measure::gain_db [dict get $centre output] [dict get $centre source]]
+        set far_gain [measure::gain_db [dict get $tone output] [dict get $tone source]]
+        lappend figures atten_db [expr {$centre_gain - $far_gain}]
+    }
+
+    # band from the tones near f_LO
+    set offsets {}
+    set gains {}
+    dict for {offset tone} $tones {
+        if {abs($offset) < 0.5 * $flo && $offset != $far} {
+            lappend offsets [expr {$offset / 1e6}]
+            lappend gains [measure::gain_db [dict get $tone output] [dict get $tone source]]
+        }
+    }
+    if {[llength $offsets] >= 3} {
+        lappend figures bw_mhz [measure::bandwidth $offsets $gains]
+    }
+    return $figures
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "filter_post.tcl"} {
+    if {[llength $argv] >= 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "filter_post: give a run folder or set SIGNOFF_DIR"
+        exit 1
+    }
+    if {[catch {filter::figures $folder} figures]} {
+        puts stderr "filter_post: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

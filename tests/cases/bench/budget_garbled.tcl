@@ -1,0 +1,4 @@
+# Tap budget case
+
+set phases 8
+set tap_buffer {
