@@ -2,8 +2,8 @@ Filter bench
 
 * The filter's figures around f_LO, from a 50 ohm source into the filter with
 * a 50 ohm load, its taps from the bench taps. Tones of one amplitude sit at
-* f_LO, at f_LO + 100 MHz and, where the form asks for the band, at +1, -2, +3
-* and -4 steps of its grid. No tone and no image of one lands on another at
+* f_LO, at f_LO + 100 MHz and, at 200 MHz where the form asks for the band, at
+* +1, -2, +3 and -4 steps of its grid. No tone and no image of one lands on another at
 * 200 MHz. At 100 MHz f_LO + 100 MHz folds onto f_LO, so that tone runs alone
 * in a second run, where the form asks for it. The form's file sets the
 * lengths and the tones (benches/form_short.sp or form_long.sp, from the
@@ -25,7 +25,7 @@ Filter bench
 .param band2 = {flo - 2 * band_grid}
 .param band3 = {flo + 3 * band_grid}
 .param band4 = {flo - 4 * band_grid}
-.param band_on = {band_grid > 0 ? 1 : 0}
+.param band_on = {flo < 150e6 ? 0 : (band_grid > 0 ? 1 : 0)}
 .csparam flo_hz = {flo}
 .csparam supply = {vdd}
 .csparam tone_amplitude = {amplitude}

@@ -116,6 +116,11 @@ foreach flo {100e6 200e6} {
         record "divider at $flo: a flat response attenuates nothing" [near [figure $figures atten_db] 0.0 0.002]
     }
 }
+# The long form's band tones would leak into a 100 MHz window that is not a whole
+# number of their periods, so they must stay out of the 100 MHz runs.
+set figures [filter::figures [deck_folder divider_long_100e6 filter.sp $divider 100e6 long]]
+record "divider at 100e6 in the long form: il_db is 3.522" [near [figure $figures il_db] 3.5218 0.002]
+record "divider at 100e6 in the long form: the second harmonic's run attenuates nothing" [near [figure $figures atten_db] 0.0 0.002]
 set figures [filter::figures [deck_folder divider_centre centre.sp $divider 200e6 short]]
 record "divider in the centre bench: gain_db is -3.522" [near [figure $figures gain_db] -3.5218 0.002]
 

@@ -94,16 +94,38 @@ The gates gate[0..7] are labelled in the top cell for probes. The tile measures 
 
 The extracted tile misses the plan's budgets for its wiring (doc/wiring.md, from the same run). Each path adds 1.97 to 3.09 ohm to its switch's on-resistance, against a budget of 0.7 ohm. Half of it lies in the bank tracks under the array, which must reach units spread over the array's whole length for the common centroid, and a third in the contacts of the switch's fingers. The tap wires carry 94 to 103 fF against the study's 46.6 fF, because they also run 70 um under the lower half of the array from the tap pins, and the gate wires 40 fF against 9.1 fF.
 
-## Bench timing
+## Benches
 
-One transient run of each extracted block was timed at slow_lowrc and 200 MHz, on netlists from `signoff run signoff/festoon.toml --only drawn` at commit 55478d3, with ngspice 45 on one thread and its KLU solver, a largest step of 20 ps, each tap pin fed through a clkbuf_8 from an ideal square wave, and every bank started at 0 V with .ic. The filter carried one tone of 50 mV at f_LO from a 50 ohm source into a 50 ohm load. The switch row alone drove its gates with its drains on 25 ohm and a 45 pF bank on each source.
+The benches in benches/ are ngspice decks that `signoff run` simulates on the extracted blocks, each followed by a Tcl post script that reads the run's waveforms and prints its figures. Every tap pin is driven by a bench tap, an ideal square wave through the tap buffer cell fed from vdd, written by benches/bench_taps.tcl into benches/bench_taps.sp from params/clock_budget.tcl. Its edges are the budget's slowest at tt, slow and slow_lowrc and its fastest at fast, and every odd tap comes early by the budget's spacing excess.
 
-| netlist | resistors | simulated | time points | core-seconds |
-|---|---|---|---|---|
-| npath_filter | 62,970 | 10 ns | 598 | 108.5 |
-| switch_row | 60,989 | 10 ns | 598 | 95.3 |
+| bench | instantiates | prints | rows |
+|---|---|---|---|
+| filter | npath_filter, 50 ohm source and load | il_db, s11_db, gain_db, atten_db, bw_mhz | il, s11, bandwidth, attenuation, attenuation_lo100 |
+| centre | npath_filter, one tone at f_LO | gain_db | gain_spread |
+| clock | switch_row, drains on 30 ohm and a 47.6 pF bank on each source | power_mw, gap_ps, gap_threshold_ps, duty_pct | clock_power, no_overlap, no_overlap_mc, duty, no_overlap_threshold |
 
-A run of the filter over 0.1 ns took 62.4 core-seconds, so most of a short run goes before the first time step. ngspice's own accounting of that run gives 56 s to expanding the subcircuits and their parameters, most of it the kit's models of about 2,000 devices, and 22 s to parsing. The time steps themselves cost about 0.09 s each, most of it in factoring a matrix of 19,500 equations. Without KLU, ngspice's own solver took about 5 s a time point on the switch row. A bench of two periods therefore costs about 100 s of one core, four times the 25 s that the plan allows a run, and the 40 mismatch samples of a row cannot fit CI's 60 minutes on 2 cores this way. The benches can be shortened by writing the extracted netlist flat into the bench's deck, which halved the expansion in one trial, by starting every run at steady state with .ic and measuring over one period, and by reading several figures from each run. The decks were run by hand outside the repository, so these figures stand until the benches of the filter time themselves.
+The filter bench sums its tones in one behavioural source: f_LO, f_LO + 100 MHz and, in the long form, four tones on a 10 MHz grid at +10, -20, +30 and -40 MHz, which no image of another tone meets. At 100 MHz the tone at f_LO + 100 MHz is the LO's second harmonic, so it runs alone in a second run. The banks start at the centre tone's steady state with .ic, from a fit to the extracted filter's banks, and benches/measure.tcl takes each tone's phasor over a window of whole periods. bw_mhz interpolates the inverse power gain against the squared offset from the peak tone, which is exact for a single pole. The clock bench measures at the switch gates, at half of vdd_drv and at 0.4 V, from the solver's own time points.
+
+### Forms
+
+The [vars] entry form chooses benches/form_short.sp or benches/form_long.sp, and with them signoff/festoon.short.toml or signoff/festoon.long.toml. Each form budgets its runs by count, in periods of f_LO and in time points. A post script fails a run that took more time points than its budget.
+
+| form | filter at 200 MHz | filter at 100 MHz | clock | centre | benches in signoff run |
+|---|---|---|---|---|---|
+| short, CI | 5 periods to settle, 2 measured, 2000 points | 3 and 1, 1500 points | 1 and 1, 800 points | 2 and 1, 600 points | filter |
+| long, datasheet | 8 and 20 with the band's tones, 8000 points | 6 and 4 in each of two runs, 3000 points | 2 and 2, 1500 points | 6 and 2, 1200 points | filter, clock, centre |
+
+The short form prints no bw_mhz and no atten_db at 100 MHz, so the bandwidth and attenuation_lo100 rows are measured in the long form only. Run it with `signoff run signoff/festoon.toml -D form=long`.
+
+### Checks of the measurements
+
+tests/bench_measure_test.tcl covers each measurement of benches/measure.tcl with cases just past each limit, unequal values in both orders and missing or garbled input. tests/bench_decks_test.tcl runs the three decks themselves with stand-ins for the blocks and compares their figures with hand values. A 50 ohm divider in place of the filter gives il_db 3.522 dB and s11_db -9.542 dB. A parallel tank on 30 ohm gives bw_mhz 25 and the tank's own il_db, s11_db and atten_db. Ideal pulses in place of the switch row give gap_ps, gap_threshold_ps, duty_pct and, from a 1 kohm load, power_mw 3.24. One miss stays listed: when the response's peak lies between two tones, the greatest tone stands for it and the width reads wide, by 2.0 MHz for a peak 3 MHz off centre.
+
+### Runs against CI's budget
+
+A whole `signoff run` in the short form holds 8 bench runs, the filter bench at four corners and both LOs, beside DRC, LVS and extraction of the nine cells and the two layout faults ring_gap and missing_mim. On an eight-core machine at commit ebcb51b, with six cores given to signoff and two to other simulations, the drawn checks took 4 min, the 8 filter runs 7.5 min and the faults 21 min. The two faults switch_fifth and overlap_or took most of the faults' time, because signoff runs a fault's 4 and 8 filter runs one after another, about 3 minutes each. Both now stay out of the configuration until the rows they name are met (signoff/pending).
+
+A filter run costs about 30 s to read and expand the extracted netlist, of 62,977 resistors and about 2,000 kit devices, and about 3 s a simulated nanosecond at 200 MHz. A clock run costs about 80 s. The long form's 96 runs, 8 filter, 48 clock and 40 centre, come to about 3.5 hours of one core, and CI's 2 cores hold 2 hours, so CI runs the short form and the datasheet's figures come from the long form. This is the change of plan that the architecture asks for when a run cannot average 25 s.
 
 ## Checks
 
