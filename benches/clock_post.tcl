@@ -41,14 +41,23 @@ proc clock::figures {folder} {
         lappend phases [list $times $column]
     }
 
-    # power, gaps and duties
+    # power and duties
     set power [measure::mean_power $times [lindex $columns 8] $vdd $flo]
-    set figures [list power_mw [expr {$power * 1e3}] \
-        gap_ps [expr {[measure::least_gap $phases [expr {$vdd / 2.0}] $period] * 1e12}] \
-        gap_threshold_ps [expr {[measure::least_gap $phases $threshold_v $period] * 1e12}]]
+    set figures [list power_mw [expr {$power * 1e3}]]
     foreach phase $phases {
         lassign $phase phase_times values
         lappend figures duty_pct [expr {100.0 * [measure::duty $phase_times $values [expr {$vdd / 2.0}] $flo]}]
+    }
+
+    # gaps
+    # Leave out a gap whose phases never cross its level, and say why, so that
+    # its rows read as not measured while the power and the duties still count.
+    foreach {name level} [list gap_ps [expr {$vdd / 2.0}] gap_threshold_ps $threshold_v] {
+        if {[catch {measure::least_gap $phases $level $period} gap]} {
+            puts stderr "clock_post: no $name: $gap"
+        } else {
+            lappend figures $name [expr {$gap * 1e12}]
+        }
     }
     return $figures
 }

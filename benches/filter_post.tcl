@@ -1,7 +1,8 @@
 # Filter bench figures
 
 # Reads the runs that benches/filter.sp or benches/centre.sp wrote in a run
-# folder and prints their figures as name = value:
+# folder and prints their figures as name = value. power_mw is the mean power
+# from vdd_drv over the window, for the comparison with the clock bench.
 #   tclsh benches/filter_post.tcl [folder]
 # The folder defaults to $SIGNOFF_DIR.
 
@@ -13,16 +14,16 @@ namespace eval filter {}
 proc filter::tone_phasors {path flo offsets window} {
     set table [measure::read_table $path]
     set columns {}
-    foreach name {v(src) v(rf_in) v(rf_out) i(bsource)} {
+    foreach name {v(src) v(rf_in) v(rf_out) i(bsource) i(vdrive)} {
         lappend columns [measure::column $table $name]
     }
     lassign $window start stop
     lassign [measure::window [measure::column $table time] $columns $start $stop] times columns
-    lassign $columns source input output
+    lassign $columns source input output bsource drive
 
     # take the current into rf_in, against ngspice's sense for the source
     set current {}
-    foreach value [lindex $columns 3] {
+    foreach value $bsource {
         lappend current [expr {-$value}]
     }
 
@@ -35,7 +36,7 @@ proc filter::tone_phasors {path flo offsets window} {
             current [measure::phasor $times $current $frequency] \
             output [measure::phasor $times $output $frequency]]
     }
-    return $tones
+    return [list $tones $times $drive]
 }
 
 # Every figure of a run folder, as a list of names and values
@@ -58,7 +59,10 @@ proc filter::figures {folder} {
         }
         set offsets [dict get $plan tones_$run]
         measure::within_budget $plan points_$run
-        set found [tone_phasors [file join $folder filter_$run.txt] $flo $offsets $window]
+        lassign [tone_phasors [file join $folder filter_$run.txt] $flo $offsets $window] found times drive
+        if {$run eq "together"} {
+            set power [measure::mean_power $times $drive [measure::plan_value $plan vdd] $flo]
+        }
         dict for {offset phasors} $found {
             if {[dict exists $tones $offset]} {
                 error "the tone at offset $offset Hz is in two runs"
@@ -69,13 +73,17 @@ proc filter::figures {folder} {
     if {![dict exists $tones 0]} {
         error "no run carries the tone at f_LO"
     }
+    if {![info exists power]} {
+        error "the plan has no run of the tones together"
+    }
 
     # figures at f_LO
     set centre [dict get $tones 0]
     set figures [list \
         il_db [measure::insertion_loss_db [dict get $centre output] [dict get $centre source]] \
         s11_db [measure::reflection_db [dict get $centre input] [dict get $centre current]] \
-        gain_db [measure::gain_db [dict get $centre output] [dict get $centre source]]]
+        gain_db [measure::gain_db [dict get $centre output] [dict get $centre source]] \
+        power_mw [expr {$power * 1e3}]]
 
     # attenuation at f_LO + 100 MHz
     set far 1e8
@@ -100,8 +108,14 @@ proc filter::figures {folder} {
             lappend gains [measure::gain_db [dict get $tone output] [dict get $tone source]]
         }
     }
+    # Leave out a band whose edge lies beyond the tones, and say why, so that
+    # the bandwidth row reads as not measured while the other figures count.
     if {[llength $offsets] >= 3} {
-        lappend figures bw_mhz [measure::bandwidth $offsets $gains]
+        if {[catch {measure::bandwidth $offsets $gains} width]} {
+            puts stderr "filter_post: no bw_mhz: $width"
+        } else {
+            lappend figures bw_mhz $width
+        }
     }
     return $figures
 }

@@ -10,7 +10,7 @@
 .param point_budget = {flo < 150e6 ? 3000 : 8000}
 .param far_alone = 1
 .param centre_settle_periods = 6
-.param centre_point_budget = 1200
+.param centre_point_budget = 1600
 .param centre_window_periods = 2
 .param clock_settle_periods = 2
 .param clock_window_periods = 2

@@ -16,15 +16,15 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R1. The pulse gate waited for the previous pulse, so each pulse lost one gate delay. At 200 MHz the duty fell to 10.5 % at tt and 5 to 8 % at slow, and 75 ps of dead time dropped the attenuation at slow_lowrc from 13.0 to 10.2 dB.
      - serious
      - Pulse k is formed from tap k through an inverter and from tap k+1 directly, with no wait on pulse k-1, so the fall of pulse k and the rise of pulse k+1 come from the same edge of tap k+1 (netlist/phase_driver.spice).
-     - The sizing study's phase deck and its second simulation measure the gap and the duty on that phase driver (``make sizing``, doc/sizing.md, Dead time). The filter's benches are not built yet.
+     - The sizing study's phase deck and its second simulation measure the gap and the duty on that phase driver (``make sizing``, doc/sizing.md, Dead time). The clock bench measures them at the extracted switch row's gates (benches/clock.sp, long form, README Benches).
    * - R2. The overlap was measured at 0.4 V. A 0.4 V gap needs 60 to 70 ps of dead time at half supply with slow-corner edges, which alone costs more than the attenuation margin.
      - serious
      - The binding no_overlap row measures at half supply. The 0.4 V gap is the stretch row no_overlap_threshold.
-     - The sizing study's phase deck prints the gap at half the rail and at 0.4 V apart (doc/sizing.md, Dead time). The clock bench, which measures at half supply, is not built yet.
+     - The clock bench prints gap_ps at half of vdd_drv and gap_threshold_ps at 0.4 V, at the extracted switch row's gates, and tests/bench_decks_test.tcl checks both against hand values on ideal pulses. In ``signoff sim signoff/festoon.toml clock -D form=long`` at commit ebcb51b the gap at tt is 76 ps at 100 MHz and 97 ps at 200 MHz at half supply, and -108 and -77 ps at 0.4 V.
    * - R3. Sizing and stand-in pulses were ideal, so a row met in the filter's work could turn red when the real clock generator lands.
      - serious
      - The study and the stand-in pulses use the worst waveform of the clock generator's budget, and the clock generator is held to that budget.
-     - The sizing study drives its schematic filter with the eight phase drivers, each tap through the tap buffer cell from vdd, with the largest spacing excess on the wrap spacing at slow and slow_lowrc (``make sizing``, doc/sizing.md, Nearest point). The filter's benches with bench taps are not built yet.
+     - The sizing study drives its schematic filter with the eight phase drivers, each tap through the tap buffer cell from vdd, with the largest spacing excess on the wrap spacing at slow and slow_lowrc (``make sizing``, doc/sizing.md, Nearest point). The filter bench drives the extracted filter's tap pins from bench taps at the budget's edges and spacing excess (benches/bench_taps.sp), in ``signoff run`` in CI.
    * - R4. No window between clock power and attenuation. Eight 160 um switches with three-stage drivers drew 1.9 to 2.05 mW at fast, while the attenuation at slow_lowrc needs about 150 um or more at r_in = 20 ohm.
      - serious
      - clock_power is read on vdd_drv, the whole generator is the stretch row clock_total_power, r_in may rise to 30 ohm, each driver's last stage sits beside its switch, and the study simulates the drivers' power at fast.
@@ -32,7 +32,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R5. switch_fifth could never flip the attenuation row, because the row also covered LO = 100 MHz, where the clean design fails it by analysis.
      - serious
      - The row is split into attenuation at 200 MHz and attenuation_lo100, both binding. switch_fifth names attenuation.
-     - The two rows stand in signoff/festoon.limits.toml. The fault switch_fifth is not built yet.
+     - The two rows stand in signoff/festoon.limits.toml. tests/faults/switch_fifth.patch cuts the switch leaf to a fifth in layout and schematic and passes drc and lvs. In ``signoff run`` with it at commit ebcb51b the attenuation at 200 MHz fell from 5.49 to 3.76 dB at slow_lowrc. The clean filter misses the row, so signoff cannot count the fault as caught yet, and it stays out of the configuration with a pending row.
    * - R6. The DLL could stick at its shortest delay or lock at two periods, and no binding bench started from reset.
      - serious
      - The detector is armed by the first tap 8 edge after reset, a harmonic-lock detector resets the loop, a LO change needs a reset, and the binding row lock_from_reset releases reset at four points of the clk_in period.
@@ -48,11 +48,11 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R9. CI could not fit 60 minutes. About 140 bench runs at 3 minutes each came to 210 minutes on two cores.
      - serious
      - The clock, lock and jitter benches run on the clock generator loaded by the extracted switch row, 40 Monte Carlo samples serve two rows, the noise bench runs at tt with bench pulses, and each bench is budgeted by count.
-     - Not covered yet. The benches are not built.
+     - The filter, centre and clock benches are budgeted by count, in periods and time points, with a short form for CI and a long form for the datasheet (README, Benches). A run costs about 30 s before its first time step and 3 s a simulated nanosecond, so CI runs the short form's 8 filter runs, and the clock and centre benches run in the long form.
    * - S1. The clock rows were measured without the phase wires inside the filter. About 150 um of wire a phase adds about 30 fF, or 0.18 mW at fast and 200 MHz, and unequal wire delays move the gap at the real gates.
      - serious
      - The clock benches measure at the switch gates, with the wiring between driver and gate extracted.
-     - The sizing study loads each gate with the wire along its switch and each tap with a wire of half the row. The first study's driver deck loaded each phase with 48.0 fF of extracted metal2, 0.29 mW at fast and 200 MHz (doc/sizing.md as commit 3ab0ec9 holds it). The clock bench at the switch gates is not built yet.
+     - The sizing study loads each gate with the wire along its switch and each tap with a wire of half the row. The first study's driver deck loaded each phase with 48.0 fF of extracted metal2, 0.29 mW at fast and 200 MHz (doc/sizing.md as commit 3ab0ec9 holds it). The clock bench measures at the gates of the extracted switch row, whose wiring between driver and gate is extracted with resistance (benches/clock.sp, long form).
    * - S2. The last driver stages could not sit beside the switches, because the switches lie inside the filter's closed ring and the filter had no vdd_drv port.
      - serious
      - The filter holds a phase driver against each switch and has a vdd_drv port.
@@ -60,7 +60,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R10. The gap is the difference of two unlike delays, so it moves with corner and mismatch. A gap of 10 ps at fast becomes 20 to 30 ps at slow, and a delay mismatch of 1 to 2 % gives a gap sigma of 4 to 8 ps.
      - serious
      - The phase driver is sized for equal rise and fall delay at half supply into the switch, the dead time comes from one deliberate element, and the study carries it as a range.
-     - The sizing study matches each switch driver's rise and fall delays at slow and at fast by its last stage's pfet finger, within 5 %, and carries the dead time as a range over the corners, both LOs and 40 mismatch samples (``make sizing``, doc/sizing.md, Dead time and Phase driver). tests/driver_test.tcl covers the range, the matching and the walls. The 320 gaps of the Monte Carlo on the extracted filter are not built yet.
+     - The sizing study matches each switch driver's rise and fall delays at slow and at fast by its last stage's pfet finger, within 5 %, and carries the dead time as a range over the corners, both LOs and 40 mismatch samples (``make sizing``, doc/sizing.md, Dead time and Phase driver). tests/driver_test.tcl covers the range, the matching and the walls. The clock bench's 40 mismatch samples at tt on the extracted switch row give the gap under mismatch in the long form (README, Benches). They do not run in CI.
    * - R11. The trial driver's power was quoted at a width that its own edges cannot use, so W rises to 158 to 167 um and the power to about 1.8 to 2.1 mW.
      - serious
      - The study evaluates each driver at the width that its own slow edges and the largest dead time need, and quotes the power there. A regulated gate swing at fast is the next attempt.
@@ -68,7 +68,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R12. Ideal bench taps hide the tap wires' unequal loads. Tap wires of 35 to 240 um load a real tap buffer with 6 to 42 fF, and about 25 ps of extra spacing gives 12.8 % duty at 200 MHz.
      - serious
      - Every tap wire has the same length and load, the switches stand in a folded order, the tap budget is set at the filter's pins under that load, and each bench tap drives its pin through the tap buffer cell from vdd.
-     - The sizing study feeds every tap through the tap buffer cell from vdd into a wire of one length, and params/clock_budget.tcl gives the tap edges at the pins under that load. switch_row stands its switches in the order 0, 7, 1, 6, 2, 5, 3, 4 and gives every tap the same drawn length, riser, track and drops together. tests/switch_row_test.tcl checks the order and the equal lengths, and doc/wiring.md gives each tap wire's extracted capacitance. The bench taps are not built yet.
+     - The sizing study feeds every tap through the tap buffer cell from vdd into a wire of one length, and params/clock_budget.tcl gives the tap edges at the pins under that load. switch_row stands its switches in the order 0, 7, 1, 6, 2, 5, 3, 4 and gives every tap the same drawn length, riser, track and drops together. tests/switch_row_test.tcl checks the order and the equal lengths, and doc/wiring.md gives each tap wire's extracted capacitance. benches/bench_taps.sp drives each tap pin through the tap buffer cell from vdd, and the filter bench runs on the extracted filter with it at every corner in ``signoff run`` in CI.
    * - R13. The dead-time floor was set for 200 MHz alone. At 100 MHz, 13 ps from the loop and 12.5 ps of cell error give a pulse of 12.65 %, which fails duty and lock_from_reset.
      - serious
      - The floor covers the wrap spacing at both LOs. Tap 0 comes from a delay cell through the same buffer as the others, the line has a dummy cell at each end, the detector's load is repeated on every tap, and the pump's currents are matched.

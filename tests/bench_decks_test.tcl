@@ -112,6 +112,7 @@ foreach flo {100e6 200e6} {
     set figures [filter::figures [deck_folder divider_$flo filter.sp $divider $flo short]]
     record "divider at $flo: il_db is 3.522" [near [figure $figures il_db] 3.5218 0.002]
     record "divider at $flo: s11_db is -9.542" [near [figure $figures s11_db] -9.5424 0.002]
+    record "divider at $flo: 1 kohm on vdd_drv draws 3.24 mW" [near [figure $figures power_mw] 3.24 1e-4]
     if {$flo == 200e6} {
         record "divider at $flo: a flat response attenuates nothing" [near [figure $figures atten_db] 0.0 0.002]
     }
@@ -121,6 +122,11 @@ foreach flo {100e6 200e6} {
 set figures [filter::figures [deck_folder divider_long_100e6 filter.sp $divider 100e6 long]]
 record "divider at 100e6 in the long form: il_db is 3.522" [near [figure $figures il_db] 3.5218 0.002]
 record "divider at 100e6 in the long form: the second harmonic's run attenuates nothing" [near [figure $figures atten_db] 0.0 0.002]
+# A flat response has no band edge among the long form's tones, so bw_mhz is
+# left out while the other figures still count.
+set figures [filter::figures [deck_folder divider_long_200e6 filter.sp $divider 200e6 long]]
+record "divider at 200e6 in the long form: il_db is 3.522" [near [figure $figures il_db] 3.5218 0.002]
+fails "divider at 200e6 in the long form: no bw_mhz is printed" "no figure bw_mhz" {figure $figures bw_mhz}
 set figures [filter::figures [deck_folder divider_centre centre.sp $divider 200e6 short]]
 record "divider in the centre bench: gain_db is -3.522" [near [figure $figures gain_db] -3.5218 0.002]
 
@@ -172,6 +178,16 @@ record "pulses: eight duties are printed" [expr {[llength $duties] == 8}]
 record "pulses: duty of gate 0 is 10.5 %" [near [lindex $duties 0] 10.5 0.05]
 record "pulses: duty of gate 3 is 11.1 %" [near [lindex $duties 3] 11.1 0.05]
 
+puts "gates that never reach half supply"
+# The same pulses at 0.8 V reach 0.4 V but never 0.9 V: gap_ps is left out and
+# the duty at 0.9 V is 0, while the power and the 0.4 V gap still count.
+set low [string map {"pulse(0 1.8 " "pulse(0 0.8 "} $row]
+set figures [clock::figures [deck_folder low_pulses clock.sp $low 200e6 short]]
+record "low pulses: power_mw is still 3.24" [near [figure $figures power_mw] 3.24 1e-4]
+record "low pulses: the duty at 0.9 V is 0" [near [lindex [figure $figures duty_pct] 0] 0.0 1e-9]
+fails "low pulses: no gap_ps is printed" "no figure gap_ps" {figure $figures gap_ps}
+record "low pulses: the gap at 0.4 V is printed" [expr {![catch {figure $figures gap_threshold_ps}]}]
+
 puts "broken runs"
 set broken [file join $scratch broken]
 file mkdir $broken
@@ -185,19 +201,19 @@ proc plan {name text} {
 }
 
 fails "a run without its plan" "cannot be read" {filter::figures $broken}
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 900\ntones_together 0"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 900\ntones_together 0"
 fails "a run without its data" "cannot be read" {filter::figures $broken}
 file copy -force [file join $scratch divider_200e6 filter_together.txt] [file join $broken filter_together.txt]
 record "the divider's run read again gives its figures" [near [figure [filter::figures $broken] il_db] 3.5218 0.002]
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 2001\ntones_together 0"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 2001\ntones_together 0"
 fails "a run one time point over its budget" "over its budget of 2000" {filter::figures $broken}
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 2000\ntones_together 0"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 2000\ntones_together 0"
 record "a run on its budget" [expr {![catch {filter::figures $broken}]}]
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9\npoints_together 900\ntones_together 0"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9\npoints_together 900\ntones_together 0"
 fails "a filter plan with half a window" "two times" {filter::figures $broken}
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 900\ntones_together 1e8"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9 35e-9\npoints_together 900\ntones_together 1e8"
 fails "a plan without the tone at f_LO" "no run carries the tone at f_LO" {filter::figures $broken}
-plan filter_plan.txt "flo 2e8\npoint_budget 2000\nwindow 25e-9 35e-9\ntones_together 0"
+plan filter_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 2000\nwindow 25e-9 35e-9\ntones_together 0"
 fails "a plan without the run's count of time points" "has no points_together" {filter::figures $broken}
 
 plan clock_plan.txt "flo 2e8\nvdd 1.8\npoint_budget 800\npoints 300\nwindow 5e-9"

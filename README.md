@@ -100,7 +100,7 @@ The benches in benches/ are ngspice decks that `signoff run` simulates on the ex
 
 | bench | instantiates | prints | rows |
 |---|---|---|---|
-| filter | npath_filter, 50 ohm source and load | il_db, s11_db, gain_db, atten_db, bw_mhz | il, s11, bandwidth, attenuation, attenuation_lo100 |
+| filter | npath_filter, 50 ohm source and load | il_db, s11_db, gain_db, atten_db, bw_mhz, power_mw | il, s11, bandwidth, attenuation, attenuation_lo100 |
 | centre | npath_filter, one tone at f_LO | gain_db | gain_spread |
 | clock | switch_row, drains on 30 ohm and a 47.6 pF bank on each source | power_mw, gap_ps, gap_threshold_ps, duty_pct | clock_power, no_overlap, no_overlap_mc, duty, no_overlap_threshold |
 
@@ -113,13 +113,37 @@ The [vars] entry form chooses benches/form_short.sp or benches/form_long.sp, and
 | form | filter at 200 MHz | filter at 100 MHz | clock | centre | benches in signoff run |
 |---|---|---|---|---|---|
 | short, CI | 5 periods to settle, 2 measured, 2000 points | 3 and 1, 1500 points | 1 and 1, 800 points | 2 and 1, 600 points | filter |
-| long, datasheet | 8 and 20 with the band's tones, 8000 points | 6 and 4 in each of two runs, 3000 points | 2 and 2, 1500 points | 6 and 2, 1200 points | filter, clock, centre |
+| long, datasheet | 8 and 20 with the band's tones, 8000 points | 6 and 4 in each of two runs, 3000 points | 2 and 2, 1500 points | 6 and 2, 1600 points | filter, clock, centre |
 
 The short form prints no bw_mhz and no atten_db at 100 MHz, so the bandwidth and attenuation_lo100 rows are measured in the long form only. Run it with `signoff run signoff/festoon.toml -D form=long`.
 
 ### Checks of the measurements
 
 tests/bench_measure_test.tcl covers each measurement of benches/measure.tcl with cases just past each limit, unequal values in both orders and missing or garbled input. tests/bench_decks_test.tcl runs the three decks themselves with stand-ins for the blocks and compares their figures with hand values. A 50 ohm divider in place of the filter gives il_db 3.522 dB and s11_db -9.542 dB. A parallel tank on 30 ohm gives bw_mhz 25 and the tank's own il_db, s11_db and atten_db. Ideal pulses in place of the switch row give gap_ps, gap_threshold_ps, duty_pct and, from a 1 kohm load, power_mw 3.24. One miss stays listed: when the response's peak lies between two tones, the greatest tone stands for it and the width reads wide, by 2.0 MHz for a peak 3 MHz off centre.
+
+### Results
+
+The short form's figures come from `.ci/run` on a clean clone of commit d52d9cf, the long form's from `signoff sim signoff/festoon.toml filter -D form=long` and `... clock -D form=long` on the netlists that `signoff run` extracted at commit ebcb51b. The long form's fast run at 200 MHz and the clock bench's fast and sample-8 runs were read again by the post scripts of this commit, which leave out a figure they cannot measure and keep the others. All figures are at 200 MHz unless the column says 100 MHz.
+
+| corner | il_db short | il_db long | il_db long, 100 MHz | s11_db long, worst LO | atten_db short | atten_db long | atten_db long, 100 MHz | bw_mhz long |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.90 | 2.98 | 2.67 | -13.48 | 8.65 | 8.44 | 1.18 | 23.66 |
+| slow | 3.12 | 3.30 | 2.87 | -12.45 | 5.55 | 5.30 | 1.15 | 24.72 |
+| slow_lowrc | 2.55 | 2.60 | 2.34 | -13.85 | 5.49 | 5.41 | 1.09 | 29.67 |
+| fast | 1.95 | 1.98 | 2.06 | -13.26 | 0.30 | 0.27 | 0.68 | no edge within 40 MHz |
+
+| corner | power_mw | gap_ps, 100 and 200 MHz | gap_threshold_ps, 100 and 200 MHz | duty_pct at 200 MHz | duty_pct at 100 MHz |
+|---|---|---|---|---|---|
+| tt | 2.62 | 76, 97 | -108, -77 | 8.95 to 10.87 | 11.15 to 11.99 |
+| slow | 1.77 | 112, 184 | -83, -7 | 6.62 to 9.31 | 10.67 to 11.71 |
+| slow_lowrc | 1.79 | 112, 184 | -83, -7 | 6.62 to 9.31 | 10.66 to 11.71 |
+| fast | 0.43 | none, no gate reaches 0.975 V | none at 200 MHz, 363 at 100 MHz | 0 | 0 |
+
+The 40 mismatch samples at tt and 200 MHz give gaps of 86 to 296 ps in 39 samples. In sample 8 no gate reaches half supply. At fast the pulse gates on the regulator's low rail form no pulse, as the fourth review found (R15), so the switches hardly close and the filter passes f_LO + 100 MHz. Elsewhere the rail sags along the switch row, which shortens the pulses at 200 MHz.
+
+The centre bench's 40 samples at tt overran the long form's first budget of 1,200 time points by about 2 %, so they printed nothing, and the budget is now 1,600. Read by hand from those runs with the larger budget, the gain at f_LO spreads from -2.85 to -2.25 dB with a sigma of 0.101 dB, against the stretch row's 0.1 dB.
+
+The short form reads the insertion loss up to 0.18 dB low and the attenuation up to 0.25 dB high against the long form, because its banks have settled for fewer periods. The filter bench's vdd_drv power at tt and 200 MHz, 2.61 mW in the long form, agrees with the clock bench's 2.62 mW on the switch row alone within 0.4 %. That is the one comparison of the two benches so far. The filter bench does not yet probe the gates, because ngspice refuses a probe of a net named with brackets.
 
 ### Runs against CI's budget
 

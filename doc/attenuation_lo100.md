@@ -10,16 +10,16 @@ At the design's D = 1/8 that ratio is 0.85, so the filter presents nearly the sa
 
 ## Attempts
 
-Each attempt moves the late input of every pulse gate in the schematic switch row from tap k + 1 to tap k + span, so that pulse k is high from tap k rising to tap k + span rising, a share of span / 8 of the period. `bash benches/lo100_attempts.sh tt slow_lowrc` writes each attempt's schematics and runs the filter bench's long form on the schematic filter at tt and slow_lowrc, at both LOs. The table gives the figures that it printed in this project's working tree before the benches were committed. The design is span 1.
+Each attempt moves the late input of every pulse gate in the schematic switch row from tap k + 1 to tap k + span, so that pulse k is high from tap k rising to tap k + span rising, a share of span / 8 of the period. `bash benches/lo100_attempts.sh tt slow_lowrc` writes each attempt's schematics and runs the filter bench's long form on the schematic filter at tt and slow_lowrc, at both LOs. The table gives the figures that it printed at commit d52d9cf with the long form's band tones kept out of the 100 MHz runs, as the next commit has them. The design is span 1.
 
 | span | duty | tt atten_db at 100 MHz | slow_lowrc atten_db at 100 MHz | tt il_db at 100 MHz | slow_lowrc il_db at 100 MHz |
 |---|---|---|---|---|---|
-| 1, the design | 12.5 % | 1.26 | 1.00 | 2.23 | 1.97 |
-| 2, attempt 1 | 25 % | 8.04 | 7.02 | 6.82 | 5.99 |
-| 3, attempt 2 | 37.5 % | 6.59 | 6.32 | 11.83 | 10.54 |
-| 4, attempt 3 | 50 % | 3.58 | 3.72 | 15.23 | 13.77 |
+| 1, the design | 12.5 % | 1.24 | 1.02 | 2.24 | 1.98 |
+| 2, attempt 1 | 25 % | 8.05 | 7.02 | 6.82 | 5.99 |
+| 3, attempt 2 | 37.5 % | 6.60 | 6.31 | 11.82 | 10.54 |
+| 4, attempt 3 | 50 % | 3.59 | 3.72 | 15.22 | 13.77 |
 
-The best figure is attempt 1, 7.02 dB at slow_lowrc, which still misses the row by 5 dB and breaks the insertion loss row by 3 dB. Attempt 3 should null the second harmonic in the ideal, but with four banks on at once the fundamental's path loses as much as the second harmonic's, so the attenuation falls again. In every attempt the band at 200 MHz grew wider than the bench's farthest tones at 40 MHz, so no bandwidth was printed there.
+The best figure is attempt 1, 7.02 dB at slow_lowrc, which still misses the row by 5 dB and breaks the insertion loss row by 3 dB. Attempt 3 should null the second harmonic in the ideal, but with four banks on at once the fundamental's path loses as much as the second harmonic's, so the attenuation falls again. At 200 MHz every attempt costs the main row more than it gains: attempt 1 adds 6.1 dB of insertion loss at slow_lowrc and keeps 8.8 dB of attenuation, against 12.3 dB for the design, and its band grows wider than the bench's farthest tones at 40 MHz.
 
 ## What is left
 
