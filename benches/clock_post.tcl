@@ -63,19 +63,5 @@ proc clock::figures {folder} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "clock_post.tcl"} {
-    if {[llength $argv] >= 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "clock_post: give a run folder or set SIGNOFF_DIR"
-        exit 1
-    }
-    if {[catch {clock::figures $folder} figures]} {
-        puts stderr "clock_post: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::post clock_post clock::figures $argv
 }

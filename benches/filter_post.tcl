@@ -121,19 +121,5 @@ proc filter::figures {folder} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "filter_post.tcl"} {
-    if {[llength $argv] >= 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "filter_post: give a run folder or set SIGNOFF_DIR"
-        exit 1
-    }
-    if {[catch {filter::figures $folder} figures]} {
-        puts stderr "filter_post: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::post filter_post filter::figures $argv
 }

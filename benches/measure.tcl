@@ -438,3 +438,23 @@ proc measure::mean_power {times currents voltage frequency} {
     # ngspice's branch current flows into the source's positive node
     return [expr {-$voltage * $charge / $span}]
 }
+
+# Print a post script's figures for the run folder in argv or $SIGNOFF_DIR
+proc measure::post {name figures_command argv} {
+    global env
+    if {[llength $argv] >= 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "$name: give a run folder or set SIGNOFF_DIR"
+        exit 1
+    }
+    if {[catch {{*}$figures_command $folder} figures]} {
+        puts stderr "$name: $figures"
+        exit 1
+    }
+    foreach {figure value} $figures {
+        puts [format "%s = %.6g" $figure $value]
+    }
+}
