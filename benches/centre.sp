@@ -10,11 +10,7 @@ Centre bench
 .include $ROOT/benches/bench_taps.sp
 
 * settings
-* The start is the filter bench's, fitted to the extracted filter's banks.
 .param amplitude = 0.05
-.param start_scale = 0.39
-.param start_offset = -0.002
-.param start_phase = {flo < 150e6 ? (vdd < 1.7 ? 0.26 : (vdd > 1.9 ? 0.07 : 0.13)) : (vdd < 1.7 ? 0.77 : (vdd > 1.9 ? 0.36 : 0.42))}
 .csparam flo_hz = {flo}
 .csparam supply = {vdd}
 .csparam tone_amplitude = {amplitude}
@@ -37,14 +33,7 @@ Xdut rf_in rf_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bb0 bb1 bb2 bb3 bb4 bb
 Rload rf_out 0 50
 
 * start
-.ic v(bb0) = {start_offset + start_scale * amplitude * cos(start_phase + 0 * 0.7853981634)}
-.ic v(bb1) = {start_offset + start_scale * amplitude * cos(start_phase + 1 * 0.7853981634)}
-.ic v(bb2) = {start_offset + start_scale * amplitude * cos(start_phase + 2 * 0.7853981634)}
-.ic v(bb3) = {start_offset + start_scale * amplitude * cos(start_phase + 3 * 0.7853981634)}
-.ic v(bb4) = {start_offset + start_scale * amplitude * cos(start_phase + 4 * 0.7853981634)}
-.ic v(bb5) = {start_offset + start_scale * amplitude * cos(start_phase + 5 * 0.7853981634)}
-.ic v(bb6) = {start_offset + start_scale * amplitude * cos(start_phase + 6 * 0.7853981634)}
-.ic v(bb7) = {start_offset + start_scale * amplitude * cos(start_phase + 7 * 0.7853981634)}
+.include $ROOT/benches/bank_start.sp
 
 .control
 set wr_singlescale

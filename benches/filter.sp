@@ -14,12 +14,6 @@ Filter bench
 
 * settings
 .param amplitude = 0.05
-* The start's scale, phase and offset were fitted to the banks of the extracted
-* filter after 20 periods of the tone at f_LO alone at tt and slow_lowrc, and
-* shifted from the schematic filter's fits after 60 periods at slow and fast.
-.param start_scale = 0.39
-.param start_offset = -0.002
-.param start_phase = {flo < 150e6 ? (vdd < 1.7 ? 0.26 : (vdd > 1.9 ? 0.07 : 0.13)) : (vdd < 1.7 ? 0.77 : (vdd > 1.9 ? 0.36 : 0.42))}
 .param far = {flo + 100e6}
 .param band1 = {flo + band_grid}
 .param band2 = {flo - 2 * band_grid}
@@ -61,16 +55,7 @@ Xdut rf_in rf_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bb0 bb1 bb2 bb3 bb4 bb
 Rload rf_out 0 50
 
 * start
-* Start each bank at its share of the centre tone in steady state, as the form's
-* fit gives it, so that only the other tones have to settle.
-.ic v(bb0) = {start_offset + start_scale * amplitude * cos(start_phase + 0 * 0.7853981634)}
-.ic v(bb1) = {start_offset + start_scale * amplitude * cos(start_phase + 1 * 0.7853981634)}
-.ic v(bb2) = {start_offset + start_scale * amplitude * cos(start_phase + 2 * 0.7853981634)}
-.ic v(bb3) = {start_offset + start_scale * amplitude * cos(start_phase + 3 * 0.7853981634)}
-.ic v(bb4) = {start_offset + start_scale * amplitude * cos(start_phase + 4 * 0.7853981634)}
-.ic v(bb5) = {start_offset + start_scale * amplitude * cos(start_phase + 5 * 0.7853981634)}
-.ic v(bb6) = {start_offset + start_scale * amplitude * cos(start_phase + 6 * 0.7853981634)}
-.ic v(bb7) = {start_offset + start_scale * amplitude * cos(start_phase + 7 * 0.7853981634)}
+.include $ROOT/benches/bank_start.sp
 
 .control
 set wr_singlescale

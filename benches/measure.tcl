@@ -165,17 +165,23 @@ proc measure::whole_periods {span frequency} {
     return [expr {round($periods)}]
 }
 
-# Peak phasor of one frequency over the whole span, as a real and an imaginary part
-proc measure::phasor {times values frequency} {
+# Span of samples that must hold a whole number of periods of a frequency
+proc measure::periodic_span {times values frequency} {
     if {[llength $times] != [llength $values]} {
         error "times and values differ in length"
     }
     if {[llength $times] < 2} {
         error "fewer than two samples"
     }
-    set start [lindex $times 0]
-    set span [expr {[lindex $times end] - $start}]
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
     whole_periods $span $frequency
+    return $span
+}
+
+# Peak phasor of one frequency over the whole span, as a real and an imaginary part
+proc measure::phasor {times values frequency} {
+    set span [periodic_span $times $values $frequency]
+    set start [lindex $times 0]
 
     # integrate by trapezoids
     set omega [expr {2.0 * acos(-1) * $frequency}]
@@ -384,14 +390,7 @@ proc measure::least_gap {phases level period} {
 # A waveform that never reaches the level has a duty of 0, and one that never
 # leaves it a duty of 1.
 proc measure::duty {times values level frequency} {
-    if {[llength $times] != [llength $values]} {
-        error "times and values differ in length"
-    }
-    if {[llength $times] < 2} {
-        error "fewer than two samples"
-    }
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    whole_periods $span $frequency
+    set span [periodic_span $times $values $frequency]
 
     # add up the time above the level, splitting each step at a crossing
     set high 0.0
@@ -420,11 +419,7 @@ proc measure::duty {times values level frequency} {
 
 # Mean power delivered by a source over the whole span, from ngspice's branch current
 proc measure::mean_power {times currents voltage frequency} {
-    if {[llength $times] != [llength $currents]} {
-        error "times and currents differ in length"
-    }
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    whole_periods $span $frequency
+    set span [periodic_span $times $currents $frequency]
     set charge 0.0
     set previous_time ""
     foreach time $times current $currents {

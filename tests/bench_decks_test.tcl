@@ -69,7 +69,7 @@ proc deck_folder {name deck block flo form {form_path ""}} {
     if {[string first $include $text] < 0} {
         error "$deck does not include the bench taps"
     }
-    set text [string map [list $include $stand_in_taps] $text]
+    set text [string map [list $include $stand_in_taps {$ROOT} $root] $text]
     set lines [split $text "\n"]
     if {$form_path eq ""} {
         set form_path [file join $root benches form_$form.sp]
