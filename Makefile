@@ -11,7 +11,7 @@ LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/le
 BLOCK_GDS = build/gds/switch_row.gds build/gds/npath_filter.gds
 BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all blocks test tests checks ring-check centroid-check wiring wiring-test signoff sizing switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check centroid-check wiring wiring-test signoff sizing attempt switch_driver swing_regulator clean
 
 all: $(LEAF_GDS) $(BLOCK_GDS)
 
@@ -46,6 +46,10 @@ swing_regulator:
 # sizing study, which writes params/ and doc/sizing.md
 sizing: all
 	tclsh sizing/sizing.tcl study
+
+# fourth attempt on clock power, which writes its section of doc/sizing.md
+attempt: all
+	tclsh sizing/sizing.tcl attempt
 
 # project tests
 tests: all

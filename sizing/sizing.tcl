@@ -9,6 +9,7 @@ source [file join $here driver.tcl]
 source [file join $here study.tcl]
 source [file join $here regulator.tcl]
 source [file join $here report.tcl]
+source [file join $here attempt.tcl]
 set root [file dirname $here]
 set limits [file join $root signoff festoon.limits.toml]
 
@@ -173,13 +174,84 @@ proc command_study {} {
     study::log "wrote params/npath_filter.tcl, params/clock_budget.tcl and doc/sizing.md"
 }
 
+# Run the fourth attempt on clock power and write its section of doc/sizing.md
+proc command_attempt {} {
+    global limits root env
+    set spec [spec::read $limits]
+
+    # extract the drawn unit and a wire between neighbours
+    study::log "extracting the MiM unit and a wire between neighbours"
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    set rc [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $root sizing extract.tcl] </dev/null 2>@1} output]
+            || ![string match "*extract: wrote*" $output]} {
+        error "extraction failed: [lindex [regexp -inline {extract: FAIL[^\n]*} $output] 0]"
+    }
+    set wire_per_um [study::read_figure [file join $root build sizing phase_wire.txt] wire_ff_per_um]
+
+    # characterise the swing regulator and its spread
+    set regulator [regulator::characterise $spec $root]
+    set levels [regulator::levels $regulator]
+    set driver::levels $levels
+    set spread [regulator::spread $spec $root $regulator::samples]
+
+    # measure the devices at each rail
+    set geometry [study::geometry $root]
+    set devices [attempt::devices $spec $root $levels]
+    set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
+    set route [expr {$pitch * $wire_per_um * 1e-3}]
+    set lowrc [dict get $devices slow_lowrc ""]
+    set rin [expr {[dict get $lowrc unit_ohm] * $study::res_series / 12.0}]
+    set context [dict create geometry $geometry wire_ff_per_um $wire_per_um tap_entry_um $study::tap_entry_um \
+        thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
+
+    # choose the pulse gate and scan the candidates
+    set allocation [study::floor [study::floors 0.0]]
+    lassign [attempt::pulse_gates $spec $root $context $allocation $levels $spread] gates gate
+    set floor [dict get $gate floor]
+    lassign [attempt::scan $spec $root $context [dict get $gate gate] $levels $devices $route $floor] rows results
+    set best [attempt::least_power $rows]
+    set nearest [attempt::least_power $rows clock_power]
+    if {$nearest eq ""} {
+        set nearest [attempt::nearest $rows]
+    }
+    set choice [expr {$best ne "" ? $best : $nearest}]
+    if {$choice eq ""} {
+        attempt::write_doc $root $spec [dict create gates $gates gate $gate rows $rows regulator $regulator spread $spread \
+            levels $levels devices $devices]
+        error "no point of the fourth attempt meets the filter's walls; doc/sizing.md gives the map"
+    }
+    lassign $choice point level result
+    study::log "the fourth attempt chooses [attempt::label $point], W [dict get $point width_um] um, [dict get $point units] units, fast rail $level V, [format %.3f [dict get $result power]] mW at [dict get $result power_corner]"
+
+    # check the choice over both LOs, mismatch and the regulator's extremes
+    set check [attempt::check $spec $root $context $point $level $levels $spread]
+    set phases [dict create]
+    foreach name [dict keys [dict get $spec corners]] {
+        set at [attempt::level_at $name $level]
+        dict set phases $name [dict get $results [list [dict get $point width_um] [dict filter $point key tap_buffer inverter nor first_fingers last_fingers first_pfet_um last_pfet_um] $name $at 200e6]]
+    }
+    set filter [attempt::filter $spec $root $point $context $floor $phases]
+
+    # ripple of the rail under the chosen drivers' edges
+    set floors [study::floors [expr {$floor - $allocation}]]
+    set row [regulator::row $spec $root $point [attempt::entry $spec $check $level] $context $floors]
+
+    # write the results
+    attempt::write_doc $root $spec [dict create gates $gates gate $gate rows $rows regulator $regulator spread $spread \
+        levels $levels devices $devices point $point level $level result $result met [expr {$best ne ""}] \
+        check $check filter $filter phases $phases row $row results $results]
+    study::log "wrote the fourth attempt's section of doc/sizing.md"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set command [lindex $argv 0]
     if {[catch {
         switch -- $command {
             deck { command_deck [lrange $argv 1 end] }
             study { command_study }
-            default { error "usage: sizing.tcl study | deck CORNER DECK \[name=value ...\] -- figure ..." }
+            attempt { command_attempt }
+            default { error "usage: sizing.tcl study | attempt | deck CORNER DECK \[name=value ...\] -- figure ..." }
         }
     } message]} {
         puts stderr "sizing: $message"

@@ -7,7 +7,8 @@ Eight-path filter
 * switch driver's and the phase driver's schematics in build/sizing/, written
 * from the chosen sizes and cells or copied from netlist/. A first run drives
 * tones at f_LO + m * step together and a second run drives the tone at
-* f_LO + 100 MHz alone. The phase drivers run from the swing regulator's
+* f_LO + 100 MHz alone. The pulse gates and the switch drivers' first
+* stages run from vdd_drv, and the last stages from the swing regulator's
 * rail, which the run writes to rail.txt with the gates. A current of
 * load_ma, the phase drivers' mean, loads the rail at the operating point
 * and stops at the first step, so that the regulator starts near its loaded
@@ -98,14 +99,14 @@ Ctap6 tap6 0 {tap_wire_ff * 1e-15}
 Ctap7 tap7 0 {tap_wire_ff * 1e-15}
 
 * Phase drivers
-Xphase0 tap0 tap1 gate0 rail 0 phase_driver
-Xphase1 tap1 tap2 gate1 rail 0 phase_driver
-Xphase2 tap2 tap3 gate2 rail 0 phase_driver
-Xphase3 tap3 tap4 gate3 rail 0 phase_driver
-Xphase4 tap4 tap5 gate4 rail 0 phase_driver
-Xphase5 tap5 tap6 gate5 rail 0 phase_driver
-Xphase6 tap6 tap7 gate6 rail 0 phase_driver
-Xphase7 tap7 tap0 gate7 rail 0 phase_driver
+Xphase0 tap0 tap1 gate0 vdd_drv rail 0 phase_driver
+Xphase1 tap1 tap2 gate1 vdd_drv rail 0 phase_driver
+Xphase2 tap2 tap3 gate2 vdd_drv rail 0 phase_driver
+Xphase3 tap3 tap4 gate3 vdd_drv rail 0 phase_driver
+Xphase4 tap4 tap5 gate4 vdd_drv rail 0 phase_driver
+Xphase5 tap5 tap6 gate5 vdd_drv rail 0 phase_driver
+Xphase6 tap6 tap7 gate6 vdd_drv rail 0 phase_driver
+Xphase7 tap7 tap0 gate7 vdd_drv rail 0 phase_driver
 Cgate0 gate0 0 {gate_wire_ff * 1e-15}
 Cgate1 gate1 0 {gate_wire_ff * 1e-15}
 Cgate2 gate2 0 {gate_wire_ff * 1e-15}
@@ -195,11 +196,10 @@ alter @emulti[gain] = 1
 alter @efar[gain] = 0
 tran 20p $&end_time $&settle 20p
 
-* Take the phases at half the rail over the last two periods
+* Take the phases at half supply over the last two periods
 * Print them before linearize, which starts a plot without the gates.
 let t_phase = end_time - 2 / flo
-meas tran rail_mean avg v(rail) from=$&t_phase to=$&end_time
-let half = 0.5 * rail_mean
+let half = 0.5 * supply
 meas tran up0 when v(gate0)=$&half rise=1 td=$&t_phase
 meas tran down0 when v(gate0)=$&half fall=1 td=$&up0
 meas tran up1 when v(gate1)=$&half rise=1 td=$&up0

@@ -1,7 +1,8 @@
 Switch row
 
-* The eight phase drivers of the switch row on their regulated rail, each
-* driving its switch's gate, with no filter. Ideal taps with edges of
+* The eight phase drivers of the switch row, each driving its switch's
+* gate, with no filter. The pulse gates and the drivers' first stages run
+* from vdd_drv and the last stages from the regulated rail. Ideal taps with edges of
 * tap_edge drive the tap buffer cell from vdd, which drives a tap wire of
 * tap_wire_ff, and tap 0 comes spacing_ps late. With regulated at 1 the
 * swing regulator feeds the rail from vdd_drv, and with regulated at 0 an
@@ -59,14 +60,14 @@ Ctap6 tap6 0 {tap_wire_ff * 1e-15}
 Ctap7 tap7 0 {tap_wire_ff * 1e-15}
 
 * Phase drivers
-Xphase0 tap0 tap1 gate0 rail 0 phase_driver
-Xphase1 tap1 tap2 gate1 rail 0 phase_driver
-Xphase2 tap2 tap3 gate2 rail 0 phase_driver
-Xphase3 tap3 tap4 gate3 rail 0 phase_driver
-Xphase4 tap4 tap5 gate4 rail 0 phase_driver
-Xphase5 tap5 tap6 gate5 rail 0 phase_driver
-Xphase6 tap6 tap7 gate6 rail 0 phase_driver
-Xphase7 tap7 tap0 gate7 rail 0 phase_driver
+Xphase0 tap0 tap1 gate0 vdd_drv rail 0 phase_driver
+Xphase1 tap1 tap2 gate1 vdd_drv rail 0 phase_driver
+Xphase2 tap2 tap3 gate2 vdd_drv rail 0 phase_driver
+Xphase3 tap3 tap4 gate3 vdd_drv rail 0 phase_driver
+Xphase4 tap4 tap5 gate4 vdd_drv rail 0 phase_driver
+Xphase5 tap5 tap6 gate5 vdd_drv rail 0 phase_driver
+Xphase6 tap6 tap7 gate6 vdd_drv rail 0 phase_driver
+Xphase7 tap7 tap0 gate7 vdd_drv rail 0 phase_driver
 Cgate0 gate0 0 {gate_wire_ff * 1e-15}
 Cgate1 gate1 0 {gate_wire_ff * 1e-15}
 Cgate2 gate2 0 {gate_wire_ff * 1e-15}
@@ -94,9 +95,9 @@ let t_stop = periods / flo
 let t_from = t_stop - 2 / flo
 tran 2p $&t_stop 0 10p
 
-* phases at half the rail
+* phases at half supply
 meas tran rail_mean avg v(rail) from=$&t_from to=$&t_stop
-let half = 0.5 * rail_mean
+let half = 0.5 * supply
 meas tran up0 when v(gate0)=$&half rise=1 td=$&t_from
 meas tran down0 when v(gate0)=$&half fall=1 td=$&up0
 meas tran up1 when v(gate1)=$&half rise=1 td=$&up0

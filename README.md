@@ -167,7 +167,11 @@ sizing/sizing.tcl sizes the filter and its phase drivers against the walls of th
 
 `make sizing` runs the study, eight simulations at a time. On a clean clone of commit d343c5b on an eight-core machine, the first run took 52 min 44 s, and a repeat straight after it took 2 min 10 s, in which every one of its 2606 runs was kept and none simulated. Each kept run costs one sha1sum of its deck, settings and included project files, and most of the repeat goes into the study's own scans. It writes doc/sizing.md, and params/npath_filter.tcl and the clock generator's budget params/clock_budget.tcl when a point clears every wall but the clock power. The final second simulation runs on netlist/phase_driver.spice and netlist/switch_driver.spice, so the study stops with the differences when they do not hold the chosen pulse gate and driver. Then set the pulse gate's cells in netlist/phase_driver.spice, run `make switch_driver` and run `make sizing` again, which simulates only what changed. You can run one deck at one corner while you work:
 
-    tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=10 gate_v=1.6 -- ron_w
+    tclsh sizing/sizing.tcl deck slow sizing/decks/ron.sp width=20 gate_v=1.6 -- ron_w
+
+### Fourth attempt on clock power
+
+`make attempt` runs the fourth attempt on clock power, `tclsh sizing/sizing.tcl attempt`, and writes its section of doc/sizing.md. It runs the phase drivers on the split supply of sizing/decks/split.sp, where the pulse gate and the driver's first stage run from vdd_drv and only the last stage runs from the regulated rail. It chooses the pulse gate over every corner, both LOs, the regulator's extremes and mismatch at tt and fast, and scans the switch width, both stages, the last stage's pfet finger, 12 or 13 MiM units a path and the rail's level at fast. It measures every gap and duty at half supply. No point meets every wall, so it writes the nearest point and its checks, and it leaves params/ as it was. On an eight-core machine shared with other work, its runs were simulated in two steps, 20 min 24 s for a grid of two pfet fingers and five levels and 12 min 44 s more for the third finger and the sixth level, and a repeat with every run kept took 3 min 20 s. doc/sizing.md, The floor of clock power, gives the analysis that follows from it.
 
 A parameter whose value is a sky130_fd_sc_hd cell name takes the place of @NAME@ in the deck, and seed=N turns the kit's mismatch on with that seed. The runner keeps a finished run whose deck, settings and included project files are unchanged, so a repeated study simulates only what changed. It does not read the kit's model files into that record, so run `make clean` after the kit changes.
 
@@ -197,6 +201,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 | `make wiring` | reads the extracted filter's wiring into doc/wiring.md, after `make test` or `signoff run` |
 | `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
 | `make sizing` | runs the sizing study, eight simulations at a time |
+| `make attempt` | runs the fourth attempt on clock power and writes its section of doc/sizing.md |
 
 Nothing under build/ is committed.
 
