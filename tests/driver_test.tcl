@@ -7,6 +7,7 @@ foreach part {spec deck model area driver study report} {
 }
 set spec [spec::read [file join $root signoff festoon.limits.toml]]
 source [file join $root tests lib.tcl]
+source [file join $root layout tile switch_row.tcl]
 
 puts "run parameters"
 lassign [deck::split_params {width 10 inverter sky130_fd_sc_hd__inv_8 seed 3}] numbers cells seed
@@ -130,8 +131,10 @@ record "a driver written from the chosen sizes reads back as them" \
     [expr {[driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 12}] [driver::netlist_sizes $written]] eq ""}]
 record "the drawn core fits a slot of 9.5 um" \
     [expr {![catch {study::check_driver_core $root {driver_width 9.5 switch_height 6.57}}]}]
+lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
+set slot [festoon::slot_width [expr {$x1 - $x0}]]
 fails "a drawn core wider than its slot" "wider than its slot" {study::check_driver_core $root {driver_width 3.0 switch_height 6.57}}
-fails "a drawn core taller than the switch" "taller than the switch core" {study::check_driver_core $root {driver_width 9.5 switch_height 5.0}}
+fails "a drawn core taller than the switch" "taller than the switch core" {study::check_driver_core $root [list driver_width $slot switch_height 5.0]}
 
 puts "tap-spacing floor by hand"
 set floors [study::floors 1.5]

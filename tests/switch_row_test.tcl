@@ -59,10 +59,26 @@ record "the taps are of one length within 0.01 um" \
 record "the regulator stands after the eighth switch" \
     [expr {$regulator > [lindex [dict get $places 4 source] 1]}]
 
+puts "driver slots"
+lassign [festoon::bbox switch_driver_core] dx0 dy0 dx1 dy1
+set slot [festoon::slot_width [expr {$dx1 - $dx0}]]
+puts "        driver core [format %.2f [expr {$dx1 - $dx0}]] um in a slot of $slot um"
+set clear 1
+for {set phase 0} {$phase < 8} {incr phase} {
+    set gap [expr {[dict get $places $phase switch] - [dict get $places $phase block] - ($dx1 - $dx0)}]
+    if {$gap < $festoon::driver_clearance - 1e-6} { set clear 0 }
+}
+record "every switch stands $festoon::driver_clearance um clear of its driver" $clear
+record "a driver that fits leaves the slot at $festoon::driver_slot um" [expr {[festoon::slot_width 8.88] == $festoon::driver_slot}]
+record "a wider driver widens the slot by its clearance" [near [festoon::slot_width 26.17] [expr {26.17 + $festoon::driver_clearance}] 1e-6]
+
 puts "bad input"
 fails "a row too low for the tap tracks" "tap tracks reach" {festoon::switch_row_core low_row $params 16.0}
 fails "a pulse gate cell that the kit lacks" "no size of" \
     {festoon::switch_row_core odd_row [dict replace $params nor sky130_fd_sc_hd__nor2_99] 18.89}
+set festoon::cell_rail 9.6
+fails "a cell row whose n-well stands under 1.27 um over the drivers'" "too near the drivers' n-wells" \
+    {festoon::switch_row_core near_row $params 18.89}
 
 if {![finish]} { exit 1 }
 quit -noprompt

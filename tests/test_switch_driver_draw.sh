@@ -41,6 +41,19 @@ exit [expr {[dict get \$sizes first_fingers] == $2 && [dict get \$sizes last_fin
 TCL
 }
 
+supplies() {
+    local netlist=$scratch/$1/netlist/switch_driver.spice
+    grep -q '^\.subckt switch_driver in out vdd_drv rail vss$' "$netlist" \
+        && grep -q '^XP1 mid in vdd_drv vdd_drv ' "$netlist" && grep -q '^XP2 out mid rail rail ' "$netlist" \
+        && grep -q '^XN1 mid in vss vss ' "$netlist" && grep -q '^XN2 out mid vss vss ' "$netlist"
+}
+wells_apart() {
+    awk '/^<< / { layer = $2; next }
+        /^rect / && layer == "nwell" { n++; x0[n] = $2; x1[n] = $4 }
+        END { if (n != 2) exit 1; gap = (x0[2] > x1[1] ? x0[2] - x1[1] : x0[1] - x1[2]) * 0.005; exit gap >= 1.27 - 1e-9 ? 0 : 1 }' \
+        "$scratch/$1/layout/leaf/switch_driver_core.mag"
+}
+
 # draw at several sizes
 draw narrow_last "$(sizes 2 12 2.25 2.0)"
 drawn narrow_last && reads_back narrow_last 2 12 2.25 2.0
@@ -51,6 +64,18 @@ record "a last stage of wider pfets is drawn clean and its schematic reads back"
 draw one_finger "$(sizes 1 8 2.25 2.25)"
 drawn one_finger && reads_back one_finger 1 8 2.25 2.25
 record "a first stage of one finger is drawn clean" $((1 - $?))
+draw largest "$(sizes 6 40 3.5 3.5)"
+drawn largest && reads_back largest 6 40 3.5 3.5
+record "the largest driver, 6 and 40 fingers with pfets of 3.5 um, is drawn clean" $((1 - $?))
+draw smallest "$(sizes 1 6 1.0 1.0)"
+drawn smallest && reads_back smallest 1 6 1.0 1.0
+record "the smallest driver, 1 and 6 fingers with pfets of 1.0 um, is drawn clean" $((1 - $?))
+
+# check the two supplies
+supplies narrow_last
+record "the first stage runs from vdd_drv and the last stage from rail" $((1 - $?))
+wells_apart narrow_last && wells_apart largest && wells_apart one_finger
+record "each stage stands in its own n-well, 1.27 um from the other" $((1 - $?))
 
 # refuse bad parameters
 draw missing ""
@@ -62,4 +87,7 @@ record "a garbled size stops the drawing" $((1 - $?))
 draw partial "set driver_first_fingers 2"
 failed_with partial "no number for driver_last_fingers"
 record "a parameter file without the driver's sizes stops the drawing" $((1 - $?))
+draw fractional "$(sizes 2.5 12 2.25 2.0)"
+failed_with fractional "whole number of fingers"
+record "a fractional finger count stops the drawing" $((1 - $?))
 finish

@@ -4,6 +4,11 @@
 # netlist/switch_driver.spice at the sizes of params/npath_filter.tcl, which
 # make sizing writes. Run it with make switch_driver. Lengths are in Magic's
 # internal units of 5 nm.
+#
+# The first stage runs from vdd_drv and the last stage from rail, so each
+# stage stands in its own n-well, tied to its own supply by a tap along its
+# upper edge. The wells stand 1.27 um apart (nwell.2a), and the nfets of each
+# stage stand under its pfets.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 proc units_of {microns} { return [expr {int(round($microns * 200.0))}] }
 proc microns_of {units} { return [format %.3f [expr {$units / 200.0}]] }
@@ -22,8 +27,13 @@ foreach name {driver_first_fingers driver_last_fingers driver_nfet_finger_um dri
         fail "$params gives no number for $name"
     }
 }
-set stage1 $driver_first_fingers
-set stage2 $driver_last_fingers
+foreach name {driver_first_fingers driver_last_fingers} {
+    if {[set $name] != int([set $name]) || [set $name] < 1} {
+        fail "$name is [set $name], and the layout needs a whole number of fingers"
+    }
+}
+set stage1 [expr {int($driver_first_fingers)}]
+set stage2 [expr {int($driver_last_fingers)}]
 set nfet_width [units_of $driver_nfet_finger_um]
 set first_pfet [units_of $driver_first_pfet_um]
 set last_pfet [units_of $driver_last_pfet_um]
@@ -35,6 +45,7 @@ set length 30
 set column 72
 set pitch [expr {$column + $length}]
 set well_margin 36
+set well_space 254
 set contact_half 17
 set contact_inset 12
 set li_extension 16
@@ -64,35 +75,39 @@ proc make_port {name x0 y0 x1 y1 index class use} {
     port use $use
 }
 
+# place the stages
+# Each stage is a row of contacted columns with a gate between each two.
+# Stage 1 ends on a source column at its right, and stage 2 starts on one
+# at its left, so that each stage has a source column for its gate contact.
+set first_x0 $well_margin
+set first_x1 [expr {$first_x0 + ($stage1 + 1) * $column + $stage1 * $length}]
+set last_x0 [expr {$first_x1 + 2 * $well_margin + $well_space}]
+set last_x1 [expr {$last_x0 + ($stage2 + 1) * $column + $stage2 * $length}]
+set first_well_x1 [expr {$first_x1 + $well_margin}]
+set last_well_x0 [expr {$last_x0 - $well_margin}]
+set width [expr {$last_x1 + $well_margin}]
+set stages [dict create \
+    1 [dict create x0 $first_x0 x1 $first_x1 fingers $stage1 pfet $first_pfet] \
+    2 [dict create x0 $last_x0 x1 $last_x1 fingers $stage2 pfet $last_pfet]]
+proc column_x0 {stage i} { return [expr {[dict get $::stages $stage x0] + $i * $::pitch}] }
+proc center {stage i} { return [expr {[column_x0 $stage $i] + $::column / 2}] }
+proc gate_x0 {stage i} { return [expr {[column_x0 $stage $i] + $::column}] }
+
 # assign column roles
-# Columns run 0 to stage1 + stage2, and stage 1 ends on the source column
-# that it shares with stage 2.
-set last [expr {$stage1 + $stage2}]
 set in_columns {}
 set mid_drains {}
 set mid_columns {}
 set out_drains {}
-for {set i 0} {$i <= $last} {incr i} {
-    if {$i < $stage1} {
-        if {($stage1 - $i) % 2 == 0} { lappend in_columns $i } else { lappend mid_drains $i }
-    } elseif {$i > $stage1} {
-        if {($i - $stage1) % 2 == 0} { lappend mid_columns $i } else { lappend out_drains $i }
-    }
+for {set i 0} {$i <= $stage1} {incr i} {
+    if {($stage1 - $i) % 2 == 0} { lappend in_columns $i } else { lappend mid_drains $i }
 }
-
-# Add a contact column beyond the diffusion where a stage has no free source
-# column for its gate contact, which happens with one finger.
-set left_spare [expr {[llength $in_columns] == 0}]
-set right_spare [expr {[llength $mid_columns] == 0}]
-if {$left_spare} { set in_columns -1 }
-if {$right_spare} { set mid_columns [expr {$last + 1}] }
-
-set diff_x0 [expr {$well_margin + $left_spare * $pitch}]
-set diff_x1 [expr {$diff_x0 + ($last + 1) * $column + $last * $length}]
-set width [expr {$diff_x1 + $right_spare * $pitch + $well_margin}]
-proc column_x0 {i} { return [expr {$::diff_x0 + $i * $::pitch}] }
-proc center {i} { return [expr {[column_x0 $i] + $::column / 2}] }
-proc gate_x0 {i} { return [expr {[column_x0 $i] + $::column}] }
+for {set i 0} {$i <= $stage2} {incr i} {
+    if {$i % 2 == 0} { lappend mid_columns $i } else { lappend out_drains $i }
+}
+dict set stages 1 sources $in_columns
+dict set stages 1 drains $mid_drains
+dict set stages 2 sources $mid_columns
+dict set stages 2 drains $out_drains
 
 # place the rows
 set rail_height 58
@@ -110,113 +125,120 @@ set tap_y1 [expr {$tap_y0 + $tap_height}]
 set height [expr {max($target_height, $minimum_height)}]
 set link_y [expr {($nfet_y0 + $nfet_y1) / 2}]
 set out_y [expr {$pfet_y0 + $last_pfet / 2}]
+set supply_y0 [expr {$tap_y0 + $contact_half - $track_end}]
 
 load switch_driver_core
 snap internal
 
-# draw the well, the rows and the tap
-rect nwell 0 [expr {$pfet_y0 - $well_margin}] $width $height
-rect ndiff $diff_x0 $nfet_y0 $diff_x1 $nfet_y1
-rect nsubdiff $diff_x0 $tap_y0 $diff_x1 $tap_y1
-
-# Step the pfet row's height inside the source column that the stages
-# share, 0.25 um from the wider stage's gate, because poly.7 wants that much
-# diffusion beyond a pmos gate and the column is only 0.36 um wide.
-set overhang 50
-set shared_x [expr {$first_pfet >= $last_pfet ? [column_x0 $stage1] + $overhang : [column_x0 $stage1] + $column - $overhang}]
-rect pdiff $diff_x0 $pfet_y0 $shared_x [expr {$pfet_y0 + $first_pfet}]
-rect pdiff $shared_x $pfet_y0 $diff_x1 [expr {$pfet_y0 + $last_pfet}]
-proc pfet_top {i} {
-    if {$i < $::stage1} { return [expr {$::pfet_y0 + $::first_pfet}] }
-    if {$i > $::stage1} { return [expr {$::pfet_y0 + $::last_pfet}] }
-    return [expr {$::pfet_y0 + min($::first_pfet, $::last_pfet)}]
+# draw each stage's well, rows and tap
+set well_y0 [expr {$pfet_y0 - $well_margin}]
+rect nwell 0 $well_y0 $first_well_x1 $height
+rect nwell $last_well_x0 $well_y0 $width $height
+foreach stage {1 2} {
+    set x0 [dict get $stages $stage x0]
+    set x1 [dict get $stages $stage x1]
+    rect ndiff $x0 $nfet_y0 $x1 $nfet_y1
+    rect pdiff $x0 $pfet_y0 $x1 [expr {$pfet_y0 + [dict get $stages $stage pfet]}]
+    rect nsubdiff $x0 $tap_y0 $x1 $tap_y1
 }
 
 # draw the gate fingers
-for {set i 0} {$i < $last} {incr i} {
-    set x [gate_x0 $i]
-    set top [expr {$i < $stage1 ? $pfet_y0 + $first_pfet : $pfet_y0 + $last_pfet}]
-    rect poly $x [expr {$nfet_y0 - $endcap}] [expr {$x + $length}] [expr {$top + $endcap}]
+foreach stage {1 2} {
+    set top [expr {$pfet_y0 + [dict get $stages $stage pfet] + $endcap}]
+    for {set i 0} {$i < [dict get $stages $stage fingers]} {incr i} {
+        set x [gate_x0 $stage $i]
+        rect poly $x [expr {$nfet_y0 - $endcap}] [expr {$x + $length}] $top
+    }
 }
 
 # Join each stage's fingers with a poly bar in the gap between the rows
 # Keep the gate contacts nearer the nfet row, because a poly contact must
 # stand 0.235 um from p diffusion and only 0.19 um from n diffusion.
-foreach {columns first_gate last_gate} [list $in_columns 0 [expr {$stage1 - 1}] $mid_columns $stage1 [expr {$last - 1}]] {
-    set x0 [expr {min([gate_x0 $first_gate], [center [lindex $columns 0]] - $pad_half_width)}]
-    set x1 [expr {max([gate_x0 $last_gate] + $length, [center [lindex $columns end]] + $pad_half_width)}]
+foreach stage {1 2} {
+    set sources [dict get $stages $stage sources]
+    set last_gate [expr {[dict get $stages $stage fingers] - 1}]
+    set x0 [expr {min([gate_x0 $stage 0], [center $stage [lindex $sources 0]] - $pad_half_width)}]
+    set x1 [expr {max([gate_x0 $stage $last_gate] + $length, [center $stage [lindex $sources end]] + $pad_half_width)}]
     rect poly $x0 [expr {$gap_y - $bar_half}] $x1 [expr {$gap_y + $bar_half}]
 }
 
 # draw the local interconnect
-for {set i 0} {$i <= $last} {incr i} {
-    set x0 [expr {[center $i] - $contact_half}]
-    set x1 [expr {[center $i] + $contact_half}]
-    if {$i in $mid_drains || $i in $out_drains} {
-        rect locali $x0 [expr {$nfet_y0 + $contact_inset - $li_extension}] $x1 [expr {[pfet_top $i] - $contact_inset + $li_extension}]
-    } else {
-        rect locali $x0 $contact_inset $x1 [expr {$nfet_y1 - $contact_inset + $li_extension}]
-        rect locali $x0 [expr {$pfet_y0 + $contact_inset - $li_extension}] $x1 [expr {$tap_y0 + $contact_half + $li_extension}]
+foreach stage {1 2} {
+    set pfet_top [expr {$pfet_y0 + [dict get $stages $stage pfet]}]
+    for {set i 0} {$i <= [dict get $stages $stage fingers]} {incr i} {
+        set x0 [expr {[center $stage $i] - $contact_half}]
+        set x1 [expr {[center $stage $i] + $contact_half}]
+        if {$i in [dict get $stages $stage drains]} {
+            rect locali $x0 [expr {$nfet_y0 + $contact_inset - $li_extension}] $x1 [expr {$pfet_top - $contact_inset + $li_extension}]
+        } else {
+            rect locali $x0 $contact_inset $x1 [expr {$nfet_y1 - $contact_inset + $li_extension}]
+            rect locali $x0 [expr {$pfet_y0 + $contact_inset - $li_extension}] $x1 [expr {$tap_y0 + $contact_half + $li_extension}]
+            rect locali [expr {[center $stage $i] - $pad_half_width}] [expr {$gap_y - $pad_half_height}] \
+                [expr {[center $stage $i] + $pad_half_width}] [expr {$gap_y + $pad_half_height}]
+        }
     }
-}
-rect locali [expr {$diff_x0 + $tap_inset}] [expr {$tap_y0 + 1}] [expr {$diff_x1 - $tap_inset}] [expr {$tap_y1 - 1}]
-foreach i [concat $in_columns $mid_columns] {
-    rect locali [expr {[center $i] - $pad_half_width}] [expr {$gap_y - $pad_half_height}] [expr {[center $i] + $pad_half_width}] [expr {$gap_y + $pad_half_height}]
+    rect locali [expr {[dict get $stages $stage x0] + $tap_inset}] [expr {$tap_y0 + 1}] \
+        [expr {[dict get $stages $stage x1] - $tap_inset}] [expr {$tap_y1 - 1}]
 }
 
 # draw the rails and tracks
 rect metal1 0 0 $width $rail_height
-rect metal1 0 [expr {$tap_y0 + $contact_half - $track_end}] $width $height
-set in_x1 [expr {[center [lindex $in_columns end]] + $contact_half + $track_end}]
+rect metal1 0 $supply_y0 $first_well_x1 $height
+rect metal1 $last_well_x0 $supply_y0 $width $height
+set in_x1 [expr {[center 1 [lindex $in_columns end]] + $contact_half + $track_end}]
 rect metal1 0 [expr {$gap_y - $track_half}] $in_x1 [expr {$gap_y + $track_half}]
-set mid_x0 [expr {[center [lindex $mid_columns 0]] - $contact_half - $track_end}]
-set mid_x1 [expr {[center [lindex $mid_columns end]] + $contact_half + $track_end}]
-rect metal1 $mid_x0 [expr {$gap_y - $track_half}] $mid_x1 [expr {$gap_y + $track_half}]
+set jog [expr {($first_x1 + $last_x0) / 2}]
+set mid_x1 [expr {[center 2 [lindex $mid_columns end]] + $contact_half + $track_end}]
+rect metal1 [expr {$jog - $track_half}] [expr {$gap_y - $track_half}] $mid_x1 [expr {$gap_y + $track_half}]
 
-# Link stage 1's drains to stage 2's gates over the nfet row, because the
-# gap holds the in track between them
-set link_x0 [expr {[center [lindex $mid_drains 0]] - $contact_half - $track_end}]
-set jog [center [lindex $mid_columns 0]]
+# Link stage 1's drains to stage 2's gates over the nfet row and up between
+# the wells, because the gap between the rows holds the in track
+set link_x0 [expr {[center 1 [lindex $mid_drains 0]] - $contact_half - $track_end}]
 rect metal1 $link_x0 [expr {$link_y - $track_half}] [expr {$jog + $track_half}] [expr {$link_y + $track_half}]
 rect metal1 [expr {$jog - $track_half}] [expr {$link_y - $track_half}] [expr {$jog + $track_half}] [expr {$gap_y + $track_half}]
-set out_x0 [expr {[center [lindex $out_drains 0]] - $contact_half - $track_end}]
+set out_x0 [expr {[center 2 [lindex $out_drains 0]] - $contact_half - $track_end}]
 rect metal1 $out_x0 [expr {$out_y - $out_half}] $width [expr {$out_y + $out_half}]
 
 # cut the contacts
-for {set i 0} {$i <= $last} {incr i} {
-    set x0 [expr {[center $i] - $contact_half}]
-    set x1 [expr {[center $i] + $contact_half}]
-    rect ndiffc $x0 [expr {$nfet_y0 + $contact_inset}] $x1 [expr {$nfet_y1 - $contact_inset}]
-    rect pdiffc $x0 [expr {$pfet_y0 + $contact_inset}] $x1 [expr {[pfet_top $i] - $contact_inset}]
-}
-set tap_contact [list [expr {$diff_x0 + $tap_inset}] [expr {$tap_y0 + $contact_half}] [expr {$diff_x1 - $tap_inset}] [expr {$tap_y1 - $contact_half}]]
-rect nsubdiffcont {*}$tap_contact
-foreach i [concat $in_columns $mid_columns] {
-    rect polycont [expr {[center $i] - $contact_half}] [expr {$gap_y - $contact_half}] [expr {[center $i] + $contact_half}] [expr {$gap_y + $contact_half}]
+foreach stage {1 2} {
+    set pfet_top [expr {$pfet_y0 + [dict get $stages $stage pfet]}]
+    for {set i 0} {$i <= [dict get $stages $stage fingers]} {incr i} {
+        set x0 [expr {[center $stage $i] - $contact_half}]
+        set x1 [expr {[center $stage $i] + $contact_half}]
+        rect ndiffc $x0 [expr {$nfet_y0 + $contact_inset}] $x1 [expr {$nfet_y1 - $contact_inset}]
+        rect pdiffc $x0 [expr {$pfet_y0 + $contact_inset}] $x1 [expr {$pfet_top - $contact_inset}]
+        if {$i in [dict get $stages $stage sources]} {
+            rect polycont $x0 [expr {$gap_y - $contact_half}] $x1 [expr {$gap_y + $contact_half}]
+        }
+    }
+    set tap_contact [list [expr {[dict get $stages $stage x0] + $tap_inset}] [expr {$tap_y0 + $contact_half}] \
+        [expr {[dict get $stages $stage x1] - $tap_inset}] [expr {$tap_y1 - $contact_half}]]
+    rect nsubdiffcont {*}$tap_contact
+    rect viali {*}$tap_contact
 }
 
 # stack the metal1 contacts
-rect viali {*}$tap_contact
-for {set i 0} {$i <= $last} {incr i} {
-    set x0 [expr {[center $i] - $contact_half}]
-    set x1 [expr {[center $i] + $contact_half}]
-    if {$i in $mid_drains} {
-        rect viali $x0 [expr {$link_y - $contact_half}] $x1 [expr {$link_y + $contact_half}]
-    } elseif {$i in $out_drains} {
-        rect viali $x0 [expr {$out_y - $contact_half}] $x1 [expr {$out_y + $contact_half}]
-    } else {
-        rect viali $x0 $track_end $x1 [expr {$rail_height - $track_end}]
+foreach stage {1 2} {
+    for {set i 0} {$i <= [dict get $stages $stage fingers]} {incr i} {
+        set x0 [expr {[center $stage $i] - $contact_half}]
+        set x1 [expr {[center $stage $i] + $contact_half}]
+        if {$stage == 1 && $i in $mid_drains} {
+            rect viali $x0 [expr {$link_y - $contact_half}] $x1 [expr {$link_y + $contact_half}]
+        } elseif {$stage == 2 && $i in $out_drains} {
+            rect viali $x0 [expr {$out_y - $contact_half}] $x1 [expr {$out_y + $contact_half}]
+        } else {
+            rect viali $x0 $track_end $x1 [expr {$rail_height - $track_end}]
+            rect viali $x0 [expr {$gap_y - $contact_half}] $x1 [expr {$gap_y + $contact_half}]
+        }
     }
-}
-foreach i [concat $in_columns $mid_columns] {
-    rect viali [expr {[center $i] - $contact_half}] [expr {$gap_y - $contact_half}] [expr {[center $i] + $contact_half}] [expr {$gap_y + $contact_half}]
 }
 
 # label the ports
 make_port in 0 [expr {$gap_y - $track_half}] 60 [expr {$gap_y + $track_half}] 1 input signal
 make_port out [expr {$width - 60}] [expr {$out_y - $out_half}] $width [expr {$out_y + $out_half}] 2 output signal
-make_port vdd_drv 0 [expr {$tap_y0 + $contact_half - $track_end}] $width $height 3 bidirectional power
-make_port vss 0 0 $width $rail_height 4 bidirectional ground
+make_port vdd_drv 0 $supply_y0 $first_well_x1 $height 3 bidirectional power
+make_port rail $last_well_x0 $supply_y0 $width $height 4 bidirectional power
+make_port vss 0 0 $width $rail_height 5 bidirectional ground
 
 # check and save
 select top cell
@@ -235,18 +257,17 @@ if {[llength $errors]} {
 }
 
 # write the schematic
-# Split each shared column between the fingers beside it, and count the
-# whole rectangle's perimeter, as netlist/delay_cell.spice does.
+# Give each device its finger's share of its stage's drawn columns, and count
+# a column's whole perimeter, as netlist/delay_cell.spice does.
 set c [expr {$column / 200.0}]
 set devices {}
-foreach {stage fingers drains sources pfet gate drain} [list \
-        1 $stage1 [llength $mid_drains] [expr {$stage1 + 1 - [llength $mid_drains] - 0.5}] $first_pfet in mid \
-        2 $stage2 [llength $out_drains] [expr {$stage2 + 1 - [llength $out_drains] - 0.5}] $last_pfet mid out] {
-    set share_d [expr {double($drains) / $fingers}]
-    set share_s [expr {double($sources) / $fingers}]
-    foreach {kind w supply} [list pfet [expr {$pfet / 200.0}] vdd_drv nfet [expr {$nfet_width / 200.0}] vss] {
+foreach {stage gate drain supply} {1 in mid vdd_drv 2 mid out rail} {
+    set fingers [dict get $stages $stage fingers]
+    set share_d [expr {double([llength [dict get $stages $stage drains]]) / $fingers}]
+    set share_s [expr {double([llength [dict get $stages $stage sources]]) / $fingers}]
+    foreach {kind w source} [list pfet [expr {[dict get $stages $stage pfet] / 200.0}] $supply nfet [expr {$nfet_width / 200.0}] vss] {
         lappend devices [format "X%s%d %s %s %s %s sky130_fd_pr__%s_01v8 W=%g L=0.15 m=%d ad=%.4g pd=%.4g as=%.4g ps=%.4g" \
-            [string toupper [string index $kind 0]] $stage $drain $gate $supply $supply $kind $w $fingers \
+            [string toupper [string index $kind 0]] $stage $drain $gate $source $source $kind $w $fingers \
             [expr {$share_d * $c * $w}] [expr {$share_d * (2 * $w + 2 * $c)}] \
             [expr {$share_s * $c * $w}] [expr {$share_s * (2 * $w + 2 * $c)}]]
     }
@@ -256,16 +277,17 @@ puts $handle [join [list \
     "* Switch driver" \
     "" \
     "* Written by layout/leaf/switch_driver_draw.tcl (make switch_driver) with the" \
-    "* drawn core. Two inverters in series drive the gate of a large nfet switch" \
-    "* from their own supply vdd_drv. Stage 1 has $stage1 gate fingers with pfets of" \
-    "* [expr {$first_pfet / 200.0}] um, and stage 2 has $stage2 with pfets of [expr {$last_pfet / 200.0}] um. Every nfet finger" \
-    "* is [expr {$nfet_width / 200.0}] um wide, and every device is at L = 0.15 um. Neighbouring fingers" \
-    "* share their source and drain columns, each 0.36 um wide, and the two" \
-    "* stages share the vdd_drv and vss source column between them. Each device" \
-    "* gives its finger's share of the drawn columns, counting a column's whole" \
+    "* drawn core. Two inverters in series drive the gate of a large nfet switch." \
+    "* Stage 1 runs from vdd_drv at full swing, and stage 2 from rail, the" \
+    "* regulated swing. Each stage's pfets sit in an n-well of their own, tied to" \
+    "* their source. Stage 1 has $stage1 gate fingers with pfets of [expr {$first_pfet / 200.0}] um, and" \
+    "* stage 2 has $stage2 with pfets of [expr {$last_pfet / 200.0}] um. Every nfet finger is [expr {$nfet_width / 200.0}] um" \
+    "* wide, and every device is at L = 0.15 um. Neighbouring fingers share their" \
+    "* source and drain columns, each 0.36 um wide. Each device gives its" \
+    "* finger's share of its stage's drawn columns, counting a column's whole" \
     "* perimeter, so that the schematic carries the drain capacitance of the" \
     "* layout." \
-    ".subckt switch_driver in out vdd_drv vss" \
+    ".subckt switch_driver in out vdd_drv rail vss" \
     {*}$devices \
     ".ends switch_driver"] "\n"]
 close $handle

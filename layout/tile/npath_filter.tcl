@@ -11,6 +11,7 @@ namespace eval festoon {
     variable resistor_gap 0.3
     variable via4_size 1.18
     variable frame_width 6.0
+    variable supply_exit 2.6
 }
 
 # Metal2 exit pad of the MiM core, from its drawn metal2
@@ -40,26 +41,6 @@ proc festoon::placed_pad {pad pitch x y orientation} {
     error "filter: no orientation $orientation"
 }
 
-# Spans of x free of every lane in a list, within x0 x1, at least width wide
-proc festoon::free_spans {x0 x1 lanes margin width} {
-    set spans [list [list $x0 $x1]]
-    foreach lane $lanes {
-        lassign $lane l0 l1
-        set next {}
-        foreach span $spans {
-            lassign $span s0 s1
-            if {$l1 + $margin <= $s0 || $l0 - $margin >= $s1} {
-                lappend next $span
-                continue
-            }
-            if {$l0 - $margin - $s0 >= $width} { lappend next [list $s0 [expr {$l0 - $margin}]] }
-            if {$s1 - $l1 - $margin >= $width} { lappend next [list [expr {$l1 + $margin}] $s1] }
-        }
-        set spans $next
-    }
-    return $spans
-}
-
 # Draw the filter's body, everything but the guard ring, into cell.
 # params: order (rows and geometry from festoon::read_order), row (the switch
 # row core's places, block width, entry, regulator and right end, from
@@ -68,6 +49,7 @@ proc festoon::npath_filter_body {cell params} {
     variable array_orientations
     variable track_gap
     variable lane_margin
+    variable supply_exit
 
     lassign [dict get $params order] rows shape
     lassign [dict get $params row] places - - regulator right
@@ -112,6 +94,8 @@ proc festoon::npath_filter_body {cell params} {
 
     # place the switch row and find its x so that the tap lanes fall
     # between the jog lanes of one column
+    # Leave room past the row's right end, where vdd_drv leaves on metal3 to
+    # 2 um past it and must stand 0.6 um from the frame's plates.
     set lanes {}
     foreach half {lower upper} {
         foreach item [dict get $exits $half] {
@@ -125,8 +109,8 @@ proc festoon::npath_filter_body {cell params} {
     set row_x ""
     foreach span [festoon::free_spans 0.0 $width $lanes $lane_margin $tap_span] {
         lassign $span s0 s1
-        set candidate [festoon::snap [expr {$s0 - $first_riser}]]
-        if {$candidate >= [dict get $params rin_room] && $candidate + $right <= $width} {
+        set candidate [festoon::snap [expr {max($s0 - $first_riser, [dict get $params rin_room])}]]
+        if {$candidate + $first_riser + $tap_span <= $s1 && $candidate + $right + $supply_exit <= $width} {
             set row_x $candidate
             break
         }

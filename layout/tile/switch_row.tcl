@@ -1,21 +1,32 @@
 # Switch row builder
 
 # The filter's eight switches in the folded order 0, 7, 1, 6, 2, 5, 3, 4, each
-# with its phase driver against it, the tap wires that enter at the middle, the
-# regulated rail and the swing regulator at the right end. Every length is in
-# microns, with y from the row's lower edge.
+# with its phase driver against it, the tap wires that enter at the middle,
+# the supply straps and the swing regulator at the right end. Every length is
+# in microns, with y from the row's lower edge.
+#
+# Three metal4 straps run the row's length: vss under the switches' drain
+# plates, and rail and vdd_drv between the drain plates and the tap tracks.
+# Over each driver, where no source plate covers metal3, via stacks drop
+# from the straps to the driver's supply rails and the kit cells' rails.
 namespace eval festoon {
     variable row_order {0 7 1 6 2 5 3 4}
     variable driver_slot 9.5
+    variable driver_clearance 0.62
+    variable row_margin 1.0
     variable block_gap 0.8
-    variable substrate_taps {26.0 38.0 50.0}
+    variable substrate_taps {16.5 28.5 40.5}
     variable entry_gap 6.0
     variable riser_pitch 0.72
     variable switch_y 1.6
-    variable cell_rail 7.96
-    variable track_y 11.4
-    variable track_pitch 0.75
+    variable cell_rail 9.7
+    variable vss_port_y 10.68
+    variable track_y 13.31
+    variable track_pitch 0.68
     variable track_width 0.3
+    variable vss_strap {0.35 4.8}
+    variable rail_strap {7.9 10.8}
+    variable supply_strap {11.2 12.9}
     variable regulator_y 1.2
     variable regulator_gap 4.4
 }
@@ -42,10 +53,20 @@ proc festoon::fresh {cell} {
     select clear
 }
 
+# Width of the driver's slot in a phase block. The slot is driver_slot wide,
+# so that the pulse gate's tap inputs stand over it, and wider for a driver
+# that needs more with its clearance to the switch.
+proc festoon::slot_width {driver_width} {
+    variable driver_slot
+    variable driver_clearance
+    return [festoon::snap [expr {max($driver_slot, $driver_width + $driver_clearance)}]]
+}
+
 # Left edge of the phase block at a place in the row
 proc festoon::block_x {place width} {
     variable entry_gap
-    return [expr {$place * $width + ($place >= 4 ? $entry_gap : 0.0)}]
+    variable row_margin
+    return [expr {$row_margin + $place * $width + ($place >= 4 ? $entry_gap : 0.0)}]
 }
 
 # Place a kit cell upside down in the cell row, its power rail at the bottom
@@ -158,22 +179,43 @@ proc festoon::snap {length} {
     return [expr {round($length * 200.0) / 200.0}]
 }
 
+# Via stack from metal1 up to metal4 over a box, each cut on the one before
+proc festoon::stack {x0 y0 x1 y1} {
+    festoon::contact via1 metal1 metal2 $x0 $y0 $x1 $y1
+    festoon::contact via2 metal2 metal3 $x0 $y0 $x1 $y1
+    festoon::contact via3 metal3 metal4 $x0 $y0 $x1 $y1 0.065
+}
+
+# Port rectangles of a core placed at x y, by name
+proc festoon::placed_ports {core x y} {
+    set ports [dict create]
+    foreach port [festoon::copy_ports $core] {
+        lassign $port name layer rect
+        lassign $rect x0 y0 x1 y1
+        dict set ports $name [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    return $ports
+}
+
 # Draw the row core into cell. params: units (switch leaves a phase),
 # inverter and nor (kit cells of the pulse gate). height is the gap that the
 # filter's array leaves for the row. Returns the places of the tap pins, the
 # switches and the drivers for the filter.
 proc festoon::switch_row_core {cell params height} {
     variable row_order
-    variable driver_slot
     variable block_gap
     variable substrate_taps
     variable entry_gap
     variable riser_pitch
     variable switch_y
     variable cell_rail
+    variable vss_port_y
     variable track_y
     variable track_pitch
     variable track_width
+    variable vss_strap
+    variable rail_strap
+    variable supply_strap
     variable regulator_y
     variable regulator_gap
 
@@ -184,11 +226,17 @@ proc festoon::switch_row_core {cell params height} {
     lassign [festoon::bbox nfet_switch_core] sx0 sy0 sx1 sy1
     set unit_width [expr {$sx1 - $sx0}]
     set switch_width [expr {$units * $unit_width}]
-    set block [expr {$driver_slot + $switch_width + $block_gap}]
+    lassign [festoon::bbox switch_driver_core] dx0 dy0 dx1 dy1
+    set driver_width [expr {$dx1 - $dx0}]
+    set slot [festoon::slot_width $driver_width]
+    set block [expr {$slot + $switch_width + $block_gap}]
     set tap_width [festoon::cell_width $tap]
     set nor_width [festoon::cell_width $nor]
     set inverter_width [festoon::cell_width $inverter]
     lassign [festoon::bbox swing_regulator_core] rx0 ry0 rx1 ry1
+    lassign [festoon::bbox tap_strip] t0 u0 t1 u1
+    set strip [expr {$t1 - $t0}]
+    set strip_height [expr {$u1 - $u0}]
     set top_track [expr {$track_y + 7 * $track_pitch + $track_width}]
     if {$top_track > $height - 0.5} {
         error "switch row: the tap tracks reach $top_track um in a row of $height um"
@@ -196,15 +244,23 @@ proc festoon::switch_row_core {cell params height} {
     if {$regulator_y + $ry1 - $ry0 > $height - 1.2} {
         error "switch row: the swing regulator does not fit a row of $height um"
     }
+
+    # Keep the kit cells' n-well, on vdd_drv, 1.27 um over the driver's last
+    # stage, whose n-well is on rail (nwell.2a).
+    if {$cell_rail - 0.19 < $switch_y + $dy1 - $dy0 + 1.27} {
+        error "switch row: the cell row at $cell_rail um stands too near the drivers' n-wells"
+    }
     set rail_low [expr {$cell_rail - 0.24}]
     set rail_high [expr {$cell_rail + 0.24}]
     set ground [expr {$cell_rail + 2.72}]
     set ground_low [expr {$ground - 0.24}]
     set ground_high [expr {$ground + 0.24}]
-    set entry_x [expr {4 * $block + $entry_gap / 2.0}]
+    set entry_x [expr {[festoon::block_x 4 $block] - $entry_gap / 2.0}]
     set row_end [festoon::block_x 8 $block]
     set regulator_x [expr {$row_end + $regulator_gap}]
     set right [expr {$regulator_x + $rx1 - $rx0 + 1.2}]
+    set supply_x [expr {$regulator_x + 20.0}]
+    set driver_ports [festoon::placed_ports switch_driver_core 0 $switch_y]
 
     festoon::fresh $cell
     set places [dict create]
@@ -213,11 +269,26 @@ proc festoon::switch_row_core {cell params height} {
     for {set place 0} {$place < 8} {incr place} {
         set phase [lindex $row_order $place]
         set x [festoon::block_x $place $block]
-        set switch_x [expr {$x + $driver_slot}]
+        set switch_x [expr {$x + $slot}]
+        set right_x [expr {$switch_x + $switch_width}]
         dict set places $phase [dict create block $x switch $switch_x]
+        set ports [dict map {name rect} $driver_ports {
+            lassign $rect a b c d
+            list [expr {$x + $a}] $b [expr {$x + $c}] $d
+        }]
 
         # driver and switch leaves
         festoon::place switch_driver_core $x $switch_y
+
+        # Tie the substrate under the driver, because its wells would keep
+        # the middle of a long last stage more than 15 um from the cell row's
+        # taps (LU.2). Keep the strips' li 0.2 um under the driver's.
+        set strips [expr {int(($driver_width - 0.1) / $strip)}]
+        set strip_x [expr {$x + ($driver_width - $strips * $strip) / 2.0}]
+        for {set s 0} {$s < $strips} {incr s} {
+            festoon::place tap_strip [expr {$strip_x + $s * $strip}] [expr {$switch_y - 0.2 - $strip_height}]
+        }
+        festoon::paint_box metal1 $strip_x [expr {$switch_y - 0.2}] [expr {$strip_x + $strips * $strip}] $switch_y
         for {set u 0} {$u < $units} {incr u} {
             festoon::place nfet_switch_core [expr {$switch_x + $u * $unit_width}] [expr {$switch_y + $sy0}]
         }
@@ -231,44 +302,43 @@ proc festoon::switch_row_core {cell params height} {
         # Tie the substrate along the switch, because its far fingers would
         # otherwise lie more than 15 um from a tap (LU.2).
         foreach offset $substrate_taps {
-            festoon::place_flipped $tap [expr {$x + $offset}]
+            festoon::place_flipped $tap [expr {$switch_x + $offset}]
         }
 
         # gate wire from the driver's output to the switch's gate strip
+        lassign [dict get $ports out] o0 p0 o1 p1
         set gate_low [expr {$switch_y - 0.62}]
         set gate_high [expr {$switch_y - 0.29}]
-        festoon::paint_box metal1 [expr {$x + 8.84}] [expr {$switch_y + 3.46}] [expr {$x + 9.34}] [expr {$switch_y + 3.86}]
-        festoon::paint_box metal1 [expr {$x + 9.04}] $gate_low [expr {$x + 9.34}] [expr {$switch_y + 3.86}]
-        festoon::paint_box metal1 [expr {$x + 9.04}] $gate_low $switch_x $gate_high
-        dict set places $phase gate [list [expr {$x + 9.04}] [expr {$switch_y + 0.2}] [expr {$x + 9.34}] [expr {$switch_y + 1.2}]]
+        set wire_x [expr {$o1 + 0.16}]
+        festoon::paint_box metal1 [expr {$o1 - 0.04}] $p0 [expr {$wire_x + 0.3}] $p1
+        festoon::paint_box metal1 $wire_x $gate_low [expr {$wire_x + 0.3}] $p1
+        festoon::paint_box metal1 $wire_x $gate_low $switch_x $gate_high
+        dict set places $phase gate [list $wire_x [expr {$switch_y + 0.2}] [expr {$wire_x + 0.3}] [expr {$switch_y + 1.2}]]
 
-        # tie the driver's vss rail up to the cell row's ground
-        festoon::contact via1 metal1 metal2 [expr {$x + 5.65}] [expr {$switch_y + 0.4}] [expr {$x + 5.95}] [expr {$switch_y + 0.7}]
-        festoon::paint_box metal2 [expr {$x + 5.59}] [expr {$switch_y + 0.34}] [expr {$x + 6.01}] $ground_high
-        festoon::contact via1 metal1 metal2 [expr {$x + 5.65}] [expr {$ground - 0.15}] [expr {$x + 5.95}] [expr {$ground + 0.15}]
-
-        # NOR output to the driver's input
+        # NOR output down to the driver's input
         set nor_x [expr {$x + $tap_width}]
         set inverter_x [expr {$nor_x + $nor_width}]
         set out_x [expr {$nor_x + 4.44}]
-        festoon::contact viali locali metal1 $out_x 9.78 [expr {$out_x + 0.17}] 9.95 0.0
-        festoon::paint_box metal1 [expr {$out_x - 0.05}] 9.72 [expr {$out_x + 0.22}] 10.01
-        festoon::contact via1 metal1 metal2 [expr {$out_x - 0.045}] 9.72 [expr {$out_x + 0.215}] 9.98
-        festoon::paint_box metal2 [expr {$out_x - 0.065}] [expr {$switch_y + 2.245}] [expr {$out_x + 0.235}] 10.04
-        festoon::paint_box metal2 [expr {$x + 0.06}] [expr {$switch_y + 2.245}] [expr {$out_x + 0.235}] [expr {$switch_y + 2.625}]
-        festoon::paint_box metal1 $x [expr {$switch_y + 2.28}] [expr {$x + 0.5}] [expr {$switch_y + 2.59}]
-        festoon::contact via1 metal1 metal2 [expr {$x + 0.12}] [expr {$switch_y + 2.305}] [expr {$x + 0.38}] [expr {$switch_y + 2.565}] 0.0
+        lassign [dict get $ports in] i0 j0 i1 j1
+        set in_y [expr {($j0 + $j1) / 2.0}]
+        festoon::contact viali locali metal1 $out_x [expr {$cell_rail + 1.82}] [expr {$out_x + 0.17}] [expr {$cell_rail + 1.99}] 0.0
+        festoon::paint_box metal1 [expr {$out_x - 0.05}] [expr {$cell_rail + 1.76}] [expr {$out_x + 0.22}] [expr {$cell_rail + 2.05}]
+        festoon::contact via1 metal1 metal2 [expr {$out_x - 0.045}] [expr {$cell_rail + 1.76}] [expr {$out_x + 0.215}] [expr {$cell_rail + 2.02}]
+        festoon::paint_box metal2 [expr {$out_x - 0.065}] [expr {$in_y - 0.19}] [expr {$out_x + 0.235}] [expr {$cell_rail + 2.08}]
+        festoon::paint_box metal2 [expr {$x + 0.06}] [expr {$in_y - 0.19}] [expr {$out_x + 0.235}] [expr {$in_y + 0.19}]
+        festoon::paint_box metal1 $x [expr {$in_y - 0.155}] [expr {$x + 0.5}] [expr {$in_y + 0.155}]
+        festoon::contact via1 metal1 metal2 [expr {$x + 0.12}] [expr {$in_y - 0.13}] [expr {$x + 0.38}] [expr {$in_y + 0.13}] 0.0
 
         # inverter output to the NOR's second input
         set inverted_x [expr {$inverter_x + 0.21}]
         set second_x [expr {$nor_x + 5.7}]
-        festoon::contact viali locali metal1 $inverted_x 9.43 [expr {$inverted_x + 0.17}] 9.6 0.0
-        festoon::contact viali locali metal1 $second_x 9.42 [expr {$second_x + 0.17}] 9.59 0.0
-        festoon::paint_box metal1 [expr {$second_x - 0.06}] 9.37 [expr {$inverted_x + 0.23}] 9.66
+        festoon::contact viali locali metal1 $inverted_x [expr {$cell_rail + 1.47}] [expr {$inverted_x + 0.17}] [expr {$cell_rail + 1.64}] 0.0
+        festoon::contact viali locali metal1 $second_x [expr {$cell_rail + 1.46}] [expr {$second_x + 0.17}] [expr {$cell_rail + 1.63}] 0.0
+        festoon::paint_box metal1 [expr {$second_x - 0.06}] [expr {$cell_rail + 1.41}] [expr {$inverted_x + 0.23}] [expr {$cell_rail + 1.70}]
 
         # tap inputs, carried up on metal2 to the tracks
-        dict set places $phase early [list [expr {$inverter_x + 1.1}] 9.38]
-        dict set places $phase late [list [expr {$nor_x + 1.0}] 9.42]
+        dict set places $phase early [list [expr {$inverter_x + 1.1}] [expr {$cell_rail + 1.42}]]
+        dict set places $phase late [list [expr {$nor_x + 1.0}] [expr {$cell_rail + 1.46}]]
         foreach input {early late} {
             lassign [dict get $places $phase $input] ix iy
             festoon::contact viali locali metal1 $ix $iy [expr {$ix + 0.17}] [expr {$iy + 0.17}] 0.0
@@ -276,8 +346,55 @@ proc festoon::switch_row_core {cell params height} {
             festoon::contact via1 metal1 metal2 [expr {$ix - 0.045}] [expr {$iy - 0.045}] [expr {$ix + 0.215}] [expr {$iy + 0.215}]
         }
 
+        # stack vss down to the driver's ground rail
+        lassign [dict get $ports vss] g0 h0 g1 h1
+        set middle [expr {($h0 + $h1) / 2.0}]
+        festoon::stack [expr {$g0 + 0.15}] [expr {$middle - 0.16}] [expr {$g1 - 0.15}] [expr {$middle + 0.16}]
+
+        # stack rail down to the last stage
+        # Reach the strap down over the driver, and keep the stacks clear of
+        # the NOR output's wire.
+        lassign [dict get $ports rail] r0 q0 r1 q1
+        festoon::paint_box metal4 $x [expr {$q1 - 0.75}] [expr {$switch_x - 0.4}] [lindex $rail_strap 0]
+        foreach span [festoon::free_spans [expr {$r0 + 0.11}] [expr {$r1 - 0.15}] \
+                [list [list [expr {$out_x - 0.265}] [expr {$out_x + 0.435}]]] 0.0 0.32] {
+            lassign $span a b
+            festoon::stack $a [expr {$q1 - 0.42}] $b [expr {$q1 - 0.1}]
+        }
+
+        # drop vdd_drv over the first stage to its rail and the cells' power rail
+        # Keep the riser under 3 um wide, because wider metal3 needs 0.4 um
+        # to its neighbours.
+        lassign [dict get $ports vdd_drv] v0 w0 v1 w1
+        set riser_x0 [expr {$v0 + 0.15}]
+        set riser_x1 [expr {min($v1 - 0.11, $riser_x0 + 2.6)}]
+        set via_y [expr {[lindex $supply_strap 0] + 0.1}]
+        festoon::paint_box metal3 [expr {$riser_x0 - 0.06}] [expr {$w1 - 0.48}] [expr {$riser_x1 + 0.06}] [expr {$via_y + 0.38}]
+        foreach y [list [expr {$w1 - 0.42}] [expr {$cell_rail - 0.13}]] {
+            festoon::contact via1 metal1 metal2 $riser_x0 $y $riser_x1 [expr {$y + 0.26}]
+            festoon::contact via2 metal2 metal3 $riser_x0 $y $riser_x1 [expr {$y + 0.28}]
+        }
+        festoon::contact via3 metal3 metal4 $riser_x0 $via_y $riser_x1 [expr {$via_y + 0.32}] 0.065
+
+        # raise vss between the wells to the cells' ground rail
+        # Widen the riser onto the last stage above the rail's stacks, so
+        # that its top contacts keep clear of the late tap's drop.
+        set body_x0 [expr {$v1 + 0.325}]
+        set body_x1 [expr {$r0 - 0.325}]
+        set top_x0 [expr {max($body_x0, [lindex [dict get $places $phase late] 0] + 0.445)}]
+        set top_x1 [expr {max($top_x0 + 0.3, $body_x1)}]
+        if {$body_x1 - $body_x0 < 0.32} {
+            error "switch row: the driver's wells leave no room for the ground riser"
+        }
+        set low_y [expr {[lindex $vss_strap 1] - 0.4}]
+        set wide_y [expr {$q1 + 0.3}]
+        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] [expr {$low_y - 0.06}] [expr {$body_x1 + 0.06}] $wide_y
+        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] $wide_y [expr {$top_x1 + 0.06}] [expr {$ground + 0.19}]
+        festoon::contact via3 metal3 metal4 $body_x0 $low_y $body_x1 [expr {$low_y + 0.32}] 0.065
+        festoon::contact via1 metal1 metal2 $top_x0 [expr {$ground - 0.13}] $top_x1 [expr {$ground + 0.13}]
+        festoon::contact via2 metal2 metal3 $top_x0 [expr {$ground - 0.15}] $top_x1 [expr {$ground + 0.13}]
+
         # source: the switch's strip and the lower landing on metal2, the plate on metal3
-        set right_x [expr {$switch_x + $switch_width}]
         # Keep the landings' lower 0.7 um free of via2, where the filter lands via1.
         festoon::paint_box metal2 $switch_x 0 $right_x [expr {$switch_y + 0.9}]
         festoon::paint_box via2 [expr {$switch_x + 0.4}] 0.9 [expr {$right_x - 0.4}] 1.5
@@ -305,9 +422,27 @@ proc festoon::switch_row_core {cell params height} {
         dict set places $phase drain [list $switch_x $plate_low $right_x $plate_high]
     }
 
-    # regulated rail and ground along the cell row
-    festoon::paint_box metal1 0 $rail_low [expr {$row_end + 1.8}] $rail_high
+    # kit cells' power and ground rails along the cell row
+    festoon::paint_box metal1 [festoon::block_x 0 $block] $rail_low $row_end $rail_high
     festoon::paint_box metal1 0 $ground_low [expr {$row_end + 0.8}] $ground_high
+
+    # run the supply straps along the row
+    foreach {strap end} [list $vss_strap [expr {$row_end + 0.8}] $rail_strap [expr {$row_end + 2.6}] \
+            $supply_strap [expr {$supply_x + 0.6}]] {
+        lassign $strap low high
+        festoon::paint_box metal4 0.2 $low $end $high
+    }
+
+    # stack the vss port at the left end down to the strap
+    # Keep the port at the height where the filter's r_in leaves a channel
+    # for its ground strap (npath_filter.tcl).
+    set port_low [expr {$vss_port_y - 0.24}]
+    set port_high [expr {$vss_port_y + 0.24}]
+    festoon::paint_box metal1 0 $port_low 0.8 $port_high
+    festoon::paint_box metal3 0.09 [expr {[lindex $vss_strap 1] - 0.46}] 0.71 [expr {$vss_port_y + 0.19}]
+    festoon::contact via3 metal3 metal4 0.15 [expr {[lindex $vss_strap 1] - 0.4}] 0.65 [expr {[lindex $vss_strap 1] - 0.08}] 0.065
+    festoon::contact via1 metal1 metal2 0.15 [expr {$vss_port_y - 0.13}] 0.65 [expr {$vss_port_y + 0.13}]
+    festoon::contact via2 metal2 metal3 0.15 [expr {$vss_port_y - 0.13}] 0.65 [expr {$vss_port_y + 0.15}]
 
     # tap risers at the entry and the tracks along the row
     set entry_left [festoon::block_x 4 $block]
@@ -333,46 +468,48 @@ proc festoon::switch_row_core {cell params height} {
 
     # swing regulator with substrate taps above and below it
     festoon::place swing_regulator_core $regulator_x $regulator_y
-    lassign [festoon::bbox tap_strip] t0 u0 t1 u1
-    set strip [expr {$t1 - $t0}]
     set regulator_right [expr {$regulator_x + $rx1 - $rx0}]
     for {set x [expr {$regulator_x + 0.2}]} {$x + $strip <= $regulator_right - 0.2} {set x [expr {$x + $strip}]} {
         festoon::place tap_strip $x 0.2
         festoon::place tap_strip $x 18.2
     }
-    festoon::paint_box metal1 [expr {$regulator_x - 3.9}] 0.2 [expr {$regulator_right - 0.2}] [expr {$regulator_y + 0.8}]
-    festoon::paint_box metal1 [expr {$regulator_x - 3.9}] 18.2 [expr {$regulator_right - 0.2}] 18.68
 
-    # ground strap in the gap before the regulator
+    # ground strap in the gap before the regulator, down to the vss strap
     set strap_x [expr {$row_end + 0.2}]
+    festoon::paint_box metal1 $strap_x 0.2 [expr {$regulator_right - 0.2}] [expr {$regulator_y + 0.8}]
+    festoon::paint_box metal1 $strap_x 18.2 [expr {$regulator_right - 0.2}] 18.68
     festoon::paint_box metal2 $strap_x 0.3 [expr {$strap_x + 0.5}] 18.68
     festoon::contact via1 metal1 metal2 [expr {$strap_x + 0.1}] 0.4 [expr {$strap_x + 0.4}] 0.7
     festoon::contact via1 metal1 metal2 [expr {$strap_x + 0.1}] [expr {$ground - 0.15}] [expr {$strap_x + 0.4}] [expr {$ground + 0.15}]
     festoon::contact via1 metal1 metal2 [expr {$strap_x + 0.1}] 18.29 [expr {$strap_x + 0.4}] 18.59
+    festoon::contact via2 metal2 metal3 [expr {$strap_x + 0.09}] 2.0 [expr {$strap_x + 0.41}] 4.0
+    festoon::contact via3 metal3 metal4 [expr {$strap_x + 0.09}] 2.0 [expr {$strap_x + 0.41}] 4.0 0.065
 
-    # rail: the regulator's strap out to a riser from the cell row's rail
+    # raise rail from the strap to the regulator's rail strap
     set riser_x [expr {$row_end + 1.3}]
-    festoon::paint_box metal1 $riser_x $rail_low [expr {$riser_x + 0.5}] [expr {$regulator_y + 13.1}]
     festoon::paint_box metal2 $riser_x [expr {$regulator_y + 10.29}] [expr {$regulator_x + 1.0}] [expr {$regulator_y + 13.2}]
-    festoon::contact via1 metal1 metal2 [expr {$riser_x + 0.1}] [expr {$regulator_y + 10.5}] [expr {$riser_x + 0.4}] [expr {$regulator_y + 12.9}]
+    festoon::paint_box metal3 $riser_x [expr {[lindex $rail_strap 0] + 0.1}] [expr {$riser_x + 1.2}] [expr {$regulator_y + 13.1}]
+    festoon::contact via3 metal3 metal4 [expr {$riser_x + 0.1}] [expr {[lindex $rail_strap 0] + 0.2}] [expr {$riser_x + 1.1}] \
+        [expr {[lindex $rail_strap 1] - 0.2}] 0.065
+    festoon::contact via2 metal2 metal3 [expr {$riser_x + 0.1}] [expr {$regulator_y + 10.5}] [expr {$riser_x + 1.1}] [expr {$regulator_y + 12.9}]
 
     # sense: from the regulator's right end along the bottom on metal2 to the rail
     set sense_x [expr {$regulator_right - 1.0}]
     festoon::contact via1 metal1 metal2 $sense_x [expr {$regulator_y + 1.3}] [expr {$sense_x + 0.3}] [expr {$regulator_y + 1.56}]
     festoon::paint_box metal2 $sense_x 0.2 [expr {$sense_x + 0.3}] [expr {$regulator_y + 1.6}]
-    set return_x [expr {$row_end + 2.2}]
+    set return_x [expr {$row_end + 2.9}]
     festoon::paint_box metal2 $return_x 0.2 [expr {$sense_x + 0.3}] 0.6
     festoon::paint_box metal2 $return_x 0.2 [expr {$return_x + 0.4}] [expr {$regulator_y + 10.4}]
 
-    # vdd_drv: up from the regulator's strap to a track on metal4 out to the row's end
-    set supply_x [expr {$regulator_x + 20.0}]
+    # join vdd_drv's strap to the regulator's supply and a track on metal4 out to the row's end
     festoon::paint_box metal2 $supply_x [expr {$regulator_y + 13.5}] [expr {$supply_x + 0.6}] 17.3
     festoon::contact via2 metal2 metal3 [expr {$supply_x + 0.1}] 16.9 [expr {$supply_x + 0.5}] 17.25 0.04
     festoon::paint_box metal3 $supply_x 16.86 [expr {$supply_x + 0.6}] 18.2
     festoon::contact via3 metal3 metal4 [expr {$supply_x + 0.1}] 17.7 [expr {$supply_x + 0.5}] 18.1 0.065
+    festoon::paint_box metal4 $supply_x [lindex $supply_strap 0] [expr {$supply_x + 0.6}] 18.5
     festoon::paint_box metal4 $supply_x 17.6 $right 18.5
     dict set places vdd_drv [list [expr {$right - 1.0}] 17.6 $right 18.5]
-    dict set places vss [list 0 $ground_low 1.0 $ground_high]
+    dict set places vss [list 0 $port_low 0.8 $port_high]
     festoon::label_row $places
     return [list $places $block $entry_x $regulator_x $right]
 }

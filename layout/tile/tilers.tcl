@@ -205,3 +205,23 @@ proc festoon::dummy_strip {x0 y0 x1 y1 direction enclosure tie} {
         festoon::paint_box metal4 {*}$m4
     }
 }
+
+# Spans of x free of every lane in a list, within x0 x1, at least width wide
+proc festoon::free_spans {x0 x1 lanes margin width} {
+    set spans [list [list $x0 $x1]]
+    foreach lane $lanes {
+        lassign $lane l0 l1
+        set next {}
+        foreach span $spans {
+            lassign $span s0 s1
+            if {$l1 + $margin <= $s0 || $l0 - $margin >= $s1} {
+                lappend next $span
+                continue
+            }
+            if {$l0 - $margin - $s0 >= $width} { lappend next [list $s0 [expr {$l0 - $margin}]] }
+            if {$s1 - $l1 - $margin >= $width} { lappend next [list [expr {$l1 + $margin}] $s1] }
+        }
+        set spans $next
+    }
+    return $spans
+}
