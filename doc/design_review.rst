@@ -80,7 +80,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R15. A low rail starves the pulse gate's high-threshold pfets at fast. With the whole phase driver on a 1.2 V rail at fast and 200 MHz, the duty is 6.6 % with a 295 ps gap.
      - serious
      - The pulse gate and the driver's first stage stay on vdd_drv at full swing, and only the last stage of switch_driver runs on the regulated rail, with its own supply port.
-     - Not covered yet. The present study runs the whole phase driver on the regulator, the third attempt. The fourth attempt on clock power covers it.
+     - switch_driver draws each stage in its own n-well, the last stage's on its port rail, and netlist/phase_driver.spice and netlist/switch_row.spice put the kit cells and the first stage on vdd_drv. tests/test_switch_driver_draw.sh checks the stages' supplies and wells, and signoff's lvs matches switch_driver, switch_row and npath_filter with them. The sizing study still runs the whole phase driver on the regulator, the third attempt, so the figures at fast are not covered yet. The fourth attempt on clock power covers them.
    * - R16. Ron times W came from the wrong model bin. The drawn 5 um fingers give 1005 ohm um at a 1.2 V gate at fast, where a single wide device gives 753.
      - serious
      - Every Ron figure comes from 5 um fingers.

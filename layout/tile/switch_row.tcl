@@ -377,8 +377,9 @@ proc festoon::switch_row_core {cell params height} {
         festoon::contact via3 metal3 metal4 $riser_x0 $via_y $riser_x1 [expr {$via_y + 0.32}] 0.065
 
         # raise vss between the wells to the cells' ground rail
-        # Widen the riser onto the last stage above the rail's stacks, so
-        # that its top contacts keep clear of the late tap's drop.
+        # Jog the riser onto the last stage above the rail's stacks where
+        # the late tap's drop stands over the wells' gap, so that its top
+        # contacts keep clear of the drop.
         set body_x0 [expr {$v1 + 0.325}]
         set body_x1 [expr {$r0 - 0.325}]
         set top_x0 [expr {max($body_x0, [lindex [dict get $places $phase late] 0] + 0.445)}]
@@ -388,8 +389,9 @@ proc festoon::switch_row_core {cell params height} {
         }
         set low_y [expr {[lindex $vss_strap 1] - 0.4}]
         set wide_y [expr {$q1 + 0.3}]
-        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] [expr {$low_y - 0.06}] [expr {$body_x1 + 0.06}] $wide_y
-        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] $wide_y [expr {$top_x1 + 0.06}] [expr {$ground + 0.19}]
+        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] [expr {$low_y - 0.06}] [expr {$body_x1 + 0.06}] [expr {$wide_y + 0.5}]
+        festoon::paint_box metal3 [expr {$body_x0 - 0.06}] $wide_y [expr {$top_x1 + 0.06}] [expr {$wide_y + 0.5}]
+        festoon::paint_box metal3 [expr {$top_x0 - 0.06}] $wide_y [expr {$top_x1 + 0.06}] [expr {$ground + 0.19}]
         festoon::contact via3 metal3 metal4 $body_x0 $low_y $body_x1 [expr {$low_y + 0.32}] 0.065
         festoon::contact via1 metal1 metal2 $top_x0 [expr {$ground - 0.13}] $top_x1 [expr {$ground + 0.13}]
         festoon::contact via2 metal2 metal3 $top_x0 [expr {$ground - 0.15}] $top_x1 [expr {$ground + 0.13}]

@@ -12,7 +12,7 @@ The plan is the architecture document in the shared folder that stands beside th
 | nfet_switch | leaf | d, g, s, vss | drawn, four 5 um fingers of nfet_01v8 at L = 0.15 um inside a ring |
 | res_unit | leaf | a, b, vss | drawn, one res_high_po of 5.73 by 2 um inside a ring |
 | delay_cell | leaf | in, out, vctrl, vdd, vss | drawn, two inverters starved on the pull-down by vctrl, each loaded by a 2.2 um MiM, inside a ring |
-| switch_driver | leaf | in, out, vdd_drv, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate from vdd_drv, inside a ring. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
+| switch_driver | leaf | in, out, vdd_drv, rail, vss | drawn at the sizes of params/npath_filter.tcl, two inverters in series of 2 and 14 fingers that drive a switch gate, inside a ring. The first stage runs from vdd_drv and the last stage from rail, each in its own n-well. Every nfet finger is 1 um, the first stage's pfet fingers 2.25 um and the last stage's 1.75 um, all at L = 0.15 um |
 | mim_unit | leaf | top, vss | drawn, a cap_mim_m3_1 of 30 by 28.3 um under a cap_mim_m3_2 of 30 by 29.6 um inside a ring |
 | swing_regulator | leaf | vdd_drv, rail, sense, vss | drawn at the sizes of params/npath_filter.tcl, the linear regulator that feeds the phase drivers' rail, inside a ring |
 | switch_row | tile | tap[0..7], gate[0..7], d[0..7], s[0..7], vdd_drv, vss | built by layout/tile/switch_row.tcl, the eight switches with their phase drivers, the tap wires and the swing regulator, inside a ring |
@@ -43,11 +43,19 @@ swing_regulator is a linear regulator from vdd_drv that feeds the rail of the fi
 
     tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
 
-The switch driver and the phase driver keep their supply port vdd_drv, which the switch row joins to the regulator's rail.
+The regulator feeds only the last stage of each switch driver, through the driver's port rail, so the rail sets the switch gates' high level. The pulse gate's kit cells and the driver's first stage run from vdd_drv at full swing, because the kit cells' high-threshold pfets form no pulse on a low rail at fast (R15).
 
 ## Layout
 
-The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The node top leaves the core downward along its lower edge, through a metal3 island in a hole of the vss plate that joins the metal4 plate by via3 and a metal2 pad by via2. The island runs along the lower edge, with about a dozen via3 cuts in its left half and as many via2 cuts in its right half, so that the exit adds well under an ohm to its unit. The filter lands via1 on the pad, which spans x 6.2 to 11.94 um and y 0.62 to 1.22 um of the tile. Magic allows no via3 under cap2m, so both capacitors give up their lower edge to the exit, and the schematic gives each one's W along x and L along y, as Magic extracts them. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 8.88 by 6.6 um, the height of the switch core, with its vss rail along the lower edge and vdd_drv along the upper one, so that it sits against its switch in the row. Its pfets share one n-well, tied to vdd_drv inside the core, and the pfet row steps from the first stage's width to the last stage's inside the source column that the stages share. layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
+The MiM core is one tile of the array pitch, 31.48 um square. Its metal3 and metal5 plates reach the tile's edges, so that abutting cores share their vss plates, and its metal4 plate stops 0.6 um inside, so that the plates of two cores sit 1.2 um apart. The two vss plates meet only through mim_tie, a via stack that the standalone leaf places beside the core and the array places in its dummy ring. The node top leaves the core downward along its lower edge, through a metal3 island in a hole of the vss plate that joins the metal4 plate by via3 and a metal2 pad by via2. The island runs along the lower edge, with about a dozen via3 cuts in its left half and as many via2 cuts in its right half, so that the exit adds well under an ohm to its unit. The filter lands via1 on the pad, which spans x 6.2 to 11.94 um and y 0.62 to 1.22 um of the tile. Magic allows no via3 under cap2m, so both capacitors give up their lower edge to the exit, and the schematic gives each one's W along x and L along y, as Magic extracts them. The switch core's outer strips reach its side edges, so that two cores abut, mirrored or not, on a shared source strip. The switch driver core is 6.6 um tall, the height of the switch core, so that it sits against its switch in the row, with its vss rail along the lower edge. Each stage stands in an n-well of its own, tied by a tap along the upper edge under the stage's supply rail: the first stage at the left on vdd_drv, the last stage at the right on rail. The wells stand 1.27 um apart (nwell.2a), and the stages share no column. The core's width follows the fingers.
+
+| fingers, first and last stage | core width (um) |
+|---|---|
+| 2 and 14 | 10.87 |
+| 4 and 28 | 19.03 |
+| 6 and 40 | 26.17 |
+
+layout/leaf/switch_driver_draw.tcl draws the core and writes netlist/switch_driver.spice from the sizes in params/npath_filter.tcl, so run `make switch_driver` after `make sizing` changes them.
 
 The swing regulator is a strip for the end of the switch row, 236.41 by 19.93 um inside its ring, under the row's height of 22.89 um. The rail capacitor's 20 units lie in one row along the lower edge, over the vss rail. The band above them holds, from the left, the pass pfet in one row of 200 fingers with the MiM Miller capacitor over it, the mirror pfets, the bias nfets, and the clamp with the cascode, and the 64 replica fingers fill the corner right of the capacitor row. The two resistors lie along the strip in a lane over the band. The ports rail and vdd_drv are labelled on metal2 straps over the pass pfet, sense on metal1 at the right edge and vss on the metal1 rail along the lower edge. layout/leaf/swing_regulator_draw.tcl draws the core from the reference resistor's length, the pass pfet's fingers and the rail capacitor's units in params/npath_filter.tcl and the other sizes in netlist/swing_regulator.spice, so run `make swing_regulator` when they change. The sizing study checks that the ringed cell fits its slot of 240 um at the end of the switch row and the row's height.
 
@@ -64,7 +72,15 @@ layout/tile/npath_order.txt is the filter's common-centroid order for eight path
 
 ## Switch row
 
-switch_row is the filter's row of switches, drawn as a core that the filter places in its array's gap and signed off alone inside a ring. From the left it holds eight phase blocks and the swing regulator. Each block is a switch_driver core against 15 nfet_switch cores, with the pulse gate above the driver: the kit's nor2_8 and inv_12, placed upside down so that their power rail joins the driver's, between the kit's tap cells. More tap cells along each switch tie the substrate within 15 um of every finger. The switches stand in the order 0, 7, 1, 6, 2, 5, 3, 4, so that the two inputs of every tap are at most two blocks apart. The taps rise on metal2 between the fourth and the fifth block and run on their own metal4 tracks to their inputs. Each track runs on past its farthest input until every tap has the same drawn length, 265.1 um with its riser and drops. Each switch's source is a metal3 plate that reaches metal2 landings along the row's lower and upper edges, and its drain columns rise to a metal4 plate, d[k], where the filter lands its trunk. The regulated rail runs along the cells' power rail to the regulator's rail strap, and the regulator's sense joins the rail from its right end along the row's lower edge. The regulator's vdd_drv leaves on metal4 at the row's right end.
+switch_row is the filter's row of switches, drawn as a core that the filter places in its array's gap and signed off alone inside a ring. From the left it holds eight phase blocks and the swing regulator. Each block is a switch_driver core in a slot against 15 nfet_switch cores, with the pulse gate above the driver: the kit's nor2_8 and inv_12, placed upside down between the kit's tap cells. The slot is 9.5 um wide, or the driver core and 0.62 um where that is wider, 11.49 um at 2 and 14 fingers. The kit cells' n-well, on vdd_drv, stands 1.31 um over the driver, clear of the 1.27 um that the last stage's n-well on rail needs. Tap strips under each driver and more tap cells along each switch tie the substrate within 15 um of every finger. The switches stand in the order 0, 7, 1, 6, 2, 5, 3, 4, so that the two inputs of every tap are at most two blocks apart. The taps rise on metal2 between the fourth and the fifth block and run on their own metal4 tracks to their inputs. Each track runs on past its farthest input until every tap has the same drawn length, 275.1 um with its riser and drops. Each switch's source is a metal3 plate that reaches metal2 landings along the row's lower and upper edges, and its drain columns rise to a metal4 plate, d[k], where the filter lands its trunk.
+
+The supplies run along the row on metal4 straps, vss under the drain plates and rail and vdd_drv between the drain plates and the tap tracks. Over each driver, where no source plate covers metal3, via stacks join vss to the driver's ground rail, rail to the last stage's rail, and vdd_drv to the first stage's rail and the kit cells' power rail, and a metal3 riser between the driver's wells joins vss to the kit cells' ground rail. The rail strap ends at a riser to the regulator's rail strap, where the regulator's sense joins it from the regulator's right end along the row's lower edge. The vdd_drv strap reaches the regulator's supply, and vdd_drv leaves on metal4 at the row's right end.
+
+| supply | strap on metal4, y from the row's lower edge (um) |
+|---|---|
+| vss | 0.35 to 4.8 |
+| rail | 7.9 to 10.8 |
+| vdd_drv | 11.2 to 12.9 |
 
 | port | layer | where |
 |---|---|---|
@@ -73,7 +89,7 @@ switch_row is the filter's row of switches, drawn as a core that the filter plac
 | d[k] | metal4 | plate over the switch |
 | s[k] | metal2 | landings along the lower and upper edges of the switch |
 | vdd_drv | metal4 | right end, above the regulator |
-| vss | metal1 | the cells' ground rail at the left end |
+| vss | metal1 | left end, stacked down to the vss strap |
 
 The core is 736.85 by 18.89 um, and the ringed cell 16,889 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 55478d3.
 
