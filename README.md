@@ -91,7 +91,7 @@ The supplies run along the row on metal4 straps, vss under the drain plates and 
 | vdd_drv | metal4 | right end, above the regulator |
 | vss | metal1 | left end, stacked down to the vss strap |
 
-The core is 736.85 by 18.89 um, and the ringed cell 16,889 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 55478d3.
+The core is 753.77 by 18.89 um, and the ringed cell 17,283 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 24a39d1.
 
 ## Filter tile
 

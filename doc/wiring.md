@@ -1,6 +1,6 @@
 # Filter wiring
 
-This file is written by checks/filter_wiring.tcl, which `make wiring` runs on build/signoff/festoon/netlists/npath_filter.spice (sha1 31bc0abffc804ded8b9b26c6ed8396ab7ad1fdb9). `signoff run signoff/festoon.toml --only drawn` extracts that netlist with resistance, and the run that wrote it is the one that build/signoff/festoon/report.json records, in which signoff 1.6c read build/gds/npath_filter.gds of sha256 f77e418d953c712f56bbaccf65050cca60653d7bfc9602678b9674d121f9d961. You can repeat every figure here with `make wiring` after that run.
+This file is written by checks/filter_wiring.tcl, which `make wiring` runs on build/signoff/festoon/netlists/npath_filter.spice (sha1 689b28bd1296e629855231d582270c918d43dafb). `signoff run signoff/festoon.toml --only drawn` extracts that netlist with resistance, and the run that wrote it is the one that build/signoff/festoon/report.json records, in which signoff 1.6c read build/gds/npath_filter.gds of sha256 db26791f35af6a83f4e14a7ca391dc0c757ca870f137287573719520afd04ff4. You can repeat every figure here with `make wiring` after that run.
 
 ## Design
 
@@ -12,16 +12,16 @@ The check gives each finger of switch k its on-resistance at slow_lowrc, r_f = 1
 
 | path | fingers | units | wiring (ohm) | within budget |
 |---|---|---|---|---|
-| 0 | 60 | 13 | 3.089 | no, 2.389 ohm over |
-| 1 | 60 | 13 | 2.369 | no, 1.669 ohm over |
-| 2 | 60 | 13 | 2.124 | no, 1.424 ohm over |
-| 3 | 60 | 13 | 2.064 | no, 1.364 ohm over |
-| 4 | 60 | 13 | 2.207 | no, 1.507 ohm over |
-| 5 | 60 | 13 | 2.030 | no, 1.330 ohm over |
-| 6 | 60 | 13 | 1.971 | no, 1.271 ohm over |
-| 7 | 60 | 13 | 2.049 | no, 1.349 ohm over |
+| 0 | 60 | 13 | 3.147 | no, 2.447 ohm over |
+| 1 | 60 | 13 | 2.367 | no, 1.667 ohm over |
+| 2 | 60 | 13 | 2.087 | no, 1.387 ohm over |
+| 3 | 60 | 13 | 2.070 | no, 1.370 ohm over |
+| 4 | 60 | 13 | 2.267 | no, 1.567 ohm over |
+| 5 | 60 | 13 | 2.050 | no, 1.350 ohm over |
+| 6 | 60 | 13 | 1.962 | no, 1.262 ohm over |
+| 7 | 60 | 13 | 2.063 | no, 1.363 ohm over |
 
-Every path misses the budget. The worst is path 0, 4.4 times the budget.
+Every path misses the budget. The worst is path 0, 4.5 times the budget.
 
 ## Tap and gate wires
 
@@ -29,17 +29,17 @@ The wire capacitance of a net is the sum of every capacitor line of the netlist 
 
 | k | tap[k] (fF) | gate[k] (fF) |
 |---|---|---|
-| 0 | 98.7 | 39.7 |
-| 1 | 102.5 | 39.6 |
-| 2 | 98.7 | 39.7 |
-| 3 | 98.3 | 39.8 |
-| 4 | 101.7 | 39.8 |
-| 5 | 100.4 | 39.8 |
-| 6 | 98.3 | 39.7 |
-| 7 | 94.0 | 39.7 |
+| 0 | 105.0 | 39.7 |
+| 1 | 105.9 | 39.7 |
+| 2 | 101.8 | 39.8 |
+| 3 | 102.1 | 39.7 |
+| 4 | 105.1 | 39.7 |
+| 5 | 103.9 | 39.9 |
+| 6 | 101.3 | 39.7 |
+| 7 | 94.4 | 39.7 |
 | study | 46.6 | 9.1 |
 
-Every tap wire is above the study's figure, the largest 2.2 times it. Every gate wire is above the study's figure, the largest 4.4 times it.
+Every tap wire is above the study's figure, the largest 2.3 times it. Every gate wire is above the study's figure, the largest 4.4 times it.
 
 ## Hand calculation of path 0
 
@@ -60,4 +60,4 @@ Each bank track is a ladder, reduced from its far end, with metal2 between the j
 
 The calculation counts metal5 alone in the riser and the trunk, because the extracted network joins the metal4 beneath them to the metal5 at only a few nodes. It leaves out the via4 under the drain plate, the metal3 source plate and the landings, each a few hundredths of an ohm.
 
-Against the check's figure for path 0 in the table of paths, the hand calculation is a ratio of 1.005, within the factor of 1.25 either way that tests/filter_wiring_test.tcl allows. A factor of 2 in either figure fails that test.
+Against the check's figure for path 0 in the table of paths, the hand calculation is a ratio of 0.987, within the factor of 1.25 either way that tests/filter_wiring_test.tcl allows. A factor of 2 in either figure fails that test.
