@@ -406,32 +406,6 @@ proc attempt::devices {spec root levels} {
     return $devices
 }
 
-# Switch driver and phase driver of a point on the split supply, written
-# into build/sizing for the schematic filter
-proc attempt::write_schematics {root point} {
-    set lines [list "* Switch driver of the chosen sizes on a split supply, written by sizing/sizing.tcl" \
-        ".subckt switch_driver in out vdd_drv rail vss"]
-    foreach {name drain gate source kind width count} [list \
-            XP1 mid in vdd_drv pfet [dict get $point first_pfet_um] [dict get $point first_fingers] \
-            XN1 mid in vss nfet $driver::nfet_finger_um [dict get $point first_fingers] \
-            XP2 out mid rail pfet [dict get $point last_pfet_um] [dict get $point last_fingers] \
-            XN2 out mid vss nfet $driver::nfet_finger_um [dict get $point last_fingers]] {
-        set area [expr {$width * $driver::diffusion_um}]
-        set perimeter [expr {$width + 2 * $driver::diffusion_um}]
-        lappend lines "$name $drain $gate $source $source sky130_fd_pr__${kind}_01v8 W=$width L=0.15 m=$count ad=$area pd=$perimeter as=$area ps=$perimeter"
-    }
-    lappend lines ".ends switch_driver" ""
-    file mkdir [file join $root build sizing]
-    report::write_file [file join $root build sizing switch_driver.spice] [join $lines "\n"]
-    set phase [list "* Phase driver of the chosen pulse gate on a split supply, written by sizing/sizing.tcl" \
-        ".subckt phase_driver early late gate vdd_drv rail vss" \
-        "Xinverter early vss vss vdd_drv vdd_drv early_inverted [dict get $point inverter]" \
-        "Xnor late early_inverted vss vss vdd_drv vdd_drv pulse [dict get $point nor]" \
-        "Xdriver pulse gate vdd_drv rail vss switch_driver" \
-        ".ends phase_driver" ""]
-    report::write_file [file join $root build sizing phase_driver.spice] [join $phase "\n"]
-}
-
 # The chosen point at both LOs at every corner, over mismatch at tt and at
 # fast at 200 MHz, and at fast on the regulator's two mismatch extremes,
 # moved by the chosen level's distance from the regulator's own
@@ -456,7 +430,7 @@ proc attempt::check {spec root context point level levels spread} {
 
 # Schematic filter at the chosen point at slow_lowrc and slow, 200 MHz
 proc attempt::filter {spec root point context floor phases} {
-    attempt::write_schematics $root $point
+    study::write_schematics $root $point
     set floors [study::floors [expr {$floor - [study::floor [study::floors 0.0]]}]]
     set jobs {}
     set names {slow_lowrc slow}

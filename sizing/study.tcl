@@ -79,14 +79,15 @@ proc study::check_driver_core {root geometry} {
 }
 
 # Schematic of a switch driver of the chosen sizes, for the second
-# simulation before the driver is drawn at them. Each finger carries half a
-# contacted column of 0.36 um on each side, as the drawn driver does.
+# simulation before the driver is drawn at them. The first stage runs from
+# vdd_drv and the last from rail, as the drawn driver does. Each finger
+# carries half a contacted column of 0.36 um on each side.
 proc study::driver_netlist {point path} {
-    set lines [list "* Switch driver of the chosen sizes, written by sizing/sizing.tcl" ".subckt switch_driver in out vdd_drv vss"]
+    set lines [list "* Switch driver of the chosen sizes, written by sizing/sizing.tcl" ".subckt switch_driver in out vdd_drv rail vss"]
     foreach {name drain gate source kind width count} [list \
             XP1 mid in vdd_drv pfet [dict get $point first_pfet_um] [dict get $point first_fingers] \
             XN1 mid in vss nfet $driver::nfet_finger_um [dict get $point first_fingers] \
-            XP2 out mid vdd_drv pfet [dict get $point last_pfet_um] [dict get $point last_fingers] \
+            XP2 out mid rail pfet [dict get $point last_pfet_um] [dict get $point last_fingers] \
             XN2 out mid vss nfet $driver::nfet_finger_um [dict get $point last_fingers]] {
         set area [expr {$width * $driver::diffusion_um}]
         set perimeter [expr {$width + 2 * $driver::diffusion_um}]
