@@ -11,7 +11,7 @@ LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/le
 BLOCK_GDS = build/gds/switch_row.gds build/gds/npath_filter.gds
 BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all blocks test tests checks ring-check centroid-check wiring wiring-test signoff sizing switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check centroid-check wiring supplies wiring-test signoff sizing switch_driver swing_regulator clean
 
 all: $(LEAF_GDS) $(BLOCK_GDS)
 
@@ -74,9 +74,16 @@ centroid-check: all
 wiring:
 	tclsh checks/filter_wiring.tcl --report doc/wiring.md build/signoff/festoon/netlists/npath_filter.spice
 
-# the wiring check on the extracted filter, after signoff has extracted it
+# resistance that each phase driver sees on its supplies, from the netlist
+# of the switch row that the same run extracts with resistance
+supplies:
+	tclsh checks/supply_wiring.tcl build/signoff/festoon/netlists/switch_row.spice
+
+# the wiring and supply checks on the extracted cells, after signoff has
+# extracted them
 wiring-test:
 	tclsh tests/filter_wiring_netlist_test.tcl
+	tclsh tests/supply_wiring_netlist_test.tcl
 
 signoff: all
 	signoff run signoff/festoon.toml

@@ -308,9 +308,13 @@ proc wiring::write_deck {netlist path parts r_f folder} {
     close $handle
 }
 
-# Run ngspice in a run folder and read the port's voltage
-proc wiring::simulate {folder} {
+# Run ngspice in a run folder and read the voltage of a node, the port's
+# unless named
+proc wiring::simulate {folder {node ""}} {
     variable port
+    if {$node eq ""} {
+        set node $port
+    }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
     }
@@ -334,20 +338,20 @@ proc wiring::simulate {folder} {
         error "ngspice on $folder/run.sp failed: $message"
     }
 
-    # read the port's row of the node table
+    # read the node's row of the node table
     set values {}
     foreach line [split $output "\n"] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 2 && [string tolower [lindex $words 0]] eq [string tolower $port]} {
+        if {[llength $words] == 2 && [string tolower [lindex $words 0]] eq [string tolower $node]} {
             lappend values [lindex $words 1]
         }
     }
     if {[llength $values] != 1} {
-        error "ngspice printed [expr {[llength $values] ? "[llength $values] voltages" : "no voltage"}] at $port in $log"
+        error "ngspice printed [expr {[llength $values] ? "[llength $values] voltages" : "no voltage"}] at $node in $log"
     }
     set value [lindex $values 0]
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "ngspice printed '$value' at $port in $log, which is no number"
+        error "ngspice printed '$value' at $node in $log, which is no number"
     }
     return $value
 }

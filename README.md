@@ -82,6 +82,21 @@ The supplies run along the row on metal4 straps, vss under the drain plates and 
 | rail | 7.9 to 10.8 |
 | vdd_drv | 11.2 to 12.9 |
 
+`make supplies` reads the switch row that `signoff run signoff/festoon.toml --only drawn` extracts with resistance. For each driver and supply it gives the resistance between the supply's source and the driver's terminals on it, tied together. The source of rail is the regulator's pass pfet and those of vdd_drv and vss are the row's ports, and the terminals are the last stage's on rail and vss and the first stage's on vdd_drv. These are the figures of the run at commit 24a39d1.
+
+| driver | rail (ohm) | vdd_drv (ohm) | vss (ohm) |
+|---|---|---|---|
+| 0 | 41.21 | 150.48 | 24.18 |
+| 1 | 39.19 | 147.28 | 24.98 |
+| 2 | 37.07 | 143.95 | 26.02 |
+| 3 | 35.04 | 140.78 | 27.11 |
+| 4 | 34.03 | 139.34 | 27.67 |
+| 5 | 36.05 | 142.35 | 26.56 |
+| 6 | 38.18 | 145.69 | 25.46 |
+| 7 | 40.20 | 148.87 | 24.55 |
+
+From driver 4, next to the regulator, to driver 0 at the far end, the straps add 7.2 ohm on rail and 11.1 ohm on vdd_drv, as their sheet resistance gives (tests/supply_wiring_netlist_test.tcl). Most of the rest lies inside the driver core, in the contacts and the li of its source columns, where the kit's licon has 185 ohm a cut, and no strap takes it away. The sizing study's driver decks carry none of these resistances.
+
 | port | layer | where |
 |---|---|---|
 | tap[k] | metal2 | risers at the lower edge between the fourth and the fifth block |
@@ -175,6 +190,7 @@ A filter run costs about 30 s to read and expand the extracted netlist, of 62,97
 | checks/centroid_check.tcl | an array layout or an order table with its gap and channel: each path's centroid within 0.01 um of the centre, equal units and equal edge sides |
 | checks/deviceless_lvs.tcl | stands in for signoff's lvs on a cell without devices, the tap strip |
 | checks/filter_wiring.tcl | the filter's wiring from rf_out through each switch to its bank, and its tap and gate wires, from the extracted netlist; `make wiring` writes doc/wiring.md with them |
+| checks/supply_wiring.tcl | the resistance that each phase driver of the switch row sees on rail, vdd_drv and vss, from the extracted netlist; `make supplies` runs it |
 | checks/resistor_size.sh | the resistance of the drawn res_unit against its schematic at tt, within 1 %, because signoff's lvs does not compare resistor bodies |
 
 ## Sizing
@@ -211,6 +227,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 | `make blocks` | builds switch_row and npath_filter |
 | `make centroid-check` | checks the common-centroid order of the filter's array as built |
 | `make wiring` | reads the extracted filter's wiring into doc/wiring.md, after `make test` or `signoff run` |
+| `make supplies` | gives each phase driver's supply resistance from the extracted switch row, after `make test` or `signoff run` |
 | `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
 | `make sizing` | runs the sizing study, eight simulations at a time |
 
