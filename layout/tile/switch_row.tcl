@@ -279,6 +279,9 @@ proc festoon::switch_row_core {cell params height} {
 
         # driver and switch leaves
         festoon::place switch_driver_core $x $switch_y
+        for {set u 0} {$u < $units} {incr u} {
+            festoon::place nfet_switch_core [expr {$switch_x + $u * $unit_width}] [expr {$switch_y + $sy0}]
+        }
 
         # Tie the substrate under the driver, because its wells would keep
         # the middle of a long last stage more than 15 um from the cell row's
@@ -289,9 +292,6 @@ proc festoon::switch_row_core {cell params height} {
             festoon::place tap_strip [expr {$strip_x + $s * $strip}] [expr {$switch_y - 0.2 - $strip_height}]
         }
         festoon::paint_box metal1 $strip_x [expr {$switch_y - 0.2}] [expr {$strip_x + $strips * $strip}] $switch_y
-        for {set u 0} {$u < $units} {incr u} {
-            festoon::place nfet_switch_core [expr {$switch_x + $u * $unit_width}] [expr {$switch_y + $sy0}]
-        }
 
         # pulse gate: tap, NOR, inverter, tap
         festoon::place_flipped $tap $x
