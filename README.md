@@ -82,7 +82,7 @@ The supplies run along the row on metal4 straps, vss under the drain plates and 
 | rail | 7.9 to 10.8 |
 | vdd_drv | 11.2 to 12.9 |
 
-`make supplies` reads the switch row that `signoff run signoff/festoon.toml --only drawn` extracts with resistance. For each driver and supply it gives the resistance between the supply's source and the driver's terminals on it, tied together. The source of rail is the regulator's pass pfet and those of vdd_drv and vss are the row's ports, and the terminals are the last stage's on rail and vss and the first stage's on vdd_drv. These are the figures of the run at commit 24a39d1.
+`make supplies` reads the switch row that `signoff run signoff/festoon.toml --only drawn` extracts with resistance. For each driver and supply it gives the resistance between the supply's source and the driver's terminals on it, tied together. The source of rail is the regulator's pass pfet and those of vdd_drv and vss are the row's ports, and the terminals are the last stage's on rail and vss and the first stage's on vdd_drv. These are the figures of the run at commit 52b0ecc.
 
 | driver | rail (ohm) | vdd_drv (ohm) | vss (ohm) |
 |---|---|---|---|
@@ -106,7 +106,7 @@ From driver 4, next to the regulator, to driver 0 at the far end, the straps add
 | vdd_drv | metal4 | right end, above the regulator |
 | vss | metal1 | left end, stacked down to the vss strap |
 
-The core is 753.77 by 18.89 um, and the ringed cell 17,283 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 24a39d1.
+The core is 753.77 by 18.89 um, and the ringed cell 17,283 um2 in the figures of `signoff run signoff/festoon.toml --only drawn` at commit 52b0ecc.
 
 ## Filter tile
 

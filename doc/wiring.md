@@ -1,6 +1,6 @@
 # Filter wiring
 
-This file is written by checks/filter_wiring.tcl, which `make wiring` runs on build/signoff/festoon/netlists/npath_filter.spice (sha1 689b28bd1296e629855231d582270c918d43dafb). `signoff run signoff/festoon.toml --only drawn` extracts that netlist with resistance, and the run that wrote it is the one that build/signoff/festoon/report.json records, in which signoff 1.6c read build/gds/npath_filter.gds of sha256 db26791f35af6a83f4e14a7ca391dc0c757ca870f137287573719520afd04ff4. You can repeat every figure here with `make wiring` after that run.
+This file is written by checks/filter_wiring.tcl, which `make wiring` runs on build/signoff/festoon/netlists/npath_filter.spice (sha1 f95f857e63523efeea5fd53840f1f73faaa4db21). `signoff run signoff/festoon.toml --only drawn` extracts that netlist with resistance, and the run that wrote it is the one that build/signoff/festoon/report.json records, in which signoff 1.6c read build/gds/npath_filter.gds of sha256 72f639f621e8964655c69b83b0db32237382052e7fe9b94f675ba29184d0016f. You can repeat every figure here with `make wiring` after that run.
 
 ## Design
 
