@@ -80,7 +80,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R15. A low rail starves the pulse gate's high-threshold pfets at fast. With the whole phase driver on a 1.2 V rail at fast and 200 MHz, the duty is 6.6 % with a 295 ps gap.
      - serious
      - The pulse gate and the driver's first stage stay on vdd_drv at full swing, and only the last stage of switch_driver runs on the regulated rail, with its own supply port.
-     - switch_driver draws each stage in its own n-well, the last stage's on its port rail, and netlist/phase_driver.spice and netlist/switch_row.spice put the kit cells and the first stage on vdd_drv. tests/test_switch_driver_draw.sh checks the stages' supplies and wells, and signoff's lvs matches switch_driver, switch_row and npath_filter with them. sizing/decks/split.sp runs the same split supply, and the fourth attempt (``make attempt``, doc/sizing.md, Fourth attempt) scans on it. At its nearest point on a 1.55 V rail at fast the gate peaks at 1.60 V and the duty at half supply is 11.19 % at 200 MHz. The clock bench on the extracted switch row measures it (README, Benches).
+     - switch_driver draws each stage in its own n-well, the last stage's on its port rail, and netlist/phase_driver.spice and netlist/switch_row.spice put the kit cells and the first stage on vdd_drv. tests/test_switch_driver_draw.sh checks the stages' supplies and wells, and signoff's lvs matches switch_driver, switch_row and npath_filter with them. sizing/decks/split.sp runs the same split supply, and the fourth attempt (``make attempt``, doc/sizing.md, Fourth attempt) scans on it. At its nearest point, W = 280 um on a 1.65 V rail at fast, the gate peaks at 1.69 V and the duty at half supply is 11.16 % at 200 MHz. The clock bench on the extracted switch row measures it (README, Benches).
    * - R16. Ron times W came from the wrong model bin. The drawn 5 um fingers give 1005 ohm um at a 1.2 V gate at fast, where a single wide device gives 753.
      - serious
      - Every Ron figure comes from 5 um fingers.
@@ -88,7 +88,7 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R17. Sharp drivers at the real rail still miss the power row. A 220 um switch on a 1.40 V rail drew 2.42 mW with a 6/40 driver, and a 3/14 driver fits at 1.86 mW with edges too slow for that width.
      - serious
      - The fourth attempt shows a driver with its real power at the real rail of fast before anything is laid out. Where none fits, the study writes the analysis of the floor, and clock_power becomes an out-of-reach row.
-     - The fourth attempt (``make attempt``) simulates every candidate's driver at the real rail of each corner, with fast at six levels, before anything is laid out. No point meets every wall, and doc/sizing.md (The floor of clock power) gives the analysis of the floor. The nearest point, W = 200 um with a 2/14 driver, draws 2.070 mW at fast and 2.125 mW at tt.
+     - The fourth attempt (``make attempt``) simulates every candidate's driver at the real rail of each corner, with fast at six levels, before anything is laid out. No point meets every wall, and doc/sizing.md (The floor of clock power) gives the analysis of the floor. The point of least clock power that meets every other wall in the model, W = 280 um with a 4/14 driver, draws 2.872 mW at fast.
    * - R18. The study measures the gap and the duty at half the rail, the specification at half supply, 0.975 V at fast. A 220 um switch with a 3/14 driver on a 1.545 V rail has 11.40 % duty at half the rail and 10.52 % at 0.975 V.
      - serious
      - The study, the clock bench and the sizing report measure the gap and the duty at half supply, and the rail at fast stays well above 0.975 V.
@@ -96,4 +96,4 @@ The first review, the review of the clock path and the review of the fourth atte
    * - R19. The bandwidth at slow falls under 20 MHz with a narrower switch. With 13 units a path, 1/(pi N R C) gives 19.19 to 19.68 MHz at slow for W = 200 to 240 um.
      - serious
      - A narrower switch takes 12 units a path, about 21.1 MHz, and its attenuation is taken with that capacitance.
-     - The fourth attempt scans 12 and 13 units a path. Its nearest point takes 12, and the schematic filter there gives 22.58 MHz at slow and 200 MHz (``make attempt``, doc/sizing.md, Fourth attempt).
+     - The fourth attempt scans 12 and 13 units a path. Its nearest point takes 12, and the schematic filter there gives 22.36 MHz at slow and 200 MHz (``make attempt``, doc/sizing.md, Fourth attempt).

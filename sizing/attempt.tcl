@@ -8,7 +8,7 @@
 namespace eval attempt {
     variable figures {rise_ps fall_ps width_ps duty_pct gap_ps gap_threshold_ps driver_rise_ps driver_fall_ps
         spacing_ps tap_rise_ps tap_fall_ps on_time_ps peak_v power_mw full_swing_mw tap_power_mw}
-    variable widths {180 200 220 240}
+    variable widths {180 200 220 240 260 280 300}
     variable first_counts {2 4 6}
     variable last_counts {14 20 28 40}
     variable last_pfets_um {2.5 3.0 3.5}
@@ -23,6 +23,26 @@ namespace eval attempt {
     variable samples 20
     variable chosen_samples 40
     variable least_rail 1.2
+    variable core_base_um 2.71
+    variable core_pitch_um 0.51
+}
+
+# Width of a drawn driver core of a candidate's fingers. Every finger takes
+# one column and one gate, 0.51 um, beside 2.71 um of ends and the gap
+# between the stages' wells. The drawn cores of 2/14, 4/28 and 6/40 are
+# 10.87, 19.03 and 26.17 um wide.
+proc attempt::core_width {candidate} {
+    variable core_base_um
+    variable core_pitch_um
+    return [expr {$core_base_um + $core_pitch_um * ([dict get $candidate first_fingers] + [dict get $candidate last_fingers])}]
+}
+
+# Context of a candidate: the switch row's geometry with the slot that the
+# candidate's own core takes, which sets the tap wire and the tile's width
+proc attempt::context_of {context candidate} {
+    set geometry [dict get $context geometry]
+    dict set geometry driver_width [study::driver_slot [attempt::core_width $candidate]]
+    return [dict replace $context geometry $geometry]
 }
 
 # Parameters of one split.sp run: a candidate at a switch width, an LO, a
@@ -31,6 +51,7 @@ proc attempt::params {spec corner_name candidate width context flo rail quiescen
     variable least_rail
     set corner [spec::corner $spec $corner_name]
     driver::check_grid $candidate
+    set context [attempt::context_of $context $candidate]
     if {$flo ni {100e6 200e6}} {
         error "attempt: an LO of $flo is not one of the specification's, 100e6 and 200e6"
     }
@@ -251,7 +272,7 @@ proc attempt::column {table figure} {
 # devices the Ron at each corner's rail. Returns the margins, the model's
 # figures at every corner and the greatest power with its corner, or an
 # empty list where a gate never crossed half supply.
-proc attempt::walls {spec point phases devices route floor} {
+proc attempt::walls {spec point phases devices route floor {context ""}} {
     set table [dict create]
     set duties [dict create]
     set gaps [dict create]
@@ -276,6 +297,11 @@ proc attempt::walls {spec point phases devices route floor} {
     dict set margins duty_low [model::margin [attempt::pick $duties min] min [spec::bound $spec duty min]]
     dict set margins duty_high [model::margin [attempt::pick $duties max] max [spec::bound $spec duty max]]
     dict set margins dead_time [model::margin [attempt::pick $gaps min] min $floor]
+    if {$context ne ""} {
+        set geometry [dict get [attempt::context_of $context $point] geometry]
+        dict set margins area [model::margin [dict get [area::tile $point $geometry $study::floorplan] area_um2] max \
+            [spec::bound $spec area max]]
+    }
     set worst [model::worst $powers max]
     dict set margins clock_power [model::margin [dict get $powers $worst] max [spec::bound $spec clock_power max]]
     return [dict create margins $margins table $table power [dict get $powers $worst] power_corner $worst]
@@ -334,7 +360,7 @@ proc attempt::scan {spec root context gate levels devices route floor} {
                 foreach parallel $res_parallels {
                     set point [dict merge $candidate [dict create width_um $width units $units res_series $study::res_series \
                         res_parallel $parallel switch_units [expr {$width / $study::switch_unit_um}]]]
-                    set result [attempt::walls $spec $point $phases $corner_devices $route $floor]
+                    set result [attempt::walls $spec $point $phases $corner_devices $route $floor $context]
                     lappend rows [list $point $level $result]
                 }
             }
@@ -613,7 +639,7 @@ proc attempt::write_doc {root spec study} {
 "" \
 "### Design" \
 "" \
-"The pulse gate and the switch driver's first stage run from vdd_drv at full swing, and only the driver's last stage runs from the swing regulator's rail (R15). sizing/decks/split.sp simulates two neighbouring phase drivers on that split supply. Every Ron comes from 5 um fingers (R16), and every gap and duty is taken at half supply, half of vdd_drv (R18). The walls are the attenuation at slow_lowrc, the bandwidth, the insertion loss and the input match at every corner from the model with each corner's gap and edges, the duty and the gap at every corner, and the clock power at every corner. The regulator runs in dropout at tt, slow and slow_lowrc, at [format %.3f [dict get $regulator tt rail_v]], [format %.3f [dict get $regulator slow rail_v]] and [format %.3f [dict get $regulator slow_lowrc rail_v]] V, so the clock power at tt is taken near full swing. Its level at fast is a variable of the scan, [join $fast_levels {, }] V, against the present regulator's [format %.3f [dict get $regulator fast rail_v]] V. Over [set regulator::samples] mismatch samples the present regulator's rail at fast lies between [format %.3f [dict get $spread fast least]] and [format %.3f [dict get $spread fast greatest]] V." \
+"The pulse gate and the switch driver's first stage run from vdd_drv at full swing, and only the driver's last stage runs from the swing regulator's rail (R15). sizing/decks/split.sp simulates two neighbouring phase drivers on that split supply. Every Ron comes from 5 um fingers (R16), and every gap and duty is taken at half supply, half of vdd_drv (R18). The walls are the attenuation at slow_lowrc, the bandwidth, the insertion loss and the input match at every corner from the model with each corner's gap and edges, the duty and the gap at every corner, the tile's area and the clock power at every corner. Each candidate's core sets its slot in the switch row, and so the tap wire and the tile's width. The regulator runs in dropout at tt, slow and slow_lowrc, at [format %.3f [dict get $regulator tt rail_v]], [format %.3f [dict get $regulator slow rail_v]] and [format %.3f [dict get $regulator slow_lowrc rail_v]] V, so the clock power at tt is taken near full swing. Its level at fast is a variable of the scan, [join $fast_levels {, }] V, against the present regulator's [format %.3f [dict get $regulator fast rail_v]] V. Over [set regulator::samples] mismatch samples the present regulator's rail at fast lies between [format %.3f [dict get $spread fast least]] and [format %.3f [dict get $spread fast greatest]] V." \
 "" \
 "### Pulse gate" \
 "" \
@@ -672,6 +698,16 @@ proc attempt::write_doc {root spec study} {
         }
         lappend parts "sizing/decks/filter.sp simulates the schematic filter at this point with its eight phase drivers on the split supply and the swing regulator, at the corners of the attenuation and the bandwidth. Each cell gives the model's figure, then the simulation's." "" \
             [report::table {corner "LO (MHz)" "IL (dB)" "S11 (dB)" "BW (MHz)" "attenuation (dB)" "gap (ps)" "duty (%)" "vdd_drv power (mW)"} $lines] ""
+        set checks {}
+        dict for {name figures} [dict get $study filter] {
+            lappend checks [list $name 200e6 [dict get $result table $name] $figures]
+        }
+        set simulated [study::simulated_misses $spec $checks]
+        if {[llength $simulated]} {
+            lappend parts "The schematic filter misses [join $simulated {; }]. The point therefore does not meet every wall but clock_power in the second simulation, and the attempt moves no point." ""
+        } else {
+            lappend parts "The schematic filter meets the attenuation, the insertion loss, the bandwidth and the duty at these corners." ""
+        }
 
         lappend parts "sizing/decks/row.sp runs the eight phase drivers of this point on the swing regulator at every corner and LO. The ripple is the rail's fall under one edge's charge, the largest of the eight. The gap and the duty are taken at half supply." "" \
             [attempt::ripple_table [dict get $study row]] ""

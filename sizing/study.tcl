@@ -15,7 +15,7 @@ namespace eval study {
     variable cell_error_share 0.005
     variable tap_entry_um 20.0
     variable rounds 3
-    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0 driver_slot_um 9.5 regulator_slot_um 240.0}
+    variable floorplan {trunk_um 10.0 dummy_um 2.0 clearance_um 1.0 driver_slot_um 9.5 driver_clearance_um 0.62 regulator_slot_um 240.0}
 }
 
 proc study::log {text} {
@@ -39,13 +39,21 @@ proc study::geometry {root} {
     lassign [area::mag_box [file join $root layout leaf nfet_switch_core.mag]] x0 y0 x1 y1
     lassign [area::mag_box [file join $root layout leaf tap_strip.mag]] t0 u0 t1 u1
     lassign [area::mag_box [file join $root layout leaf mim_tie.mag]] v0 w0 v1 w1
+    lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] d0 e0 d1 e1
     variable switch_unit_um
     variable floorplan
     return [dict merge $rules [dict create \
         side [area::unit_side [file join $root netlist mim_unit.spice]] \
         site $site switch_width [expr {$x1 - $x0}] switch_width_um $switch_unit_um \
         switch_height [expr {$y1 - $y0}] tap_width [expr {$u1 - $u0}] tie_size [expr {$v1 - $v0}] \
-        driver_width [dict get $floorplan driver_slot_um]]]
+        driver_width [study::driver_slot [expr {$d1 - $d0}]]]]
+}
+
+# Driver slot of the switch row for a drawn core, as the row builder takes
+# it: the least slot, or the core and its clearance where that is wider
+proc study::driver_slot {core_width} {
+    variable floorplan
+    return [expr {max([dict get $floorplan driver_slot_um], $core_width + [dict get $floorplan driver_clearance_um])}]
 }
 
 # Check that the ringed regulator fits its slot at the end of the switch row

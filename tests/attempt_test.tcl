@@ -26,6 +26,18 @@ fails "half a finger" "whole number of fingers" \
 fails "a switch off the leaf grid" "whole number of" {attempt::params $spec fast $candidate 190 $context 200e6 1.5 0.03}
 fails "an LO outside the specification" "not one of" {attempt::params $spec fast $candidate 200 $context 150e6 1.5 0.03}
 
+puts "driver slot"
+lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
+source [file join $root params npath_filter.tcl]
+set drawn [dict create first_fingers $driver_first_fingers last_fingers $driver_last_fingers]
+record "the core width of the drawn fingers, [format %.2f [expr {$x1 - $x0}]] um" [near [attempt::core_width $drawn] [expr {$x1 - $x0}] 0.02]
+record "a wide core widens its slot" \
+    [near [dict get [attempt::context_of $context {first_fingers 6 last_fingers 40}] geometry driver_width] [expr {2.71 + 0.51 * 46 + 0.62}] 1e-9]
+record "a narrow core keeps the least slot" [near [dict get [attempt::context_of $context {first_fingers 1 last_fingers 6}] geometry driver_width] 9.5 1e-9]
+record "a wider core lengthens the tap wire" \
+    [expr {[dict get [attempt::params $spec fast [dict replace $candidate last_fingers 40] 200 $context 200e6 1.55 0.03] tap_wire_ff]
+        > [dict get [attempt::params $spec fast $candidate 200 $context 200e6 1.55 0.03] tap_wire_ff]}]
+
 puts "rails of the corners"
 set levels {tt {rail 1.79 quiescent_ma 0.029} fast {rail 1.545 quiescent_ma 0.030}}
 record "the regulator sets the rail at tt" [expr {[attempt::rail_of $levels tt 1.45] eq {1.79 0.029}}]
@@ -72,6 +84,17 @@ record "a gap just under the floor misses" [expr {[dict get $gap margins dead_ti
 record "a gate without a crossing gives no walls" \
     [expr {[attempt::walls $spec $point [dict replace $phases fast {failed x}] $devices 0.0 25.0] eq {}}]
 record "a row without walls has settled no gate" [expr {[attempt::missed [list $point 1.5 {}]] eq {{gate does not settle}}}]
+
+puts "tile area"
+set full_context [dict replace $context geometry [study::geometry $root]]
+set small [attempt::walls $spec [dict merge $point {first_fingers 2 last_fingers 14}] $phases $devices 0.0 25.0 $full_context]
+# Take W = 300 um, where the switch row and not the array sets the tile's width.
+set narrow [attempt::walls $spec [dict merge $point {first_fingers 2 last_fingers 14 width_um 300 units 13}] $phases $devices 0.0 25.0 $full_context]
+set wide [attempt::walls $spec [dict merge $point {first_fingers 6 last_fingers 40 width_um 300 units 13}] $phases $devices 0.0 25.0 $full_context]
+set large [attempt::walls $spec [dict merge $point {first_fingers 6 last_fingers 40 width_um 300 units 16}] $phases $devices 0.0 25.0 $full_context]
+record "a small tile meets the area" [expr {[dict get $small margins area] > 0}]
+record "a wider driver takes more area" [expr {[dict get $wide margins area] < [dict get $narrow margins area]}]
+record "a large tile misses the area" [expr {[dict get $large margins area] < 0}]
 
 puts "least power"
 set cheap [list a 1.5 [dict create margins {attenuation 1.0 clock_power 0.2} power 1.8]]

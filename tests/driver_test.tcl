@@ -129,11 +129,13 @@ set written [file join $root build tests driver switch_driver.spice]
 study::driver_netlist [dict merge $candidate {first_fingers 3 last_fingers 12}] $written
 record "a driver written from the chosen sizes reads back as them" \
     [expr {[driver::drawn_differences [dict merge $candidate {first_fingers 3 last_fingers 12}] [driver::netlist_sizes $written]] eq ""}]
-set study_slot [dict get $study::floorplan driver_slot_um]
-record "the drawn core fits the study's slot of $study_slot um" \
-    [expr {![catch {study::check_driver_core $root [list driver_width $study_slot switch_height 6.57]}]}]
 lassign [area::mag_box [file join $root layout leaf switch_driver_core.mag]] x0 y0 x1 y1
 set slot [festoon::slot_width [expr {$x1 - $x0}]]
+set study_slot [study::driver_slot [expr {$x1 - $x0}]]
+record "the study's slot is the row's, [format %.2f $slot] um" [near $study_slot $slot 0.006]
+record "the least slot stands for a narrow core" [near [study::driver_slot 5.0] 9.5 1e-9]
+record "the drawn core fits the study's slot" \
+    [expr {![catch {study::check_driver_core $root [list driver_width $study_slot switch_height 6.57]}]}]
 fails "a drawn core wider than its slot" "wider than its slot" {study::check_driver_core $root {driver_width 3.0 switch_height 6.57}}
 fails "a drawn core taller than the switch" "taller than the switch core" {study::check_driver_core $root [list driver_width $slot switch_height 5.0]}
 

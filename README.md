@@ -203,7 +203,7 @@ sizing/sizing.tcl sizes the filter and its phase drivers against the walls of th
 
 ### Fourth attempt on clock power
 
-`make attempt` runs the fourth attempt on clock power, `tclsh sizing/sizing.tcl attempt`, and writes its section of doc/sizing.md. It runs the phase drivers on the split supply of sizing/decks/split.sp, where the pulse gate and the driver's first stage run from vdd_drv and only the last stage runs from the regulated rail. It chooses the pulse gate over every corner, both LOs, the regulator's extremes and mismatch at tt and fast, and scans the switch width, both stages, the last stage's pfet finger, 12 or 13 MiM units a path and the rail's level at fast. It measures every gap and duty at half supply. No point meets every wall, so it writes the nearest point and its checks, and it leaves params/ as it was. On an eight-core machine shared with other work, its runs were simulated in two steps, 20 min 24 s for a grid of two pfet fingers and five levels and 12 min 44 s more for the third finger and the sixth level, and a repeat with every run kept took 3 min 20 s. doc/sizing.md, The floor of clock power, gives the analysis that follows from it.
+`make attempt` runs the fourth attempt on clock power, `tclsh sizing/sizing.tcl attempt`, and writes its section of doc/sizing.md. It runs the phase drivers on the split supply of sizing/decks/split.sp, where the pulse gate and the driver's first stage run from vdd_drv and only the last stage runs from the regulated rail. It chooses the pulse gate over every corner, both LOs, the regulator's extremes and mismatch at tt and fast, and scans the switch width, both stages, the last stage's pfet finger, 12 or 13 MiM units a path and the rail's level at fast. It measures every gap and duty at half supply. Each candidate's own core sets its slot in the switch row, and so its tap wire and the tile's area. No point meets every wall, and the point of least clock power that meets every other wall in the model misses the duty and the insertion loss in the schematic filter. So the attempt writes that point and its checks, and it leaves params/ as it was. On an eight-core machine shared with other work, its whole run of 2,268 scan runs and the checks took 43 min 28 s, and a repeat with every run kept took 6 min 7 s, most of it in the model's walls of 15,120 points. doc/sizing.md, The floor of clock power, gives the analysis that follows from it.
 
 A parameter whose value is a sky130_fd_sc_hd cell name takes the place of @NAME@ in the deck, and seed=N turns the kit's mismatch on with that seed. The runner keeps a finished run whose deck, settings and included project files are unchanged, so a repeated study simulates only what changed. It does not read the kit's model files into that record, so run `make clean` after the kit changes.
 

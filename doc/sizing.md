@@ -328,7 +328,7 @@ The harmonic-rejection recombiner weighs the eight paths by 1 and 1 + sqrt 2 (A 
 
 ### Design
 
-The pulse gate and the switch driver's first stage run from vdd_drv at full swing, and only the driver's last stage runs from the swing regulator's rail (R15). sizing/decks/split.sp simulates two neighbouring phase drivers on that split supply. Every Ron comes from 5 um fingers (R16), and every gap and duty is taken at half supply, half of vdd_drv (R18). The walls are the attenuation at slow_lowrc, the bandwidth, the insertion loss and the input match at every corner from the model with each corner's gap and edges, the duty and the gap at every corner, and the clock power at every corner. The regulator runs in dropout at tt, slow and slow_lowrc, at 1.790, 1.594 and 1.595 V, so the clock power at tt is taken near full swing. Its level at fast is a variable of the scan, 1.45, 1.55, 1.60, 1.65, 1.75, 1.95 V, against the present regulator's 1.545 V. Over 40 mismatch samples the present regulator's rail at fast lies between 1.401 and 1.725 V.
+The pulse gate and the switch driver's first stage run from vdd_drv at full swing, and only the driver's last stage runs from the swing regulator's rail (R15). sizing/decks/split.sp simulates two neighbouring phase drivers on that split supply. Every Ron comes from 5 um fingers (R16), and every gap and duty is taken at half supply, half of vdd_drv (R18). The walls are the attenuation at slow_lowrc, the bandwidth, the insertion loss and the input match at every corner from the model with each corner's gap and edges, the duty and the gap at every corner, the tile's area and the clock power at every corner. Each candidate's core sets its slot in the switch row, and so the tap wire and the tile's width. The regulator runs in dropout at tt, slow and slow_lowrc, at 1.790, 1.594 and 1.595 V, so the clock power at tt is taken near full swing. Its level at fast is a variable of the scan, 1.45, 1.55, 1.60, 1.65, 1.75, 1.95 V, against the present regulator's 1.545 V. Over 40 mismatch samples the present regulator's rail at fast lies between 1.401 and 1.725 V.
 
 ### Pulse gate
 
@@ -336,86 +336,91 @@ Each gate drives the reference driver of 4 and 20 fingers at W = 200 um, at ever
 
 | inverter | NOR | least gap | where | floor (ps) | gap, slow_lowrc, 200 MHz (ps) | vdd_drv power, fast (mW) |  |
 |---|---|---|---|---|---|---|---|
-| inv_8 | nor2_4 | 48.2 ps | mismatch, tt, 2 | 21.5 | 97.7 | 2.361 |  |
-| inv_12 | nor2_4 | 42.7 ps | mismatch, tt, 10 | 22.0 | 88.9 | 2.377 | chosen |
-| inv_12 | nor2_8 | 19.3 ps | mismatch, tt, 4 | 21.5 | 48.5 | 2.465 |  |
-| inv_16 | nor2_8 | 10.7 ps | mismatch, tt, 7 | 21.6 | 40.6 | 2.485 |  |
+| inv_8 | nor2_4 | 46.4 ps | mismatch, tt, 2 | 21.5 | 96.2 | 2.360 |  |
+| inv_12 | nor2_4 | 40.7 ps | mismatch, tt, 10 | 22.0 | 87.3 | 2.377 | chosen |
+| inv_12 | nor2_8 | 18.8 ps | mismatch, tt, 4 | 21.5 | 47.7 | 2.466 |  |
+| inv_16 | nor2_8 | 9.7 ps | mismatch, tt, 7 | 21.5 | 39.7 | 2.483 |  |
 
 ### Scan
 
-The scan takes W = 180, 200, 220, 240 um, 2, 4, 6 fingers in the first stage, 14, 20, 28, 40 in the last, last-stage pfet fingers of 2.5 and 3.0 and 3.5 um, 12 and 13 MiM units a path and r_in of 2 rows of 12 to 16 units, each at every level at fast. Each cell gives the least clock power, the greatest over the corners, of the points that meet every other wall, or else the walls that close the point missing the fewest.
+The scan takes W = 180, 200, 220, 240, 260, 280, 300 um, 2, 4, 6 fingers in the first stage, 14, 20, 28, 40 in the last, last-stage pfet fingers of 2.5 and 3.0 and 3.5 um, 12 and 13 MiM units a path and r_in of 2 rows of 12 to 16 units, each at every level at fast. Each cell gives the least clock power, the greatest over the corners, of the points that meet every other wall, or else the walls that close the point missing the fewest.
 
 | W (um) by driver fingers | 2/14 | 2/20 | 2/28 | 2/40 | 4/14 | 4/20 | 4/28 | 4/40 | 6/14 | 6/20 | 6/28 | 6/40 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 180 | attenuation, dead_time | attenuation, dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power |
-| 200 | dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
-| 220 | dead_time, clock_power | dead_time, clock_power | dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
-| 240 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 180 | attenuation, dead_time | attenuation, dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power | attenuation, bandwidth_low, duty_low, clock_power |
+| 200 | dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 220 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 240 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 260 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 280 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | 2.872 mW | 3.050 mW | 3.381 mW | attenuation, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
+| 300 | dead_time, clock_power | dead_time, clock_power | duty_high, dead_time, clock_power | attenuation, duty_low, duty_high, dead_time, clock_power | 3.006 mW | 3.184 mW | 3.513 mW | 3.853 mW | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power | attenuation, duty_low, clock_power |
 
 ### Nearest point
 
-No point meets every wall. Of the points that meet the filter's walls, the attenuation, the bandwidth, the insertion loss and the input match, this one misses the fewest others and draws the least clock power among them. It misses dead_time by 18.15, clock_power by 0.13, in dB, ps, % or mW as the wall is counted. The attempt leaves params/npath_filter.tcl and params/clock_budget.tcl as they were.
+No point meets every wall. Of the points that meet the filter's walls, the attenuation, the bandwidth, the insertion loss and the input match, this one misses the fewest others and draws the least clock power among them. It misses clock_power by 0.87, in dB, ps, % or mW as the wall is counted. The attempt leaves params/npath_filter.tcl and params/clock_budget.tcl as they were.
 
 | parameter | value |
 |---|---|
-| switch width | 200 um, 10 units of 20 um |
+| switch width | 280 um, 14 units of 20 um |
 | MiM units a path | 12 |
 | r_in | 2 rows in series, each of 12 res_high_po units |
 | pulse gate | inv_12 on tap k and nor2_4, taps through clkbuf_8 |
-| switch driver | 2 and 14 fingers, pfet fingers of 2.25 and 3.0 um |
-| last stage's rail at fast | 1.55 V |
-| attenuation at slow_lowrc, model | 12.24 dB |
-| clock power, greatest | 2.125 mW at tt |
+| switch driver | 4 and 14 fingers, pfet fingers of 2.25 and 3.5 um |
+| last stage's rail at fast | 1.65 V |
+| attenuation at slow_lowrc, model | 12.20 dB |
+| clock power, greatest | 2.872 mW at fast |
 
 The same size at fast at every level of the scan, at 200 MHz:
 
 | rail at fast (V) | gap at half supply (ps) | duty at half supply (%) | gate peak (V) | vdd_drv power (mW) |
 |---|---|---|---|---|
-| 1.45 | 93.0 | 10.64 | 1.50 | 1.957 |
-| 1.55 | 65.5 | 11.19 | 1.60 | 2.070 |
-| 1.60 | 54.1 | 11.42 | 1.65 | 2.127 |
-| 1.65 | 43.9 | 11.62 | 1.69 | 2.184 |
-| 1.75 | 26.0 | 11.98 | 1.79 | 2.298 |
-| 1.95 | -3.6 | 12.57 | 1.98 | 2.541 |
+| 1.45 | 116.2 | 10.17 | 1.49 | 2.557 |
+| 1.55 | 88.2 | 10.73 | 1.59 | 2.715 |
+| 1.60 | 76.9 | 10.96 | 1.64 | 2.793 |
+| 1.65 | 66.8 | 11.16 | 1.69 | 2.872 |
+| 1.75 | 49.5 | 11.51 | 1.79 | 3.029 |
+| 1.95 | 21.6 | 12.07 | 1.99 | 3.351 |
 
 The point at every corner and both LOs. At fast the rail is the chosen level and the regulator's two mismatch extremes moved to it:
 
 | corner | LO (MHz) | last stage rail | gate rise, 10 to 90 % (ps) | gate fall (ps) | gap at half supply (ps) | duty at half supply (%) | gate peak (V) | vdd_drv power (mW) | of which full swing (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | regulator | 116 | 103 | 3.9 | 12.46 | 1.82 | 1.089 | 0.271 |
-| slow | 100 | regulator | 155 | 146 | 21.9 | 12.28 | 1.63 | 0.852 | 0.213 |
-| slow_lowrc | 100 | regulator | 155 | 146 | 21.8 | 12.28 | 1.63 | 0.871 | 0.213 |
-| fast | 100 | 1.550 V | 117 | 67 | 65.5 | 11.84 | 1.60 | 1.064 | 0.300 |
-| fast | 100 | 1.405 V, least over mismatch | 140 | 63 | 108.2 | 11.42 | 1.45 | 0.982 | 0.293 |
-| fast | 100 | 1.729 V, greatest over mismatch | 103 | 73 | 29.5 | 12.20 | 1.77 | 1.166 | 0.309 |
-| tt | 200 | regulator | 116 | 103 | 3.8 | 12.42 | 1.82 | 2.125 | 0.541 |
-| slow | 200 | regulator | 155 | 146 | 22.5 | 12.05 | 1.63 | 1.659 | 0.424 |
-| slow_lowrc | 200 | regulator | 155 | 146 | 22.5 | 12.05 | 1.63 | 1.677 | 0.424 |
-| fast | 200 | 1.550 V | 117 | 67 | 65.5 | 11.19 | 1.60 | 2.070 | 0.599 |
-| fast | 200 | 1.405 V, least over mismatch | 140 | 63 | 108.2 | 10.33 | 1.45 | 1.906 | 0.585 |
-| fast | 200 | 1.729 V, greatest over mismatch | 103 | 73 | 29.5 | 11.91 | 1.77 | 2.274 | 0.617 |
+| tt | 100 | regulator | 117 | 113 | 32.7 | 12.17 | 1.83 | 1.427 | 0.323 |
+| slow | 100 | regulator | 152 | 165 | 58.7 | 11.91 | 1.63 | 1.114 | 0.254 |
+| slow_lowrc | 100 | regulator | 152 | 165 | 58.7 | 11.91 | 1.63 | 1.133 | 0.254 |
+| fast | 100 | 1.650 V | 114 | 75 | 66.8 | 11.83 | 1.69 | 1.465 | 0.364 |
+| fast | 100 | 1.505 V, least over mismatch | 133 | 70 | 99.8 | 11.50 | 1.55 | 1.351 | 0.356 |
+| fast | 100 | 1.829 V, greatest over mismatch | 102 | 82 | 37.6 | 12.12 | 1.87 | 1.606 | 0.374 |
+| tt | 200 | regulator | 117 | 113 | 32.7 | 11.84 | 1.83 | 2.802 | 0.645 |
+| slow | 200 | regulator | 152 | 165 | 59.2 | 11.31 | 1.63 | 2.183 | 0.507 |
+| slow_lowrc | 200 | regulator | 152 | 165 | 59.2 | 11.31 | 1.63 | 2.202 | 0.507 |
+| fast | 200 | 1.650 V | 114 | 75 | 66.8 | 11.16 | 1.69 | 2.872 | 0.728 |
+| fast | 200 | 1.505 V, least over mismatch | 133 | 70 | 99.8 | 10.50 | 1.55 | 2.644 | 0.711 |
+| fast | 200 | 1.829 V, greatest over mismatch | 102 | 82 | 37.6 | 11.75 | 1.87 | 3.155 | 0.749 |
 
-At tt the least gap over 40 samples is -7.4 ps (seed 10), the duty lies between 12.12 and 12.80 %, and the power reaches 2.131 mW. At fast the least gap over 40 samples is 58.3 ps (seed 38), the duty lies between 10.99 and 11.42 %, and the power reaches 2.073 mW.
+At tt the least gap over 40 samples is 23.4 ps (seed 15), the duty lies between 11.53 and 12.18 %, and the power reaches 2.806 mW. At fast the least gap over 40 samples is 60.2 ps (seed 38), the duty lies between 10.95 and 11.36 %, and the power reaches 2.875 mW.
 
 sizing/decks/filter.sp simulates the schematic filter at this point with its eight phase drivers on the split supply and the swing regulator, at the corners of the attenuation and the bandwidth. Each cell gives the model's figure, then the simulation's.
 
 | corner | LO (MHz) | IL (dB) | S11 (dB) | BW (MHz) | attenuation (dB) | gap (ps) | duty (%) | vdd_drv power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| slow_lowrc | 200 | 2.35 / 2.46 | -13.93 / -14.19 | 27.75 / 29.93 | 12.24 / 12.05 | 24.1 | 11.62 to 12.40 | 1.688 |
-| slow | 200 | 2.96 / 3.04 | -11.98 / -12.10 | 21.37 / 22.58 | 12.95 / 12.62 | 24.0 | 11.62 to 12.40 | 1.670 |
+| slow_lowrc | 200 | 2.32 / 2.44 | -13.85 / -14.13 | 27.68 / 29.59 | 12.20 / 12.17 | 61.6 | 10.88 to 11.64 | 2.214 |
+| slow | 200 | 2.93 / 3.03 | -11.92 / -12.07 | 21.30 / 22.36 | 12.86 / 12.73 | 61.5 | 10.89 to 11.64 | 2.196 |
+
+The schematic filter misses duty 10.88 to 11.64 % at slow_lowrc, 200 MHz; il 3.03 dB at slow, 200 MHz; duty 10.89 to 11.64 % at slow, 200 MHz. The point therefore does not meet every wall but clock_power in the second simulation, and the attempt moves no point.
 
 sizing/decks/row.sp runs the eight phase drivers of this point on the swing regulator at every corner and LO. The ripple is the rail's fall under one edge's charge, the largest of the eight. The gap and the duty are taken at half supply.
 
 | corner | LO (MHz) | rail (V) | ripple (mV) | worst phase | gap (ps) | gap, ideal rail (ps) | duty (%) | vdd_drv power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 200 | 1.793 | 13.97 | 7 | 4.1 | 4.8 | 12.42 to 12.42 | 2.144 |
-| tt | 100 | 1.797 | 14.58 | 7 | 3.8 | 4.2 | 12.46 to 12.46 | 1.099 |
-| slow | 200 | 1.596 | 7.98 | 6 | 22.3 | 22.7 | 11.66 to 12.43 | 1.670 |
-| slow | 100 | 1.598 | 8.03 | 7 | 21.2 | 21.5 | 12.07 to 12.51 | 0.858 |
-| slow_lowrc | 200 | 1.596 | 7.84 | 6 | 22.2 | 22.7 | 11.66 to 12.43 | 1.689 |
-| slow_lowrc | 100 | 1.598 | 7.90 | 7 | 21.2 | 21.5 | 12.07 to 12.51 | 0.877 |
-| fast | 200 | 1.552 | 15.46 | 7 | 64.6 | 65.5 | 11.21 to 11.21 | 2.091 |
-| fast | 100 | 1.559 | 18.60 | 7 | 62.2 | 63.7 | 11.88 to 11.88 | 1.082 |
+| tt | 200 | 1.791 | 17.69 | 7 | 32.9 | 33.7 | 11.84 to 11.84 | 2.827 |
+| tt | 100 | 1.795 | 18.14 | 7 | 32.6 | 33.0 | 12.17 to 12.17 | 1.441 |
+| slow | 200 | 1.595 | 10.05 | 6 | 59.7 | 60.2 | 10.92 to 11.68 | 2.199 |
+| slow | 100 | 1.597 | 10.12 | 7 | 58.9 | 59.1 | 11.69 to 12.13 | 1.123 |
+| slow_lowrc | 200 | 1.595 | 9.87 | 6 | 59.6 | 60.1 | 10.92 to 11.68 | 2.217 |
+| slow_lowrc | 100 | 1.598 | 9.94 | 7 | 58.9 | 59.1 | 11.69 to 12.13 | 1.142 |
+| fast | 200 | 1.557 | 20.37 | 7 | 85.9 | 87.0 | 10.78 to 10.78 | 2.754 |
+| fast | 100 | 1.563 | 24.90 | 7 | 83.9 | 85.6 | 11.66 to 11.66 | 1.415 |
 
 ### The floor
 
@@ -423,25 +428,27 @@ The clock power splits into the charge of the eight switch gates, the full-swing
 
 | corner | last stage's rail (V) | vdd_drv power (mW) | switch gates (mW) | pulse gates and first stages (mW) | the rest (mW) |
 |---|---|---|---|---|---|
-| tt | 1.790 | 2.125 | 1.313 | 0.541 | 0.272 |
-| fast | 1.550 | 2.070 | 1.265 | 0.599 | 0.207 |
+| tt | 1.790 | 2.802 | 1.838 | 0.645 | 0.319 |
+| fast | 1.650 | 2.872 | 1.885 | 0.728 | 0.259 |
 
 
 ## The floor of clock power
 
-This section is written by hand from the figures of the Fourth attempt above. clock_power counts every corner at 200 MHz, and with the swing regulator in dropout at tt, tt draws the most.
+This section is written by hand from the figures of the Fourth attempt above. clock_power counts every corner at 200 MHz, and with the swing regulator in dropout at tt, tt and fast draw about the same.
 
-No point of the fourth attempt meets the attenuation and the dead time together. The gap of the chosen pulse gate grows by about 19 ps from tt to slow_lowrc, because the full-swing pfets of the kit cells lose more strength at slow than the nfets do. A gap that clears the floor of 22.0 ps at tt over mismatch, about 33 ps nominal, is therefore about 52 ps at slow_lowrc, where the attenuation is sized. Of the points that meet the dead time and the duty, none reaches 12.0 dB at W = 240 um, the widest of the scan. The best are 11.45 dB at 240 um with a 4/28 driver and 11.05 dB at 220 um with 4/40, both drawing over 3.3 mW.
+The point of least clock power that meets every other wall in the model is W = 280 um with a 4/14 driver, 12 MiM units a path and the last stage's rail at 1.65 V at fast. It draws 2.872 mW at fast and 2.802 mW at tt. Of that, the eight gates take 1.885 mW at fast, the pulse gates and the first stages 0.728 mW at full swing, and the last stages and the regulator 0.259 mW. The gates alone are 94 % of the 2.0 mW budget. In the schematic filter this point also misses the duty at slow and slow_lowrc, 10.88 %, and the insertion loss at slow, 3.03 dB.
 
-At W = 240 um the eight gates alone take 1.57 mW at tt and 200 MHz, 8 times 240 um at 4.12 fJ/um, scaled to the 1.79 V rail. The pulse gates and the first stages take about 0.54 mW at full swing, and the last stages and the regulator about 0.27 mW. That is about 2.4 mW, against 2.0 mW, before the wiring of the extracted row.
+Three walls set that width. The attenuation at slow_lowrc falls with the gap there, and the dead time must clear its floor of 22.0 ps at tt over mismatch. The chosen pulse gate's gap grows from tt to slow_lowrc, by 26 ps at this point, 32.7 ps against 59.2 ps, because the full-swing pfets of the kit cells lose more strength at slow than the nfets. A gap that clears the floor at tt therefore costs about 1.5 dB at slow_lowrc, which the switch buys back with width. The duty at half supply at fast sets the rail. At 1.55 V, the present regulator's level, this point's duty at fast is 10.73 %, and at 1.65 V it is 11.16 %. On the regulator's least rail over mismatch, 145 mV under its nominal, the duty falls to 10.50 %.
 
-The level at fast does not move this floor. It sets the power at fast, which is 2.070 mW at 1.55 V at the nearest point, and the duty at half supply there, which falls to 10.33 % on the regulator's least rail over mismatch, 1.405 V. A narrower spread would lower the level that fast needs, but the floor lies at tt, where the regulator leaves the full swing. A regulator that held tt near 1.55 V as well would take about 0.2 mW off tt. The present regulator holds a replica's on-resistance against a res_high_po resistor, so its target moves with the resistor's sheet, 324.2 ohm/sq at tt against 269.3 at fast. A 1.55 V gate at tt gives 875 ohm um, and the same target at fast is 727 ohm um, which a 1.40 V gate gives there (sizing/decks/ron.sp on 5 um fingers, run by hand with `tclsh sizing/sizing.tcl deck`). At 1.45 V the nearest point's duty at half supply at fast is already 10.64 %. For this reason the devices that set the regulator's spread were not resized.
+Without the dead-time floor, the least power is 2.125 mW at tt and 2.070 mW at fast, at W = 200 um with a 2/14 driver. There the gap at tt is 3.9 ps before mismatch, against the floor of 22.0 ps, so the pulses of neighbouring phases overlap once mismatch and the clock generator's spacing errors come on top. That is the floor of this architecture at 200 MHz: the gates of the narrowest switch that the attenuation allows with a real gap, charged at 1.65 V or more, cost about as much as the whole budget, and the kit cells of the pulse gate at full swing add about 0.7 mW.
+
+The level at fast cannot move this floor far. A narrower spread of the regulator would let the nominal level sit lower, but the gates' share falls only with the rail's share of the supply, about 6 % from 1.65 to 1.55 V. A regulator that held tt near 1.55 V as well would take about 0.25 mW off tt, not off fast. The present regulator holds a replica's on-resistance against a res_high_po resistor, so its target moves with the resistor's sheet, 324.2 ohm/sq at tt against 269.3 at fast. A 1.55 V gate at tt gives 875 ohm um, and the same target at fast is 727 ohm um, which a 1.40 V gate gives there (sizing/decks/ron.sp on 5 um fingers, run by hand with `tclsh sizing/sizing.tcl deck`). For these reasons the devices that set the regulator's spread were not resized.
 
 | attempt | design | power at fast (mW) | greatest over the corners (mW) | run |
 |---|---|---|---|---|
 | 1 | sky130_fd_sc_hd chain at full swing, W = 340 um | 3.870 | not taken | make sizing, Clock power |
 | 2 | the drawn switch_driver at full swing, W = 340 um | 3.578 | not taken | make sizing, Clock power |
 | 3 | the same phase drivers on the swing regulator, W = 340 um | 2.740 | 3.023 at tt | make sizing, Swing regulator |
-| 4 | pulse gate and first stage on vdd_drv, last stage on the rail, W = 200 um, the nearest point | 2.070 | 2.125 at tt | make attempt, Fourth attempt |
+| 4 | pulse gate and first stage on vdd_drv, last stage on a 1.65 V rail, W = 280 um | 2.872 | 2.872 at fast | make attempt, Fourth attempt |
 
-The best figure of the four attempts is the fourth's, 2.070 mW at fast and 2.125 mW at tt, at a point that also misses the dead time at tt by 18.2 ps. clock_power stays pending with this reason.
+The first three attempts took the gap and the duty at half the rail and Ron from a single wide device, which R16 and R18 retired, so the third's 2.740 mW is not comparable with the fourth's figure. The best figure of the four under the specification's own measures is the fourth's, 2.872 mW at fast. The least figure of the fourth attempt at any point that meets the filter's walls is 2.070 mW at fast and 2.125 mW at tt, at a point that misses the dead time. clock_power stays pending with this reason.
