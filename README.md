@@ -154,27 +154,27 @@ tests/bench_measure_test.tcl covers each measurement of benches/measure.tcl with
 
 ### Results
 
-The short form's figures come from `.ci/run` on a clean clone of commit d52d9cf, the long form's from `signoff sim signoff/festoon.toml filter -D form=long` and `... clock -D form=long` on the netlists that `signoff run` extracted at commit ebcb51b. The long form's fast run at 200 MHz and the clock bench's fast and sample-8 runs were read again by the post scripts of this commit, which leave out a figure they cannot measure and keep the others. All figures are at 200 MHz unless the column says 100 MHz.
+The filter bench's figures come from `signoff sim signoff/festoon.toml filter`, in the short form as CI runs it, and from `signoff sim signoff/festoon.toml filter -D form=long`, both on the netlists that `signoff run --only drawn` extracted at commit 732596b, with the switch driver's last stage on its own rail and the row's supplies on metal4 straps. All figures are at 200 MHz unless the column says 100 MHz.
 
 | corner | il_db short | il_db long | il_db long, 100 MHz | s11_db long, worst LO | atten_db short | atten_db long | atten_db long, 100 MHz | bw_mhz long |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.90 | 2.98 | 2.67 | -13.48 | 8.65 | 8.44 | 1.18 | 23.66 |
-| slow | 3.12 | 3.30 | 2.87 | -12.45 | 5.55 | 5.30 | 1.15 | 24.72 |
-| slow_lowrc | 2.55 | 2.60 | 2.34 | -13.85 | 5.49 | 5.41 | 1.09 | 29.67 |
-| fast | 1.95 | 1.98 | 2.06 | -13.26 | 0.30 | 0.27 | 0.68 | no edge within 40 MHz |
+| tt | 2.66 | 2.82 | 2.70 | -13.58 | 9.75 | 9.46 | 1.09 | 21.66 |
+| slow | 2.71 | 2.89 | 2.87 | -12.42 | 7.19 | 6.98 | 1.15 | 20.95 |
+| slow_lowrc | 2.34 | 2.41 | 2.44 | -13.86 | 6.93 | 6.83 | 1.03 | 24.53 |
+| fast | 2.12 | 1.73 | 2.22 | -12.52 | 0.27 | 2.06 | 0.44 | no edge within 40 MHz |
 
 | corner | power_mw | gap_ps, 100 and 200 MHz | gap_threshold_ps, 100 and 200 MHz | duty_pct at 200 MHz | duty_pct at 100 MHz |
 |---|---|---|---|---|---|
-| tt | 2.62 | 76, 97 | -108, -77 | 8.95 to 10.87 | 11.15 to 11.99 |
-| slow | 1.77 | 112, 184 | -83, -7 | 6.62 to 9.31 | 10.67 to 11.71 |
-| slow_lowrc | 1.79 | 112, 184 | -83, -7 | 6.62 to 9.31 | 10.66 to 11.71 |
-| fast | 0.43 | none, no gate reaches 0.975 V | none at 200 MHz, 363 at 100 MHz | 0 | 0 |
+| tt | 2.88 | 78, 89 | -84, -59 | 9.89 to 11.51 | 11.38 to 12.19 |
+| slow | 2.03 | 117, 161 | -62, -5 | 8.04 to 10.39 | 10.86 to 12.02 |
+| slow_lowrc | 2.05 | 117, 161 | -62, -5 | 8.04 to 10.39 | 10.86 to 12.02 |
+| fast | 1.32 | 654 at 100 MHz, none at 200 MHz | 157, 171 | 0 | 3.43 to 5.06 |
 
-The 40 mismatch samples at tt and 200 MHz give gaps of 86 to 296 ps in 39 samples. In sample 8 no gate reaches half supply. At fast the pulse gates on the regulator's low rail form no pulse, as the fourth review found (R15), so the switches hardly close and the filter passes f_LO + 100 MHz. Elsewhere the rail sags along the switch row, which shortens the pulses at 200 MHz.
+The clock bench's figures come from `signoff sim signoff/festoon.toml clock -D form=long` on the netlists that `signoff run --only drawn` extracted at commit 732596b, where the switch driver's last stage has its own rail (R15) and the row's supplies run on metal4 straps. The 40 mismatch samples at tt and 200 MHz give gaps of 74 to 252 ps, every one above 0. The gates now peak at 1.69 to 1.75 V at tt, against 1.52 to 1.68 V before the straps. At slow they peak at 1.33 to 1.44 V and at fast at 0.80 to 1.00 V, because the held point's 2/14 driver, sized for the whole phase driver at full swing, cannot charge a 300 um switch within the pulse from its last stage alone. The fourth attempt's point (doc/sizing.md, Fourth attempt) sizes the driver for the split supply, but the tile is not rebuilt at it.
 
 The centre bench's 40 samples at tt overran the long form's first budget of 1,200 time points by about 2 %, so they printed nothing, and the budget is now 1,600. Read by hand from those runs with the larger budget, the gain at f_LO spreads from -2.85 to -2.25 dB with a sigma of 0.101 dB, against the stretch row's 0.1 dB.
 
-The short form reads the insertion loss up to 0.18 dB low and the attenuation up to 0.25 dB high against the long form, because its banks have settled for fewer periods. The filter bench's vdd_drv power at tt and 200 MHz, 2.61 mW in the long form, agrees with the clock bench's 2.62 mW on the switch row alone within 0.4 %. That is the one comparison of the two benches so far. The filter bench does not yet probe the gates, because ngspice refuses a probe of a net named with brackets.
+At tt, slow and slow_lowrc the short form reads the insertion loss up to 0.18 dB low and the attenuation up to 0.29 dB high against the long form, because its banks have settled for fewer periods. At fast, where the gates barely reach the switches' threshold, the two forms differ by 0.39 dB in insertion loss and 1.79 dB in attenuation, so the fast figures of the short form are not settled. The filter bench's vdd_drv power at tt and 200 MHz, 2.87 mW in the long form, agrees with the clock bench's 2.88 mW on the switch row alone within 0.3 %. That is the one comparison of the two benches so far. The filter bench does not yet probe the gates, because ngspice refuses a probe of a net named with brackets.
 
 ### Runs against CI's budget
 
