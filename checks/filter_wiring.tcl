@@ -300,6 +300,11 @@ proc wiring::write_deck {netlist path parts r_f folder} {
 
     # source
     lappend lines "" "* 1 A into the port" "Iport 0 $port 1" "" ".op" ".end"
+    wiring::write_run $folder $lines
+}
+
+# Write a run folder's deck from its lines and its one-thread .spiceinit
+proc wiring::write_run {folder lines} {
     set handle [open [file join $folder run.sp] w]
     puts $handle [join $lines "\n"]
     close $handle

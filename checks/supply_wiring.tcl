@@ -77,12 +77,7 @@ proc supply::write_deck {netlist supply k parts folder} {
         incr index
     }
     lappend lines "" "* 1 A into the driver's tie" "Idrive 0 drive 1" "" ".op" ".end"
-    set handle [open [file join $folder run.sp] w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
+    wiring::write_run $folder $lines
 }
 
 # Resistance of every driver on every supply, printing each figure

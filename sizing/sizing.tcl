@@ -40,12 +40,10 @@ proc command_deck {arguments} {
     }
 }
 
-# Run the whole study and write the parameter files and doc/sizing.md
-proc command_study {} {
-    global limits root env
-    set spec [spec::read $limits]
-
-    # extract the drawn unit and a wire between neighbours
+# Extract the drawn MiM unit and a wire between neighbours, and return the
+# wire's capacitance a micrometre in fF
+proc extract_wire {} {
+    global root env
     study::log "extracting the MiM unit and a wire between neighbours"
     set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
     set rc [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
@@ -53,7 +51,16 @@ proc command_study {} {
             || ![string match "*extract: wrote*" $output]} {
         error "extraction failed: [lindex [regexp -inline {extract: FAIL[^\n]*} $output] 0]"
     }
-    set wire_per_um [study::read_figure [file join $root build sizing phase_wire.txt] wire_ff_per_um]
+    return [study::read_figure [file join $root build sizing phase_wire.txt] wire_ff_per_um]
+}
+
+# Run the whole study and write the parameter files and doc/sizing.md
+proc command_study {} {
+    global limits root
+    set spec [spec::read $limits]
+
+    # extract the drawn unit and a wire between neighbours
+    set wire_per_um [extract_wire]
 
     # characterise the swing regulator, whose rail the phase drivers run from
     set regulator [regulator::characterise $spec $root]
@@ -69,14 +76,8 @@ proc command_study {} {
     # measure the devices
     set geometry [study::geometry $root]
     set devices [study::devices $spec $root $driver::levels]
-    set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
-    set route [expr {$pitch * $wire_per_um * 1e-3}]
-
-    # take the Thevenin resistance at a middle r_in for the conduction measure
-    set lowrc [dict get $devices slow_lowrc]
-    set rin [expr {[dict get $lowrc unit_ohm] * $study::res_series / 12.0}]
-    set context [dict create geometry $geometry wire_ff_per_um $wire_per_um tap_entry_um $study::tap_entry_um \
-        thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
+    set route [study::route $geometry $wire_per_um]
+    set context [study::context $geometry $wire_per_um [dict get $devices slow_lowrc unit_ohm]]
 
     # choose the pulse gate, match the driver and simulate the candidates
     set allocation [study::floor [study::floors 0.0]]
@@ -176,18 +177,11 @@ proc command_study {} {
 
 # Run the fourth attempt on clock power and write its section of doc/sizing.md
 proc command_attempt {} {
-    global limits root env
+    global limits root
     set spec [spec::read $limits]
 
     # extract the drawn unit and a wire between neighbours
-    study::log "extracting the MiM unit and a wire between neighbours"
-    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-    set rc [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $root sizing extract.tcl] </dev/null 2>@1} output]
-            || ![string match "*extract: wrote*" $output]} {
-        error "extraction failed: [lindex [regexp -inline {extract: FAIL[^\n]*} $output] 0]"
-    }
-    set wire_per_um [study::read_figure [file join $root build sizing phase_wire.txt] wire_ff_per_um]
+    set wire_per_um [extract_wire]
 
     # characterise the swing regulator and its spread
     set regulator [regulator::characterise $spec $root]
@@ -198,12 +192,8 @@ proc command_attempt {} {
     # measure the devices at each rail
     set geometry [study::geometry $root]
     set devices [attempt::devices $spec $root $levels]
-    set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
-    set route [expr {$pitch * $wire_per_um * 1e-3}]
-    set lowrc [dict get $devices slow_lowrc ""]
-    set rin [expr {[dict get $lowrc unit_ohm] * $study::res_series / 12.0}]
-    set context [dict create geometry $geometry wire_ff_per_um $wire_per_um tap_entry_um $study::tap_entry_um \
-        thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
+    set route [study::route $geometry $wire_per_um]
+    set context [study::context $geometry $wire_per_um [dict get $devices slow_lowrc "" unit_ohm]]
 
     # choose the pulse gate and scan the candidates
     set allocation [study::floor [study::floors 0.0]]

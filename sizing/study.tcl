@@ -56,6 +56,23 @@ proc study::driver_slot {core_width} {
     return [expr {max([dict get $floorplan driver_slot_um], $core_width + [dict get $floorplan driver_clearance_um])}]
 }
 
+# bb wiring that a MiM unit adds, in pF, one array pitch of wire
+proc study::route {geometry wire_per_um} {
+    set pitch [expr {[dict get $geometry side] + 2 * [dict get $geometry enclosure] + [dict get $geometry plates]}]
+    return [expr {$pitch * $wire_per_um * 1e-3}]
+}
+
+# Context of the phase decks: the geometry, the wires and the Thevenin
+# resistance that a switch works against, at a middle r_in of 12 units a
+# row at slow_lowrc, for the conduction measure
+proc study::context {geometry wire_per_um unit_ohm} {
+    variable res_series
+    variable tap_entry_um
+    set rin [expr {$unit_ohm * $res_series / 12.0}]
+    return [dict create geometry $geometry wire_ff_per_um $wire_per_um tap_entry_um $tap_entry_um \
+        thevenin [expr {(50.0 + $rin) * 50.0 / (100.0 + $rin)}]]
+}
+
 # Check that the ringed regulator fits its slot at the end of the switch row
 # and the row's height, and return its width and height
 proc study::check_regulator_cell {path geometry} {
