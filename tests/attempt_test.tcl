@@ -38,6 +38,16 @@ record "a wider core lengthens the tap wire" \
     [expr {[dict get [attempt::params $spec fast [dict replace $candidate last_fingers 40] 200 $context 200e6 1.55 0.03] tap_wire_ff]
         > [dict get [attempt::params $spec fast $candidate 200 $context 200e6 1.55 0.03] tap_wire_ff]}]
 
+puts "deck output"
+# Run the garbled fixture through the runner as attempt::run does, where a
+# gate without a crossing may pass but nothing else may.
+set garbled [list [list [spec::corner $spec tt] [file join $root tests cases sizing garbled_output.sp] {} ron_w \
+    [file join $root build tests attempt garbled]]]
+fails "a garbled deck output stops the scan" "no number" {deck::run_many $garbled 1 "*out of interval*"}
+set missing [list [list [spec::corner $spec tt] [file join $root tests cases sizing garbled_output.sp] {} gap_ps \
+    [file join $root build tests attempt missing]]]
+fails "a deck output without the figure stops the scan" "printed no gap_ps" {deck::run_many $missing 1 "*out of interval*"}
+
 puts "rails of the corners"
 set levels {tt {rail 1.79 quiescent_ma 0.029} fast {rail 1.545 quiescent_ma 0.030}}
 record "the regulator sets the rail at tt" [expr {[attempt::rail_of $levels tt 1.45] eq {1.79 0.029}}]
