@@ -52,24 +52,14 @@ proc attempt::params {spec corner_name candidate width context flo rail quiescen
     set corner [spec::corner $spec $corner_name]
     driver::check_grid $candidate
     set context [attempt::context_of $context $candidate]
-    if {$flo ni {100e6 200e6}} {
-        error "attempt: an LO of $flo is not one of the specification's, 100e6 and 200e6"
-    }
     if {![string is double -strict $rail] || $rail < $least_rail || $rail > [dict get $corner vdd] + 1e-9} {
         error "attempt: a rail of $rail V at $corner_name is outside $least_rail V to its supply of [dict get $corner vdd] V"
     }
     if {![string is double -strict $width] || $width <= 0 || fmod($width, $study::switch_unit_um) > 1e-9} {
         error "attempt: a switch of $width um is not a whole number of $study::switch_unit_um um leaves"
     }
-    return [dict create period [expr {1.0 / $flo}] tap_edge $driver::tap_edge \
-        tap_wire_ff [format %.2f [driver::tap_wire_ff $context $width]] \
-        gate_wire_ff [format %.2f [driver::gate_wire_ff $context $width]] \
-        width $width thevenin [format %.2f [dict get $context thevenin]] \
-        first_fingers [dict get $candidate first_fingers] last_fingers [dict get $candidate last_fingers] \
-        nfet_finger_um $driver::nfet_finger_um first_pfet_um [dict get $candidate first_pfet_um] \
-        last_pfet_um [dict get $candidate last_pfet_um] diffusion_um $driver::diffusion_um \
-        rail [format %.4f $rail] quiescent_ma $quiescent_ma \
-        tap_buffer [dict get $candidate tap_buffer] inverter [dict get $candidate inverter] nor [dict get $candidate nor]]
+    set rails [dict create $corner_name [dict create rail [format %.4f $rail] quiescent_ma $quiescent_ma]]
+    return [driver::params $spec $corner_name $candidate $width $context $flo $rails]
 }
 
 # Run split.sp decks: runs is a list of {key corner params}. A gate that

@@ -51,8 +51,9 @@ proc driver::check_grid {candidate} {
 
 # Parameters of one phase deck run at an LO. context holds the wires and the
 # Thevenin resistance. The phase drivers run from the regulated rail, whose
-# level and the regulator's own current at each corner driver::levels holds.
-proc driver::params {spec corner_name candidate width context flo} {
+# level and the regulator's own current at each corner driver::levels holds,
+# or rails where a caller gives its own.
+proc driver::params {spec corner_name candidate width context flo {rails ""}} {
     variable nfet_finger_um
     variable diffusion_um
     variable tap_edge
@@ -62,7 +63,10 @@ proc driver::params {spec corner_name candidate width context flo} {
         error "driver: an LO of $flo is not one of the specification's, 100e6 and 200e6"
     }
     set corner [spec::corner $spec $corner_name]
-    if {![dict exists $levels $corner_name]} {
+    if {$rails eq ""} {
+        set rails $levels
+    }
+    if {![dict exists $rails $corner_name]} {
         error "driver: no regulated rail level at $corner_name"
     }
     return [dict create period [expr {1.0 / $flo}] tap_edge $tap_edge \
@@ -72,7 +76,7 @@ proc driver::params {spec corner_name candidate width context flo} {
         first_fingers [dict get $candidate first_fingers] last_fingers [dict get $candidate last_fingers] \
         nfet_finger_um $nfet_finger_um first_pfet_um [dict get $candidate first_pfet_um] \
         last_pfet_um [dict get $candidate last_pfet_um] diffusion_um $diffusion_um \
-        rail [dict get $levels $corner_name rail] quiescent_ma [dict get $levels $corner_name quiescent_ma] \
+        rail [dict get $rails $corner_name rail] quiescent_ma [dict get $rails $corner_name quiescent_ma] \
         tap_buffer [dict get $candidate tap_buffer] inverter [dict get $candidate inverter] nor [dict get $candidate nor]]
 }
 
