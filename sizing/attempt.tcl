@@ -66,20 +66,7 @@ proc attempt::params {spec corner_name candidate width context flo rail quiescen
 # never crosses half supply gives {failed message}.
 proc attempt::run {spec root runs folder} {
     variable figures
-    set jobs {}
-    set keys {}
-    set index 0
-    foreach run $runs {
-        lassign $run key corner params
-        lappend jobs [list [spec::corner $spec $corner] [file join $root sizing decks split.sp] $params $figures \
-            [file join $root build sizing attempt $folder [incr index]]]
-        lappend keys $key
-    }
-    set results [dict create]
-    foreach key $keys result [deck::run_many $jobs $study::workers "*out of interval*"] {
-        dict set results $key $result
-    }
-    return $results
+    return [driver::run $spec $root $runs [file join attempt $folder] 1 split.sp $figures]
 }
 
 # Rail and the regulator's own current at a corner: the regulator's level

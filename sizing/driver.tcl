@@ -107,15 +107,19 @@ proc driver::label {candidate} {
 
 # Run phase decks: runs is a list of {key corner params}, where params may
 # hold a seed; returns a dict of key to figures. With unsettled set, a gate
-# that never crosses a level of its measures gives {failed message}.
-proc driver::run {spec root runs folder {unsettled 0}} {
+# that never crosses a level of its measures gives {failed message}. deck
+# and expected name another phase deck of sizing/decks and its figures.
+proc driver::run {spec root runs folder {unsettled 0} {deck phase.sp} {expected ""}} {
     variable figures
+    if {$expected eq ""} {
+        set expected $figures
+    }
     set jobs {}
     set keys {}
     set index 0
     foreach run $runs {
         lassign $run key corner params
-        lappend jobs [list [spec::corner $spec $corner] [file join $root sizing decks phase.sp] $params $figures \
+        lappend jobs [list [spec::corner $spec $corner] [file join $root sizing decks $deck] $params $expected \
             [file join $root build sizing $folder [incr index]]]
         lappend keys $key
     }
