@@ -743,6 +743,32 @@ proc wiring::write_report {path netlist_path settings figures} {
     puts "filter_wiring: wrote $path"
 }
 
+# Read a check's command line: each flag sets its variable in the caller to
+# 1, each valued option sets its variable to the next word, and the one word
+# left is the netlist, which it returns
+proc wiring::parse {arguments flags valued usage} {
+    set netlist ""
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        set name [string range $word 2 end]
+        if {[string range $word 0 1] eq "--" && $name in $flags} {
+            upvar 1 $name flag
+            set flag 1
+        } elseif {[string range $word 0 1] eq "--" && $name in $valued} {
+            if {![llength $arguments]} {
+                error "$word needs a value"
+            }
+            upvar 1 $name value
+            set arguments [lassign $arguments value]
+        } elseif {[string index $word 0] eq "-" || $netlist ne ""} {
+            error $usage
+        } else {
+            set netlist $word
+        }
+    }
+    return $netlist
+}
+
 proc wiring::main {arguments} {
     variable root
     set usage "usage: filter_wiring.tcl ?--judge? ?--report FILE? ?--params FILE? ?--budget FILE? ?--sizing FILE? ?--run FOLDER? NETLIST"
@@ -752,27 +778,7 @@ proc wiring::main {arguments} {
     set budget [file join $root params clock_budget.tcl]
     set sizing [file join $root doc sizing.md]
     set run [file join $root build checks filter_wiring]
-    set netlist ""
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            --judge {
-                set judge 1
-            }
-            --report - --params - --budget - --sizing - --run {
-                if {![llength $arguments]} {
-                    error "$word needs a value"
-                }
-                set arguments [lassign $arguments [string range $word 2 end]]
-            }
-            default {
-                if {[string index $word 0] eq "-" || $netlist ne ""} {
-                    error $usage
-                }
-                set netlist $word
-            }
-        }
-    }
+    set netlist [wiring::parse $arguments {judge} {report params budget sizing run} $usage]
     if {$netlist eq ""} {
         error $usage
     }

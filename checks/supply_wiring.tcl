@@ -104,24 +104,7 @@ proc supply::main {arguments} {
     set usage "usage: supply_wiring.tcl ?--run FOLDER? ?--drivers N? NETLIST"
     set run [file join $root build checks supply_wiring]
     set drivers 8
-    set netlist ""
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            --run - --drivers {
-                if {![llength $arguments]} {
-                    error "$word needs a value"
-                }
-                set arguments [lassign $arguments [string range $word 2 end]]
-            }
-            default {
-                if {[string index $word 0] eq "-" || $netlist ne ""} {
-                    error $usage
-                }
-                set netlist $word
-            }
-        }
-    }
+    set netlist [wiring::parse $arguments {} {run drivers} $usage]
     if {$netlist eq "" || ![string is integer -strict $drivers] || $drivers < 1} {
         error $usage
     }

@@ -34,6 +34,19 @@ proc case_arguments {netlist params {budget budget.tcl}} {
 
 set three [case_settings params_three.tcl]
 
+puts "command line"
+proc parsed {arguments} {
+    set judge 0
+    set run none
+    set netlist [wiring::parse $arguments {judge} {run} usage]
+    return [list $judge $run $netlist]
+}
+record "a flag, a value and the netlist" [expr {[parsed {--judge --run here net.spice}] eq {1 here net.spice}}]
+record "the netlist before the options" [expr {[parsed {net.spice --run here}] eq {0 here net.spice}}]
+fails "an option without its value" "needs a value" {parsed {net.spice --run}}
+fails "an option the check does not know" "usage" {parsed {--nokit net.spice}}
+fails "two netlists" "usage" {parsed {one.spice two.spice}}
+
 puts "settings"
 record "r_f is Ron W at slow_lowrc over a 5 um finger" [near [dict get $three r_f] 225.0 1e-12]
 record "a 10 um switch has 2 fingers" [expr {[dict get $three fingers] == 2}]
