@@ -11,7 +11,7 @@ LEAF_SOURCES = $(wildcard layout/leaf/*.mag) layout/tile/ring.tcl layout/tile/le
 BLOCK_GDS = build/gds/switch_row.gds build/gds/npath_filter.gds
 BLOCK_SOURCES = $(wildcard layout/leaf/*.mag) $(wildcard layout/tile/*.tcl) layout/tile/npath_order.txt params/npath_filter.tcl
 
-.PHONY: all blocks test tests checks ring-check centroid-check wiring supplies wiring-test signoff sizing attempt switch_driver swing_regulator clean
+.PHONY: all blocks test tests checks ring-check centroid-check wiring supplies startup wiring-test signoff sizing attempt switch_driver swing_regulator clean
 
 all: $(LEAF_GDS) $(BLOCK_GDS)
 
@@ -82,6 +82,11 @@ wiring:
 # of the switch row that the same run extracts with resistance
 supplies:
 	tclsh checks/supply_wiring.tcl build/signoff/festoon/netlists/switch_row.spice
+
+# start-up of the swing regulator from a ramp of vdd_drv at every crossing
+# of the long form, on the regulator that signoff extracts
+startup:
+	tclsh checks/regulator_startup.tcl --long --workers 8 build/signoff/festoon/netlists/swing_regulator.spice
 
 # the wiring and supply checks on the extracted cells, after signoff has
 # extracted them

@@ -9,6 +9,9 @@ Swing regulator start-up
 * because its rail is then no running level. Pass ramp and load_ohm.
 
 * settings
+* Give flo a value, because the form's file, which signoff includes in every
+* deck, reads it.
+.param flo = 0
 .param stop = {ramp + 30e-6}
 .csparam stop = {stop}
 .csparam supply = {vdd}

@@ -175,7 +175,7 @@ proc startup::main {arguments} {
             --run - --workers {
                 if {![llength $arguments]} { error "$word needs a value" }
                 set arguments [lassign $arguments value]
-                set [string range $word 2 end] $value
+                if {$word eq "--run"} { set folder $value } else { set workers $value }
             }
             default {
                 if {[string index $word 0] eq "-" || $netlist ne ""} { error $usage }

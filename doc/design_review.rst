@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's reviews, in the order of the shared design review: the first review (R1 to R9), the second review's two cases (S1 and S2), the review of the clock path (R10 to R14) and the review of the fourth attempt on clock power (R15 to R19). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row that says "not covered yet" names the part that is still to be built.
+This table follows every finding of the plan's reviews, in the order of the shared design review: the first review (R1 to R9), the second review's two cases (S1 and S2), the review of the clock path (R10 to R14) and the review of the fourth attempt on clock power (R15 to R19), and then the project's own findings from R20 on. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row that says "not covered yet" names the part that is still to be built.
 
 The first review, the review of the clock path and the review of the fourth attempt graded each of their findings serious. The second review gave no grade, and this table grades its two cases serious, because each breaks a binding row or the layout.
 
@@ -97,3 +97,7 @@ The first review, the review of the clock path and the review of the fourth atte
      - serious
      - A narrower switch takes 12 units a path, about 21.1 MHz, and its attenuation is taken with that capacitance.
      - The fourth attempt scans 12 and 13 units a path. Its nearest point takes 12, and the schematic filter there gives 22.36 MHz at slow and 200 MHz (``make attempt``, doc/sizing.md, Fourth attempt).
+   * - R20. From a supply ramp at 1.6 V, or 1.8 V at -40 C, the start-up held the bias off.
+     - serious
+     - XS3 pulls pb to vss until the bias runs.
+     - checks/regulator_startup.tcl and signoff's row regulator_startup.

@@ -6,7 +6,9 @@
 * level vc puts a copy of the bias current through rx under a diode nfet,
 * and the cascode c1 copies that level onto the replica's drain. The
 * replica's current, mirrored, is compared at ng with the bias current, and
-* ng drives the pass pfet. A beta multiplier with a start-up gives the bias.
+* ng drives the pass pfet. A beta multiplier gives the bias. Its start-up
+* XS3 pulls pb toward vss while st is high, and XS2, a copy of the bias
+* current, pulls st low once the bias runs, so that it turns XS3 off.
 * Where the replica is weaker than the reference, as at slow, ng falls to
 * vss and the pass pfet runs in dropout at full swing. The MiM capacitor cc
 * from rail to ng sets the loop's dominant pole, and the nfet rail
@@ -24,8 +26,8 @@ XRB sr vss vss sky130_fd_pr__res_high_po W=0.35 L=25
 
 * start-up
 XS1 st vss vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 W=0.42 L=8
-XS2 st nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XS3 pb st nb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XS2 st nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2
+XS3 pb st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 
 * clamp level
 XP6 vc pb vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 W=8 L=4 m=2

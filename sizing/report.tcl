@@ -412,20 +412,46 @@ proc report::row_at {row name flo} {
     error "report: the switch row has no run at $name and $flo"
 }
 
-# The swing regulator's design, its figures at every corner and the switch row on it
-proc report::regulator_section {regulator row {filter_ripple ""} {spread ""}} {
+# Table of the swing regulator's figures at every corner
+proc report::regulator_table {regulator} {
     set rows {}
-    set hand ""
     dict for {name figures} $regulator {
         if {[dict get $figures state] eq "regulating"} {
             lappend rows [list $name [format %.3f [dict get $figures rail_v]] regulating [format %.1f [dict get $figures dc_db]] \
                 [format %.2f [expr {[dict get $figures unity_hz] / 1e6}]] [format %.1f [dict get $figures phase_margin_deg]] \
                 [format %.1f [expr {[dict get $figures quiescent_ma] * 1e3}]] [format %.0f [dict get $figures settling_ns]]]
-            if {$name eq "fast"} { set hand $figures }
         } else {
             lappend rows [list $name [format %.3f [dict get $figures rail_v]] dropout [format %.1f [dict get $figures dc_db]] \
                 "no crossing" "none" [format %.1f [expr {[dict get $figures quiescent_ma] * 1e3}]] [format %.0f [dict get $figures settling_ns]]]
         }
+    }
+    return [report::table {corner "rail (V)" state "loop gain at 1 kHz (dB)" "unity (MHz)" "phase margin (degrees)" "quiescent current (uA)" "settling after power-up (ns)"} $rows]
+}
+
+# Put a new regulator table and spread sentence in place of the old ones in
+# the text of doc/sizing.md, and leave the rest as it was
+proc report::replace_regulator {text regulator spread} {
+    set start [string first "\n| corner | rail (V) | state |" $text]
+    if {$start < 0} {
+        error "report: doc/sizing.md holds no table of the swing regulator"
+    }
+    set spread_start [string first "\n\nOver " $text $start]
+    set table_end [string first "\n\n" $text $start]
+    if {$spread_start < 0 || $spread_start != $table_end} {
+        error "report: the swing regulator's table in doc/sizing.md is not followed by its spread"
+    }
+    set spread_end [string first "\n\n" $text [expr {$spread_start + 2}]]
+    if {$spread_end < 0} {
+        error "report: the swing regulator's spread in doc/sizing.md does not end"
+    }
+    return "[string range $text 0 $start][report::regulator_table $regulator]\n\n[report::spread_sentence $spread][string range $text $spread_end end]"
+}
+
+# The swing regulator's design, its figures at every corner and the switch row on it
+proc report::regulator_section {regulator row {filter_ripple ""} {spread ""}} {
+    set hand ""
+    dict for {name figures} $regulator {
+        if {$name eq "fast" && [dict get $figures state] eq "regulating"} { set hand $figures }
     }
     set row_rows {}
     foreach item $row {
@@ -442,11 +468,11 @@ proc report::regulator_section {regulator row {filter_ripple ""} {spread ""}} {
     return [join [list \
 "## Swing regulator" \
 "" \
-"swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of [dict get $regulator fast pass_fingers] fingers of 5 um. A beta multiplier with a start-up gives the bias. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by [dict get $regulator fast reference_um] um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and [dict get $regulator fast rail_cap_units] nfet capacitors of 10 by 10 um on the rail carry each edge's charge." \
+"swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of [dict get $regulator fast pass_fingers] fingers of 5 um. A beta multiplier gives the bias. While its current is off, a start-up nfet pulls the gate of its pfet mirror toward vss, and a copy of the bias current turns that nfet off once the bias runs. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by [dict get $regulator fast reference_um] um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and [dict get $regulator fast rail_cap_units] nfet capacitors of 10 by 10 um on the rail carry each edge's charge." \
 "" \
-"sizing/decks/regulator.sp loads the regulator with $regulator::load_ohm ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in [format %.0f [expr {$regulator::ramp * 1e9}]] ns for the power-up, whose settling is the time after which the rail stays within [format %.0f [expr {$regulator::settle_share * 100}]] % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin." \
+"sizing/decks/regulator.sp loads the regulator with $regulator::load_ohm ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in [format %.0f [expr {$regulator::ramp * 1e9}]] ns for the power-up, whose settling is the time after which the rail stays within [format %.0f [expr {$regulator::settle_share * 100}]] % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin. `tclsh sizing/sizing.tcl regulator` repeats this table and the spread under it alone." \
 "" \
-[report::table {corner "rail (V)" state "loop gain at 1 kHz (dB)" "unity (MHz)" "phase margin (degrees)" "quiescent current (uA)" "settling after power-up (ns)"} $rows] \
+[report::regulator_table $regulator] \
 "" \
 [report::spread_sentence $spread] \
 "" \

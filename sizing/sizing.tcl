@@ -234,6 +234,20 @@ proc command_attempt {} {
     study::log "wrote the fourth attempt's section of doc/sizing.md"
 }
 
+# Characterise the swing regulator alone and rewrite its table and spread in doc/sizing.md
+proc command_regulator {} {
+    global limits root
+    set spec [spec::read $limits]
+    set regulator [regulator::characterise $spec $root]
+    set spread [regulator::spread $spec $root $regulator::samples]
+    set path [file join $root doc sizing.md]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    report::write_file $path [report::replace_regulator $text $regulator $spread]
+    study::log "wrote the swing regulator's table and spread in doc/sizing.md"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set command [lindex $argv 0]
     if {[catch {
@@ -241,7 +255,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             deck { command_deck [lrange $argv 1 end] }
             study { command_study }
             attempt { command_attempt }
-            default { error "usage: sizing.tcl study | attempt | deck CORNER DECK \[name=value ...\] -- figure ..." }
+            regulator { command_regulator }
+            default { error "usage: sizing.tcl study | attempt | regulator | deck CORNER DECK \[name=value ...\] -- figure ..." }
         }
     } message]} {
         puts stderr "sizing: $message"

@@ -63,6 +63,10 @@ fails "a netlist without the start-up node stops the check" "startup.sp at tt_no
 fails "a missing netlist" "cannot be read" {startup::run [file join $cases none.spice] $point [file join $scratch none] 1}
 fails "a command line without a netlist" "usage:" {startup::main {--long}}
 fails "a worker count that is no number" "whole number" {startup::main {--workers two netlist.spice}}
+fails "an option without its value" "--run needs a value" {startup::main {netlist.spice --run}}
+set status [startup::main [list --run [file join $scratch main] --workers 2 [file join $cases stuck.spice]]]
+record "the command line's run folder holds the runs" [file isdirectory [file join $scratch main tt_nom_1.6V_-40C_1us_1500ohm]]
+record "a stand-in whose start-up stays on fails the command" [expr {$status == 1}]
 
 puts "the schematic at the short form's crossings"
 set results [startup::run [file join $root netlist swing_regulator.spice] $short [file join $scratch schematic] 2]
@@ -70,7 +74,24 @@ set verdict [startup::judge $results]
 foreach result $results {
     puts "        [startup::line $result]"
 }
-miss "the schematic's rail reaches its running level at every crossing of the short form" \
+record "the schematic's rail reaches its running level at every crossing of the short form" \
     [expr {[dict get $verdict failed] eq {}}]
+
+puts "the schematic with the start-up that ties pb to nb"
+set copy [file join $scratch tie]
+file mkdir [file join $copy netlist]
+file copy [file join $root netlist swing_regulator.spice] [file join $copy netlist]
+if {[catch {exec patch -s -p1 -d $copy < [file join $root tests faults startup_tie.patch]} message]} {
+    puts "        patch: $message"
+    record "the deliberate test bug applies" 0
+} else {
+    set points [list [crossing ss high 1.6 -40 1e-6 1500] [crossing tt nom 1.6 25 1e-6 1500]]
+    set results [startup::run [file join $copy netlist swing_regulator.spice] $points [file join $scratch tie runs] 2]
+    foreach result $results {
+        puts "        [startup::line $result]"
+    }
+    record "the tied start-up fails at ss, 1.6 V, -40 C and at tt, 1.6 V, 25 C" \
+        [expr {[llength [dict get [startup::judge $results] failed]] == 2}]
+}
 
 exit [expr {[finish] ? 0 : 1}]

@@ -178,4 +178,21 @@ fails "a schematic without the pass pfet" "gives no m for XPASS" \
     {regulator::netlist_sizes [file join $cases swing_regulator_no_pass.spice]}
 fails "a missing schematic" "cannot be read" {regulator::netlist_sizes [file join $cases nothing.spice]}
 
+puts "the regulator's table in doc/sizing.md"
+source [file join $root sizing report.tcl]
+set figures [dict create state dropout rail_v 1.79 dc_db -19.2 quiescent_ma 0.029 settling_ns 190]
+set regulator [dict create tt $figures fast [dict merge $figures [dict create state regulating rail_v 1.545 dc_db 31.6 \
+    unity_hz 0.64e6 phase_margin_deg 76.8 settling_ns 1249]]]
+set spread [dict create fast {least 1.401 least_seed 20 greatest 1.725 greatest_seed 6} \
+    slow {least 1.594 least_seed 4 greatest 1.595 greatest_seed 6}]
+set old_table "| corner | rail (V) | state |\n|---|---|---|\n| tt | 1.790 | dropout |"
+set text "## Swing regulator\n\nBefore.\n$old_table\n\nOver 2 samples the rail was old.\n\nAfter.\n"
+set replaced [report::replace_regulator $text $regulator $spread]
+record "the new table takes the old one's place" [string match "*| fast | 1.545 | regulating | 31.6 | 0.64 | 76.8 | 29.0 | 1249 |*" $replaced]
+record "the new spread takes the old one's place" [expr {[string first "1.401 V (seed 20)" $replaced] > 0 && [string first "was old" $replaced] < 0}]
+record "the text around them stays" [expr {[string match "## Swing regulator\n\nBefore.\n| corner*" $replaced] && [string match "*\n\nAfter.\n" $replaced]}]
+fails "a text without the table" "holds no table" {report::replace_regulator "## Swing regulator\n\nNo table.\n" $regulator $spread}
+fails "a table without its spread" "not followed by its spread" \
+    {report::replace_regulator "Before.\n$old_table\n\nAfter.\n" $regulator $spread}
+
 exit [expr {[finish] ? 0 : 1}]

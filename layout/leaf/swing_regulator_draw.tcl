@@ -534,9 +534,11 @@ rect nwell [expr {$pass_x0 - 40}] [expr {$pass_y - 60}] [expr {$riser + 60}] [ex
 rect nwell $pass_x1 [expr {$pass_y - 60}] [expr {$mirror_x1 + 40}] [expr {$mirror_top + 36}]
 
 # bias row
-# The mirror fingers XN2 in pairs around sr, the start-up XS3, the diode
-# XN1, XNO and the bleeder XB in pairs around their drains, and XS2, all
-# on nb but XS3, whose gate is st.
+# The mirror fingers XN2 in pairs around sr, the start-up XS3 from pb to
+# vss, XNO, the bleeder XB and XS2 in pairs around their drains, and the
+# diode XN1, all on nb but XS3, whose gate is st. XN1 stays one finger as
+# drawn in the schematic, because a narrower finger falls in another bin of
+# the kit's model and moves the bias.
 lassign [pairs_of XN2] mirror_count width length
 
 # Start the row far enough right that XRB, running left from its first sr
@@ -549,14 +551,14 @@ set spec {{c pb}}
 for {set i 0} {$i < $mirror_count / 2} {incr i} {
     lappend spec [list g $width $length] {c sr} [list g $width $length] {c pb}
 }
-lappend spec [concat g [single XS3]] {c nb} [concat g [single XN1]] {c vss}
-foreach {name drain} {XNO ng XB rail} {
+lappend spec [concat g [single XS3]] {c vss}
+foreach {name drain} {XNO ng XB rail XS2 st} {
     lassign [pairs_of $name] count width length
     for {set i 0} {$i < $count / 2} {incr i} {
         lappend spec [list g $width $length] [list c $drain] [list g $width $length] {c vss}
     }
 }
-lappend spec [concat g [single XS2]] {c st}
+lappend spec [concat g [single XN1]] {c nb}
 lassign [finger_row n $bias_x0 $band_y $spec] bias_x1 bias_columns bias_gates
 
 # Join the nb gates under the row in two bars, one each side of XS3, and
@@ -569,8 +571,8 @@ foreach gate $nb_gates {
     set x [expr {([lindex $gate 0] + [lindex $gate 1]) / 2}]
     rect polycont [expr {$x - 17}] [expr {$bar_y - 17}] [expr {$x + 17}] [expr {$bar_y + 17}]
 }
-rect locali [lindex $bias_gates 0 0] [expr {$bar_y - 17}] [lindex $bias_gates end 1] [expr {$bar_y + 17}]
 set nb_x [dict get $bias_columns nb]
+rect locali [lindex $bias_gates 0 0] [expr {$bar_y - 17}] [expr {max([lindex $bias_gates end 1], $nb_x + 17)}] [expr {$bar_y + 17}]
 rect locali [expr {$nb_x - 17}] $bar_y [expr {$nb_x + 17}] [expr {$band_y + 20}]
 lassign [lindex $bias_gates $mirror_count] x0 x1 width
 set start_nx [expr {($x0 + $x1) / 2}]

@@ -39,9 +39,11 @@ These are the schematic's figures from that command. A load of 3 fF on a cell's 
 
 ## Swing regulator
 
-swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.55 V and every edge draws less charge from vdd_drv. At tt, slow and slow_lowrc it runs in dropout, within 10 mV of full swing. A beta multiplier with a start-up biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. doc/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
+swing_regulator is a linear regulator from vdd_drv that feeds the rail of the filter's eight phase drivers. It holds the on-resistance of a replica of 64 switch fingers in series, gates on the rail, against a res_high_po reference, so at fast it lowers the switch gates' high level to about 1.55 V and every edge draws less charge from vdd_drv. At tt, slow and slow_lowrc it runs in dropout, within 10 mV of full swing. A beta multiplier biases it, a MiM capacitor from the rail to the pass pfet's gate compensates its loop, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge. Its port sense is the rail at the phase drivers, which the switch row joins to rail. netlist/swing_regulator.spice is its schematic, and params/npath_filter.tcl carries its reference length, pass fingers and rail capacitor units. doc/sizing.md gives its figures at every corner, which the sizing study takes with sizing/decks/regulator.sp and sizing/decks/row.sp. You can run the regulator alone at one corner:
 
     tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
+
+The beta multiplier has a second state with no current, and a start-up takes it out of that state. While the bias is off, the node st stands high and the nfet XS3 pulls pb, the gate of the bias's pfet mirror, toward vss. XS2 carries a copy of the bias current and pulls st low once the bias runs, so XS3 is off in operation. benches/startup.sp powers the regulator up from a ramp of vdd_drv, with no operating point, beside a second copy that rose to 1.95 V and fell back to the same supply, whose rail gives the running level. signoff's row regulator_startup takes it at each corner's transistors and passives at 1.6, 1.8 and 1.95 V and -40, 25 and 100 C, and fails where the rail ends more than 1 % from its running level.
 
 The regulator feeds only the last stage of each switch driver, through the driver's port rail, so the rail sets the switch gates' high level. The pulse gate's kit cells and the driver's first stage run from vdd_drv at full swing, because the kit cells' high-threshold pfets form no pulse on a low rail at fast (R15).
 
@@ -134,6 +136,7 @@ The benches in benches/ are ngspice decks that `signoff run` simulates on the ex
 | filter | npath_filter, 50 ohm source and load | il_db, s11_db, gain_db, atten_db, bw_mhz, power_mw | il, s11, bandwidth, attenuation, attenuation_lo100 |
 | centre | npath_filter, one tone at f_LO | gain_db | gain_spread |
 | clock | switch_row, drains on 30 ohm and a 47.6 pF bank on each source | power_mw, gap_ps, gap_threshold_ps, duty_pct | clock_power, no_overlap, no_overlap_mc, duty, no_overlap_threshold |
+| startup | swing_regulator twice, each rail on load_ohm | rail_v, running_v, start_up_v, rail_error_pct | regulator_startup |
 
 The filter bench sums its tones in one behavioural source: f_LO, f_LO + 100 MHz and, in the long form, four tones on a 10 MHz grid at +10, -20, +30 and -40 MHz, which no image of another tone meets. At 100 MHz the tone at f_LO + 100 MHz is the LO's second harmonic, so it runs alone in a second run. The banks start at the centre tone's steady state with .ic, from a fit to the extracted filter's banks, and benches/measure.tcl takes each tone's phasor over a window of whole periods. bw_mhz interpolates the inverse power gain against the squared offset from the peak tone, which is exact for a single pole. The clock bench measures at the switch gates, at half of vdd_drv and at 0.4 V, from the solver's own time points.
 
@@ -178,7 +181,7 @@ At tt, slow and slow_lowrc the short form reads the insertion loss up to 0.18 dB
 
 ### Runs against CI's budget
 
-A whole `signoff run` in the short form holds 8 bench runs, the filter bench at four corners and both LOs, beside DRC, LVS and extraction of the nine cells and the two layout faults ring_gap and missing_mim. On an eight-core machine at commit ebcb51b, with six cores given to signoff and two to other simulations, the drawn checks took 4 min, the 8 filter runs 7.5 min and the faults 21 min. The two faults switch_fifth and overlap_or took most of the faults' time, because signoff runs a fault's 4 and 8 filter runs one after another, about 3 minutes each. Both now stay out of the configuration until the rows they name are met (signoff/pending).
+A whole `signoff run` in the short form holds 44 bench runs, the filter bench at four corners and both LOs and the start-up bench at each corner's 9 crossings, beside DRC, LVS and extraction of the nine cells and the two layout faults ring_gap and missing_mim. A start-up run takes about 25 s of one core, so its 36 runs add about 8 minutes on CI's 2 cores. On an eight-core machine at commit ebcb51b, with six cores given to signoff and two to other simulations, the drawn checks took 4 min, the 8 filter runs 7.5 min and the faults 21 min. The two faults switch_fifth and overlap_or took most of the faults' time, because signoff runs a fault's 4 and 8 filter runs one after another, about 3 minutes each. Both now stay out of the configuration until the rows they name are met (signoff/pending).
 
 A filter run costs about 30 s to read and expand the extracted netlist, of 62,977 resistors and about 2,000 kit devices, and about 3 s a simulated nanosecond at 200 MHz. A clock run costs about 80 s. The long form's 96 runs, 8 filter, 48 clock and 40 centre, come to about 3.5 hours of one core, and CI's 2 cores hold 2 hours, so CI runs the short form and the datasheet's figures come from the long form. This is the change of plan that the architecture asks for when a run cannot average 25 s.
 
@@ -192,6 +195,7 @@ A filter run costs about 30 s to read and expand the extracted netlist, of 62,97
 | checks/filter_wiring.tcl | the filter's wiring from rf_out through each switch to its bank, and its tap and gate wires, from the extracted netlist; `make wiring` writes doc/wiring.md with them |
 | checks/supply_wiring.tcl | the resistance that each phase driver of the switch row sees on rail, vdd_drv and vss, from the extracted netlist; `make supplies` runs it |
 | checks/resistor_size.sh | the resistance of the drawn res_unit against its schematic at tt, within 1 %, because signoff's lvs does not compare resistor bodies |
+| checks/regulator_startup.tcl | the swing regulator's power-up from a ramp of vdd_drv, within 1 % of its running level, at crossings of the specification's supply, temperature, process and passives, with the ramps and loads that signoff's row does not take; `make startup` runs its long form |
 
 ## Sizing
 
@@ -235,6 +239,7 @@ You need these on your PATH, with PDK_ROOT pointing at the folder that holds sky
 | `make switch_driver` | draws the switch driver core and writes its schematic at the sizes of params/npath_filter.tcl |
 | `make sizing` | runs the sizing study, eight simulations at a time |
 | `make attempt` | runs the fourth attempt on clock power and writes its section of doc/sizing.md |
+| `make startup` | runs the swing regulator's start-up check in its long form on the extracted regulator, after `make test` or `signoff run` |
 
 Nothing under build/ is committed.
 

@@ -121,16 +121,16 @@ clock_power counts the pulse gates, the switch drivers, the switch gates and the
 
 ## Swing regulator
 
-swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of 200 fingers of 5 um. A beta multiplier with a start-up gives the bias. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by 9.0 um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge.
+swing_regulator feeds the rail of the eight phase drivers from vdd_drv through a pass pfet of 200 fingers of 5 um. A beta multiplier gives the bias. While its current is off, a start-up nfet pulls the gate of its pfet mirror toward vss, and a copy of the bias current turns that nfet off once the bias runs. The clamp puts the bias current through the reference resistor, res_high_po of 0.35 by 9.0 um, under a diode nfet, and a cascode copies that level onto the drain of the replica, 64 fingers of the switch in series with their gates on the rail. The replica's current, mirrored, is compared with the bias current at the pass pfet's gate. Where the replica is weaker than the reference, as at slow, that gate falls to vss and the pass pfet runs in dropout. A MiM capacitor from the rail to that gate sets the loop's dominant pole, and 20 nfet capacitors of 10 by 10 um on the rail carry each edge's charge.
 
-sizing/decks/regulator.sp loads the regulator with 1400 ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in 100 ns for the power-up, whose settling is the time after which the rail stays within 1 % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin.
+sizing/decks/regulator.sp loads the regulator with 1400 ohm, about the eight phase drivers' mean current at fast and 200 MHz. It breaks the loop at the replica's gates for the AC run and ramps vdd_drv from 0 in 100 ns for the power-up, whose settling is the time after which the rail stays within 1 % of its level. The lock time of the clock generator may be up to 1000 ns, its stretch row. A loop in dropout has its gain under 0 dB at every frequency and no phase margin. `tclsh sizing/sizing.tcl regulator` repeats this table and the spread under it alone.
 
 | corner | rail (V) | state | loop gain at 1 kHz (dB) | unity (MHz) | phase margin (degrees) | quiescent current (uA) | settling after power-up (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.790 | dropout | -19.2 | no crossing | none | 29.0 | 1381 |
-| slow | 1.594 | dropout | -61.0 | no crossing | none | 27.3 | 809 |
-| slow_lowrc | 1.595 | dropout | -66.0 | no crossing | none | 38.9 | 565 |
-| fast | 1.545 | regulating | 31.6 | 0.64 | 76.8 | 29.9 | 1090 |
+| tt | 1.790 | dropout | -19.2 | no crossing | none | 29.0 | 190 |
+| slow | 1.594 | dropout | -61.0 | no crossing | none | 27.3 | 259 |
+| slow_lowrc | 1.595 | dropout | -66.0 | no crossing | none | 38.9 | 232 |
+| fast | 1.545 | regulating | 31.6 | 0.64 | 76.8 | 29.9 | 1249 |
 
 Over 40 mismatch samples of the regulator alone, under the same load, the rail lies between 1.401 V (seed 20) and 1.725 V (seed 6) at fast, and between 1.594 V (seed 4) and 1.595 V (seed 6) at slow. The phase drivers' figures below take the nominal rail.
 
