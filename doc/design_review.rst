@@ -101,3 +101,7 @@ The first review, the review of the clock path and the review of the fourth atte
      - serious
      - XS3 pulls pb to vss until the bias runs.
      - checks/regulator_startup.tcl and signoff's row regulator_startup.
+   * - R21. Every bench ended at fast while the regulator's rail recovered from the clocks' start, and the documents blamed the 2/14 driver.
+     - moderate
+     - The fast figures are marked as the start's.
+     - README, Benches, Results, and signoff/pending.

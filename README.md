@@ -123,6 +123,8 @@ npath_filter places the MiM array of layout/tile/npath_order.txt, four rows of 2
 | vdd_drv | metal2 | right edge |
 | vss | metal1 | left edge, and the ring |
 
+rf_in and rf_out must sit at 0 V DC, as a 50 ohm port to ground holds them, so AC-couple a biased neighbour. The switches' gates swing from vss to the rail, so any DC level on the RF ports comes straight off their drive, and unlike a SAW part the filter passes DC from rf_in to rf_out.
+
 The gates gate[0..7] are labelled in the top cell for probes. The tile measures 845.28 by 173.76 um, 147,130 um2 in the figures of the same run, against the 150,000 um2 of the area row. `make blocks` builds switch_row and npath_filter from params/npath_filter.tcl and the order table, one Magic session each, because Magic leaves the poly resistors' implant out of a cell that an earlier GDS write of the same session has written. `make centroid-check` runs the centroid check on the built array. tests/faults/missing_mim.patch removes one unit of path 3, which lvs catches.
 
 The extracted tile misses the plan's budgets for its wiring (doc/wiring.md, from the same run). Each path adds 1.97 to 3.09 ohm to its switch's on-resistance, against a budget of 0.7 ohm. Half of it lies in the bank tracks under the array, which must reach units spread over the array's whole length for the common centroid, and a third in the contacts of the switch's fingers. The tap wires carry 94 to 103 fF against the study's 46.6 fF, because they also run 70 um under the lower half of the array from the tap pins, and the gate wires 40 fF against 9.1 fF.
@@ -157,27 +159,27 @@ tests/bench_measure_test.tcl covers each measurement of benches/measure.tcl with
 
 ### Results
 
-The filter bench's figures come from `signoff sim signoff/festoon.toml filter`, in the short form as CI runs it, and from `signoff sim signoff/festoon.toml filter -D form=long`, both on the netlists that `signoff run --only drawn` extracted at commit 732596b, with the switch driver's last stage on its own rail and the row's supplies on metal4 straps. All figures are at 200 MHz unless the column says 100 MHz.
+The filter bench's figures come from `signoff sim signoff/festoon.toml filter`, in the short form as CI runs it, and from `signoff sim signoff/festoon.toml filter -D form=long`, both on the netlists that `signoff run --only drawn` extracted at commit 732596b, with the switch driver's last stage on its own rail and the row's supplies on metal4 straps. All figures are at 200 MHz unless the column says 100 MHz. Every bench starts from the DC operating point, where the swing regulator carries no load. At fast, the one corner where it regulates, the eight drivers pull its rail far under its running level as the clocks start, and its loop, with unity gain near 0.6 MHz, needs microseconds to bring it back. At fast every bench ends while the swing regulator's rail is still recovering from the clocks' start, so the fast rows of both tables, il_db and s11_db included, describe that start, not steady operation.
 
 | corner | il_db short | il_db long | il_db long, 100 MHz | s11_db long, worst LO | atten_db short | atten_db long | atten_db long, 100 MHz | bw_mhz long |
 |---|---|---|---|---|---|---|---|---|
 | tt | 2.66 | 2.82 | 2.70 | -13.58 | 9.75 | 9.46 | 1.09 | 21.66 |
 | slow | 2.71 | 2.89 | 2.87 | -12.42 | 7.19 | 6.98 | 1.15 | 20.95 |
 | slow_lowrc | 2.34 | 2.41 | 2.44 | -13.86 | 6.93 | 6.83 | 1.03 | 24.53 |
-| fast | 2.12 | 1.73 | 2.22 | -12.52 | 0.27 | 2.06 | 0.44 | no edge within 40 MHz |
+| fast, during the clocks' start | 2.12 | 1.73 | 2.22 | -12.52 | 0.27 | 2.06 | 0.44 | no edge within 40 MHz |
 
 | corner | power_mw | gap_ps, 100 and 200 MHz | gap_threshold_ps, 100 and 200 MHz | duty_pct at 200 MHz | duty_pct at 100 MHz |
 |---|---|---|---|---|---|
 | tt | 2.88 | 78, 89 | -84, -59 | 9.89 to 11.51 | 11.38 to 12.19 |
 | slow | 2.03 | 117, 161 | -62, -5 | 8.04 to 10.39 | 10.86 to 12.02 |
 | slow_lowrc | 2.05 | 117, 161 | -62, -5 | 8.04 to 10.39 | 10.86 to 12.02 |
-| fast | 1.32 | 654 at 100 MHz, none at 200 MHz | 157, 171 | 0 | 3.43 to 5.06 |
+| fast, during the clocks' start | 1.32 | 654 at 100 MHz, none at 200 MHz | 157, 171 | 0 | 3.43 to 5.06 |
 
-The clock bench's figures come from `signoff sim signoff/festoon.toml clock -D form=long` on the netlists that `signoff run --only drawn` extracted at commit 732596b, where the switch driver's last stage has its own rail (R15) and the row's supplies run on metal4 straps. The 40 mismatch samples at tt and 200 MHz give gaps of 74 to 252 ps, every one above 0. The gates now peak at 1.69 to 1.75 V at tt, against 1.52 to 1.68 V before the straps. At slow they peak at 1.33 to 1.44 V and at fast at 0.80 to 1.00 V, because the held point's 2/14 driver, sized for the whole phase driver at full swing, cannot charge a 300 um switch within the pulse from its last stage alone. The fourth attempt's point (doc/sizing.md, Fourth attempt) sizes the driver for the split supply, but the tile is not rebuilt at it.
+The clock bench's figures come from `signoff sim signoff/festoon.toml clock -D form=long` on the netlists that `signoff run --only drawn` extracted at commit 732596b, where the switch driver's last stage has its own rail (R15) and the row's supplies run on metal4 straps. The 40 mismatch samples at tt and 200 MHz give gaps of 74 to 252 ps, every one above 0. The gates now peak at 1.69 to 1.75 V at tt, against 1.52 to 1.68 V before the straps. At slow they peak at 1.33 to 1.44 V, and at fast at 0.80 to 1.00 V within the run.
 
 The centre bench's 40 samples at tt overran the long form's first budget of 1,200 time points by about 2 %, so they printed nothing, and the budget is now 1,600. Read by hand from those runs with the larger budget, the gain at f_LO spreads from -2.85 to -2.25 dB with a sigma of 0.101 dB, against the stretch row's 0.1 dB.
 
-At tt, slow and slow_lowrc the short form reads the insertion loss up to 0.18 dB low and the attenuation up to 0.29 dB high against the long form, because its banks have settled for fewer periods. At fast, where the gates barely reach the switches' threshold, the two forms differ by 0.39 dB in insertion loss and 1.79 dB in attenuation, so the fast figures of the short form are not settled. The filter bench's vdd_drv power at tt and 200 MHz, 2.87 mW in the long form, agrees with the clock bench's 2.88 mW on the switch row alone within 0.3 %. That is the one comparison of the two benches so far. The filter bench does not yet probe the gates, because ngspice refuses a probe of a net named with brackets.
+At tt, slow and slow_lowrc the short form reads the insertion loss up to 0.18 dB low and the attenuation up to 0.29 dB high against the long form, because its banks have settled for fewer periods. At fast the two forms differ by 0.39 dB in insertion loss and 1.79 dB in attenuation. The filter bench's vdd_drv power at tt and 200 MHz, 2.87 mW in the long form, agrees with the clock bench's 2.88 mW on the switch row alone within 0.3 %. That is the one comparison of the two benches so far. The filter bench does not yet probe the gates, because ngspice refuses a probe of a net named with brackets.
 
 ### Runs against CI's budget
 

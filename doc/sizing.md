@@ -444,7 +444,7 @@ Without the dead-time floor, the least power is 2.125 mW at tt and 2.070 mW at f
 
 The level at fast cannot move this floor far. A narrower spread of the regulator would let the nominal level sit lower, but the gates' share falls only with the rail's share of the supply, about 6 % from 1.65 to 1.55 V. A regulator that held tt near 1.55 V as well would take about 0.25 mW off tt, not off fast. The present regulator holds a replica's on-resistance against a res_high_po resistor, so its target moves with the resistor's sheet, 324.2 ohm/sq at tt against 269.3 at fast. A 1.55 V gate at tt gives 875 ohm um, and the same target at fast is 727 ohm um, which a 1.40 V gate gives there (sizing/decks/ron.sp on 5 um fingers, run by hand with `tclsh sizing/sizing.tcl deck`). For these reasons the devices that set the regulator's spread were not resized.
 
-The tile is not rebuilt at the fourth attempt's point, because that point misses the duty and the insertion loss in the schematic filter, and because it needs a 12-unit array and the regulator's reference redrawn for 1.65 V at fast. The switch row is built with the fourth attempt's split supply at the held point, W = 300 um with the 2/14 driver, and its row's supplies run on metal4 straps. On that extracted switch row the clock bench gives 2.88 mW at tt, 2.03 mW at slow, 2.05 mW at slow_lowrc and 1.32 mW at fast, at 200 MHz. At fast no gate reaches half of vdd_drv, because the 2/14 driver's last stage alone cannot charge a 300 um switch from the regulated rail within the pulse. These figures come from `signoff sim signoff/festoon.toml clock -D form=long` on the netlists that `signoff run --only drawn` extracted at commit 732596b.
+The tile is not rebuilt at the fourth attempt's point, because that point misses the duty and the insertion loss in the schematic filter, and because it needs a 12-unit array and the regulator's reference redrawn for 1.65 V at fast. The switch row is built with the fourth attempt's split supply at the held point, W = 300 um with the 2/14 driver, and its row's supplies run on metal4 straps. On that extracted switch row the clock bench gives 2.88 mW at tt, 2.03 mW at slow, 2.05 mW at slow_lowrc and 1.32 mW at fast, at 200 MHz. At fast the bench ends while the swing regulator's rail is still recovering from the clocks' start, so its 1.32 mW describes that start, not steady operation. These figures come from `signoff sim signoff/festoon.toml clock -D form=long` on the netlists that `signoff run --only drawn` extracted at commit 732596b.
 
 | attempt | design | power at fast (mW) | greatest over the corners (mW) | run |
 |---|---|---|---|---|
