@@ -6,14 +6,17 @@ Swing regulator start-up
 * gives the running level at vdd under the same load. rail_error_pct is the
 * first copy's distance from that level at the end, in percent. The deck
 * prints no figure when the second copy's start-up is still on at the end,
-* because its rail is then no running level. Pass ramp and load_ohm.
+* because its rail is then no running level. The time step is 10 ns, or a
+* 2000th of a slower ramp. Pass ramp and load_ohm.
 
 * settings
 * Give flo a value, because the form's file, which signoff includes in every
 * deck, reads it.
 .param flo = 0
 .param stop = {ramp + 30e-6}
+.param step = {max(10e-9, ramp / 2000)}
 .csparam stop = {stop}
+.csparam step = {step}
 .csparam supply = {vdd}
 
 * powered up from the ramp
@@ -29,7 +32,7 @@ Rreference rail_reference 0 {load_ohm}
 .control
 * Start every node at 0 V, as a supply ramp does, because an operating
 * point can land in either state of the bias.
-tran 10n $&stop 0 10n uic
+tran $&step $&stop 0 $&step uic
 
 * levels over the last microsecond
 let from = stop - 1e-6
