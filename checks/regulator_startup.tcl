@@ -22,6 +22,7 @@ namespace eval startup {
 }
 source [file join $startup::root sizing deck.tcl]
 source [file join $startup::root sizing spec.tcl]
+source [file join $startup::root checks filter_wiring.tcl]
 
 # Least, typical and greatest of a corner field over the specification
 proc startup::levels {spec field} {
@@ -164,26 +165,12 @@ proc startup::main {arguments} {
     variable root
     variable limit_pct
     set usage "usage: regulator_startup.tcl ?--long? ?--run FOLDER? ?--workers N? NETLIST"
-    set form short
-    set folder [file join $root build checks startup]
+    set long 0
+    set run [file join $root build checks startup]
     set workers 2
-    set netlist ""
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            --long { set form long }
-            --run - --workers {
-                if {![llength $arguments]} { error "$word needs a value" }
-                set arguments [lassign $arguments value]
-                if {$word eq "--run"} { set folder $value } else { set workers $value }
-            }
-            default {
-                if {[string index $word 0] eq "-" || $netlist ne ""} { error $usage }
-                set netlist $word
-            }
-        }
-    }
+    set netlist [wiring::parse $arguments {long} {run workers} $usage]
     if {$netlist eq ""} { error $usage }
+    set form [expr {$long ? "long" : "short"}]
     if {![string is integer -strict $workers] || $workers < 1} {
         error "startup: --workers needs a whole number of at least 1, not $workers"
     }
@@ -193,7 +180,7 @@ proc startup::main {arguments} {
     set crossings [startup::crossings $spec $form]
     puts "regulator_startup: $netlist, [llength $crossings] crossings in the $form form"
     flush stdout
-    set results [startup::run $netlist $crossings $folder $workers]
+    set results [startup::run $netlist $crossings $run $workers]
 
     # judge them
     foreach result $results {
