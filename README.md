@@ -43,7 +43,12 @@ swing_regulator is a linear regulator from vdd_drv that feeds the rail of the fi
 
     tclsh sizing/sizing.tcl deck fast sizing/decks/regulator.sp load_ohm=1400 ramp=100e-9 stop=3e-6 -- rail_v quiescent_ma
 
-The beta multiplier has a second state with no current, and a start-up takes it out of that state. While the bias is off, the node st stands high and the nfet XS3 pulls pb, the gate of the bias's pfet mirror, toward vss. XS2 carries a copy of the bias current and pulls st low once the bias runs, so XS3 is off in operation. benches/startup.sp powers the regulator up from a ramp of vdd_drv, with no operating point, beside a second copy that rose to 1.95 V and fell back to the same supply, whose rail gives the running level. signoff's row regulator_startup takes it at each corner's transistors and passives at 1.6, 1.8 and 1.95 V and -40, 25 and 100 C, and fails where the rail ends more than 1 % from its running level.
+The beta multiplier has a second state with no current, and a start-up takes it out of that state. While the bias is off, the node st stands high and the nfet XS3 pulls pb, the gate of the bias's pfet mirror, toward vss. XS2 carries a copy of the bias current and pulls st low once the bias runs, so XS3 is off in operation. benches/startup.sp powers the regulator up from a ramp of vdd_drv, with no operating point, beside a second copy that rose to 1.95 V and fell back to the same supply, whose rail gives the running level. signoff's row regulator_startup takes it at each corner's transistors and passives at 1.6, 1.8 and 1.95 V and -40, 25 and 100 C, and fails where the rail ends more than 1 % from its running level. checks/regulator_startup.tcl adds ff with high passives, ramps of 20 ns and 200 us and an open rail. Its short form runs on the schematic in the project's tests, and `make startup` runs its long form of 270 crossings on the extracted regulator.
+
+| run | crossings | worst distance from the running level |
+|---|---|---|
+| signoff run signoff/festoon.toml, layout and bench of commit a5cd53c | 36 | 0.019 %, slow at 1.8 V and 25 C |
+| make startup, layout of commit a5cd53c, bench of commit 738af11 | 270 | 0.024 %, ss with high passives at 1.8 V and 25 C, 20 ns ramp into 1.5 kohm |
 
 The regulator feeds only the last stage of each switch driver, through the driver's port rail, so the rail sets the switch gates' high level. The pulse gate's kit cells and the driver's first stage run from vdd_drv at full swing, because the kit cells' high-threshold pfets form no pulse on a low rail at fast (R15).
 
